@@ -1,0 +1,2 @@
+* no_subckt_empty: nothing but comments
+* error here

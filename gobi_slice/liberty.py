@@ -1,0 +1,373 @@
+"""Liberty views: one library per corner, with the cells' pins, area and leakage.
+
+write_liberty(out_path, corner, cells) writes library gobi_slice_<corner>. It has no
+timing arcs: the characteriser adds them, and until then no table is written at all.
+Pin capacitances and leakage are figures that the caller passes in (from the
+characteriser's runs); this module measures nothing and makes up no number.
+
+A cell is a dict (the numbers here only show the form; they are no figures):
+
+    {"name": "gobi_cs_1",
+     "area": 72.576,                        # um2, from the LEF SIZE
+     "leakage": 3125.0,                     # static power in uW (leakage_power_unit)
+     "pins": [
+        {"name": "OUT", "direction": "output", "function": "IN"},
+        {"name": "IN", "direction": "input", "capacitance": 0.0123},   # pF
+        {"name": "VB", "direction": "input", "bias": True, "capacitance": 0.02},
+        {"name": "VCC", "pg": "power"},
+        {"name": "VEE", "pg": "ground"},
+     ]}
+
+- every input, bias pins too, needs "capacitance" (pF); None or a missing one raises
+  GobiError (signoff 1.6c's liberty check, run on the trial project's gobi_tail_1,
+  failed its pins item on bias pins written without one).
+- a bias pin ("bias": True; VB, VB_EF) is written as a pin with `direction : input`
+  and no function.
+- "pg": "power" or "ground" makes a pg_pin with voltage_name VCC or VEE
+  (voltage_map VCC is the corner's vdd, VEE is 0). A cell needs one of each.
+- functions use Liberty syntax (! ' & * | + ^, a space for AND, 0, 1, parentheses)
+  over the cell's signal inputs. A cell whose outputs have no function (the tail
+  current source) has no logic: it is written with dont_use and dont_touch, its pins and
+  no function. In a cell with logic every output needs a function.
+"""
+
+import math
+import re
+from decimal import Decimal
+
+from . import GobiError
+from .util import atomic_write
+
+LIBRARY = "gobi_slice"
+
+# The specification's corners (signoff/gobi.limits.toml): supply in V, temperature in C.
+CORNERS = {
+    "tt": {"vdd": 2.5, "temp": 27, "process": 1},
+    "ss": {"vdd": 2.375, "temp": 85, "process": 1},
+}
+
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+# --- Liberty functions ------------------------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])\b|([!'&*|+^()]))")
+
+
+def _tokens(text):
+    out, pos, text = [], 0, text.rstrip()
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            raise GobiError(f"function {text!r}: cannot read it at {text[pos:]!r} "
+                            f"(Liberty syntax: names, 0, 1, ! ' & * | + ^ and parentheses)")
+        name, const, op = m.groups()
+        out.append(("name", name) if name else ("const", const) if const else ("op", op))
+        pos = m.end()
+    return out
+
+
+def parse_function(text):
+    """Parse a Liberty function into a tree of tuples:
+    ("name", X), ("const", "0" | "1"), ("not", t), ("and" | "or" | "xor", a, b).
+
+    Precedence as OpenSTA's reader: ! and ' bind tightest, then ^, then & * or a space,
+    then | +.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise GobiError(f"function {text!r} is empty")
+    toks = _tokens(text)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else (None, None)
+
+    def take(op):
+        nonlocal pos
+        if peek() == ("op", op):
+            pos += 1
+            return True
+        return False
+
+    def fail(what):
+        raise GobiError(f"function {text!r}: {what}")
+
+    def primary():
+        nonlocal pos
+        kind, val = peek()
+        if kind in ("name", "const"):
+            pos += 1
+            node = (kind, val)
+        elif take("("):
+            node = disj()
+            if not take(")"):
+                fail("a '(' is not closed")
+        else:
+            fail("an operand is missing" if kind is None else f"unexpected {val!r}")
+        while take("'"):
+            node = ("not", node)
+        return node
+
+    def unary():
+        if take("!"):
+            return ("not", unary())
+        return primary()
+
+    def xor():
+        node = unary()
+        while take("^"):
+            node = ("xor", node, unary())
+        return node
+
+    def conj():
+        node = xor()
+        while True:
+            kind, val = peek()
+            if take("&") or take("*"):
+                node = ("and", node, xor())
+            elif kind in ("name", "const") or (kind == "op" and val in "(!"):
+                node = ("and", node, xor())     # juxtaposition is AND
+            else:
+                return node
+
+    def disj():
+        node = conj()
+        while take("|") or take("+"):
+            node = ("or", node, conj())
+        return node
+
+    tree = disj()
+    if pos != len(toks):
+        fail(f"unexpected {toks[pos][1]!r}")
+    return tree
+
+
+def function_names(tree):
+    """The pin names a parsed function reads, sorted."""
+    if tree[0] == "name":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(function_names(t) for t in tree[1:]))
+
+
+def verilog_expression(tree):
+    """A parsed Liberty function as a Verilog expression: ~ & | ^, 1'b0 and 1'b1."""
+    def emit(t, top):
+        if t[0] == "name":
+            return t[1]
+        if t[0] == "const":
+            return f"1'b{t[1]}"
+        if t[0] == "not":
+            return "~" + emit(t[1], False)
+        op = {"and": "&", "or": "|", "xor": "^"}[t[0]]
+        s = f"{emit(t[1], False)} {op} {emit(t[2], False)}"
+        return s if top else f"({s})"
+    return emit(tree, True)
+
+
+# --- numbers ----------------------------------------------------------------------------
+
+def _num(value, what, minimum=None):
+    """A number as Liberty text, with its shortest exact digits and no exponent."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise GobiError(f"{what}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise GobiError(f"{what}: {value!r} is not a finite number")
+    if minimum is not None and value < minimum:
+        raise GobiError(f"{what}: {value!r} is below {minimum}")
+    text = format(Decimal(repr(value)), "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def corner_values(corner):
+    """(name, vdd, temp, process) of a corner name in CORNERS or of a dict with name,
+    vdd, temp and (optional, default 1) process."""
+    if isinstance(corner, str):
+        if corner not in CORNERS:
+            raise GobiError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+        name, c = corner, CORNERS[corner]
+    else:
+        try:
+            name, c = corner["name"], corner
+        except (KeyError, TypeError):
+            raise GobiError(f"corner {corner!r} is neither a name nor a dict with a "
+                            f"'name'") from None
+    if not isinstance(name, str) or not _NAME.match(name):
+        raise GobiError(f"corner name {name!r} is not a plain identifier")
+    try:
+        vdd, temp = c["vdd"], c["temp"]
+    except KeyError as e:
+        raise GobiError(f"corner {name}: no {e.args[0]!r}") from None
+    return name, vdd, temp, c.get("process", 1)
+
+
+# --- cells ------------------------------------------------------------------------------
+
+def _cell_lines(cell):
+    try:
+        name = cell["name"]
+    except (KeyError, TypeError):
+        raise GobiError(f"a cell without a 'name': {cell!r}") from None
+    if not isinstance(name, str) or not _NAME.match(name):
+        raise GobiError(f"cell name {name!r} is not a plain identifier")
+    area = _num(cell.get("area"), f"cell {name}: area (um2)", 0)
+    if cell.get("leakage") is None:
+        raise GobiError(f"cell {name}: no leakage (static power in uW from the run that "
+                        f"measured it)")
+    leakage = _num(cell["leakage"], f"cell {name}: leakage (uW)", 0)
+    pins = cell.get("pins") or []
+    if not pins:
+        raise GobiError(f"cell {name}: no pins")
+
+    seen, pg, inputs, outputs, bias = set(), {}, [], [], []
+    for pin in pins:
+        pname = pin.get("name")
+        if not isinstance(pname, str) or not _NAME.match(pname):
+            raise GobiError(f"cell {name}: pin name {pname!r} is not a plain identifier")
+        if pname in seen:
+            raise GobiError(f"cell {name}: pin {pname} is listed twice")
+        seen.add(pname)
+        if pin.get("pg") is not None:
+            if pin["pg"] not in ("power", "ground"):
+                raise GobiError(f"cell {name}: pin {pname}: pg is {pin['pg']!r}, not "
+                                f"'power' or 'ground'")
+            if pin["pg"] in pg.values():
+                raise GobiError(f"cell {name}: a second {pin['pg']} pin, {pname}")
+            pg[pname] = pin["pg"]
+            continue
+        direction = pin.get("direction")
+        if direction not in ("input", "output"):
+            raise GobiError(f"cell {name}: pin {pname}: direction {direction!r} is not "
+                            f"'input' or 'output'")
+        if pin.get("bias"):
+            if direction != "input":
+                raise GobiError(f"cell {name}: bias pin {pname} must be an input")
+            if pin.get("function") is not None:
+                raise GobiError(f"cell {name}: bias pin {pname} has a function")
+            bias.append(pname)
+        elif direction == "input":
+            if pin.get("function") is not None:
+                raise GobiError(f"cell {name}: input {pname} has a function")
+            inputs.append(pname)
+        else:
+            outputs.append(pname)
+        if direction == "input" and pin.get("capacitance") is None:
+            raise GobiError(f"cell {name}: input {pname} has no capacitance (pF, a "
+                            f"figure from the characteriser)")
+    if "power" not in pg.values() or "ground" not in pg.values():
+        raise GobiError(f"cell {name}: needs one pg pin of each, power (VCC) and ground "
+                        f"(VEE)")
+    power = next(p for p, k in pg.items() if k == "power")
+    ground = next(p for p, k in pg.items() if k == "ground")
+
+    functions = {}
+    for pin in pins:
+        f = pin.get("function")
+        if f is None or pin.get("pg") is not None:
+            continue
+        tree = parse_function(f)
+        wrong = sorted(function_names(tree) - set(inputs))
+        if wrong:
+            raise GobiError(f"cell {name}: function of {pin['name']} ({f!r}) reads "
+                            f"{', '.join(wrong)}, which is no signal input of the cell")
+        functions[pin["name"]] = " ".join(f.split())
+    logic = bool(functions)
+    if logic:
+        missing = [p for p in outputs if p not in functions]
+        if missing:
+            raise GobiError(f"cell {name}: output {', '.join(missing)} has no function, "
+                            f"while other outputs have one")
+
+    lines = [f"  cell ({name}) {{", f"    area : {area} ;"]
+    if not logic:
+        lines += ["    /* no logic: not for synthesis or sizing */",
+                  "    dont_use : true ;", "    dont_touch : true ;"]
+    lines.append(f"    cell_leakage_power : {leakage} ;")
+    for pin in pins:
+        pname = pin["name"]
+        if pname in pg:
+            kind = pg[pname]
+            lines += [f"    pg_pin ({pname}) {{",
+                      f"      voltage_name : {'VCC' if kind == 'power' else 'VEE'} ;",
+                      f"      pg_type : primary_{kind} ;",
+                      "    }"]
+            continue
+        lines += [f"    pin ({pname}) {{", f"      direction : {pin['direction']} ;"]
+        if pin["direction"] == "input":
+            cap = _num(pin["capacitance"], f"cell {name}: pin {pname}: capacitance", 0)
+            lines.append(f"      capacitance : {cap} ;")
+        if pname in bias:
+            lines.append("      /* bias: no logic level */")
+        else:
+            if pname in functions:
+                lines.append(f'      function : "{functions[pname]}" ;')
+            lines += [f"      related_power_pin : {power} ;",
+                      f"      related_ground_pin : {ground} ;"]
+        lines.append("    }")
+    lines.append("  }")
+    return name, lines
+
+
+def liberty(corner, cells, source=None):
+    """The text of the library of one corner (see write_liberty)."""
+    cname, vdd, temp, process = corner_values(corner)
+    vdd_s = _num(vdd, f"corner {cname}: vdd", 0)
+    temp_s = _num(temp, f"corner {cname}: temp")
+    process_s = _num(process, f"corner {cname}: process", 0)
+    if not cells:
+        raise GobiError(f"library {LIBRARY}_{cname}: no cells")
+    body, names = [], set()
+    for cell in cells:
+        name, lines = _cell_lines(cell)
+        if name in names:
+            raise GobiError(f"library {LIBRARY}_{cname}: cell {name} is listed twice")
+        names.add(name)
+        body += lines
+    where = f", from {source}" if source else ""
+    head = [
+        f"/* Generated by gobi_slice.liberty: corner {cname}, {vdd_s} V, {temp_s} C.",
+        "   No timing arcs yet: the characteriser adds them. Pin capacitances and",
+        f"   leakage are the figures passed to write_liberty{where}.",
+        "   Rebuild it, do not edit. */",
+        f"library ({LIBRARY}_{cname}) {{",
+        "  delay_model : table_lookup ;",
+        '  time_unit : "1ps" ;',
+        '  voltage_unit : "1V" ;',
+        '  current_unit : "1uA" ;',
+        "  capacitive_load_unit (1, pf) ;",
+        '  leakage_power_unit : "1uW" ;',
+        f"  nom_process : {process_s} ;",
+        f"  nom_voltage : {vdd_s} ;",
+        f"  nom_temperature : {temp_s} ;",
+        f"  operating_conditions ({cname}) {{",
+        f"    process : {process_s} ;",
+        f"    voltage : {vdd_s} ;",
+        f"    temperature : {temp_s} ;",
+        "  }",
+        f"  default_operating_conditions : {cname} ;",
+        f"  voltage_map (VCC, {vdd_s}) ;",
+        "  voltage_map (VEE, 0) ;",
+        "  input_threshold_pct_rise : 50 ;",
+        "  input_threshold_pct_fall : 50 ;",
+        "  output_threshold_pct_rise : 50 ;",
+        "  output_threshold_pct_fall : 50 ;",
+        "  slew_lower_threshold_pct_rise : 20 ;",
+        "  slew_lower_threshold_pct_fall : 20 ;",
+        "  slew_upper_threshold_pct_rise : 80 ;",
+        "  slew_upper_threshold_pct_fall : 80 ;",
+    ]
+    return "\n".join(head + body + ["}"]) + "\n"
+
+
+def write_liberty(out_path, corner, cells, source=None):
+    """Write the Liberty library gobi_slice_<corner> with `cells` to `out_path`.
+
+    `corner` is a name of CORNERS ("tt", "ss") or a dict {name, vdd, temp[, process]}.
+    `cells` is a list of cell dicts (see the module's doc). `source`, if given, names
+    where the capacitances and leakage come from, for the header. Returns `out_path` as
+    a Path; on any error nothing is written.
+    """
+    return atomic_write(out_path, liberty(corner, cells, source))

@@ -1,0 +1,467 @@
+"""gobi_slice.lef, gobi_slice.liberty and gobi_slice.verilog (the view writers).
+
+Inputs are in tests/cases/views/ (see its README). The LEF tests draw a tiny cell with
+klayout.db into a tmp folder and compare its LEF with rectangles worked out by hand.
+The tool tests run OpenROAD (LEF), OpenSTA and Yosys (Liberty), Yosys and Icarus
+(Verilog) from PATH; a tool that is missing fails its test.
+"""
+
+import copy
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gobi_slice import GobiError
+from gobi_slice.lef import write_lef, write_site_lef
+from gobi_slice.liberty import (CORNERS, function_names, parse_function,
+                                verilog_expression, write_liberty)
+from gobi_slice.schematic import load_cell
+from gobi_slice.verilog import write_verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "views"
+TINY = json.loads((CASES / "tiny_cell.json").read_text())
+CELLS = json.loads((CASES / "cells.json").read_text())
+
+
+# --- helpers ----------------------------------------------------------------------------
+
+def draw(case, path):
+    """Draw a tiny_cell.json case into a GDS at `path` (dbu 0.001 unless the case says)."""
+    layout = db.Layout()
+    layout.dbu = case.get("dbu", 0.001)
+    top = layout.create_cell(case["cell"])
+
+    def put(cell, shapes, labels):
+        for layer, dt, l, b, r, t in shapes:
+            cell.shapes(layout.layer(layer, dt)).insert(db.Box(l, b, r, t))
+        for layer, dt, text, x, y in labels:
+            cell.shapes(layout.layer(layer, dt)).insert(db.Text(text, db.Trans(x, y)))
+
+    if case.get("boundary") is not None:
+        top.shapes(layout.layer(189, 0)).insert(db.Box(*case["boundary"]))
+    put(top, case["shapes"], case["labels"])
+    sub = case.get("subcell")
+    if sub:
+        dev = layout.create_cell(sub["name"])
+        put(dev, sub["shapes"], sub["labels"])
+        top.insert(db.CellInstArray(dev.cell_index(), db.Trans(*sub["at"])))
+    layout.write(str(path))
+    return path
+
+
+def edited(bad):
+    """The tiny cell with one 'bad' entry's edits applied."""
+    case = copy.deepcopy(TINY)
+    if "boundary" in bad:
+        case["boundary"] = bad["boundary"]
+    if "dbu" in bad:
+        case["dbu"] = bad["dbu"]
+    drop = {tuple(x) for x in bad.get("drop_shapes", [])}
+    case["shapes"] = [s for s in case["shapes"] if tuple(s[:2]) not in drop]
+    case["shapes"] += bad.get("add_shapes", [])
+    case["labels"] = [l for l in case["labels"] if l[2] not in bad.get("drop_labels", [])]
+    case["labels"] += bad.get("add_labels", [])
+    return case
+
+
+def read_lef(path):
+    """A MACRO's SIZE, SITE, PINs (direction, use, layer -> rects) and OBS (layer -> rects)."""
+    out = {"pins": {}, "obs": {}, "order": []}
+    where = layers = None
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0]
+        if key == "SIZE":
+            out["size"] = (float(words[1]), float(words[3]))
+        elif key == "SITE" and len(words) == 3:
+            out["site"] = words[1]
+        elif key == "PIN":
+            where = out["pins"].setdefault(words[1], {"layers": {}})
+            out["order"].append(words[1])
+            layers = where["layers"]
+        elif key in ("DIRECTION", "USE", "SHAPE") and where is not None:
+            where[key.lower()] = words[1]
+        elif key == "OBS":
+            where, layers = None, out["obs"]
+        elif key == "LAYER":
+            current = layers.setdefault(words[1], [])
+        elif key == "RECT":
+            current.append(tuple(float(w) for w in words[1:5]))
+        elif key == "POLYGON":
+            raise AssertionError(f"unexpected POLYGON in {path}: {raw}")
+    return out
+
+
+def region(rects):
+    r = db.Region()
+    for rect in rects:
+        r.insert(db.Box(*(round(v * 1000) for v in rect)))
+    return r
+
+
+def area(rects):
+    return sum(round((r[2] - r[0]) * 1000) * round((r[3] - r[1]) * 1000) for r in rects)
+
+
+def run(args, cwd):
+    """Run a tool from PATH in `cwd`; a missing tool fails the test."""
+    assert shutil.which(args[0]), f"{args[0]} is not on PATH"
+    p = subprocess.run(args, cwd=cwd, capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout + p.stderr
+
+
+@pytest.fixture
+def gds_dir():
+    """A fresh folder under build/views/ for a test's GDS (no GDS outside build/),
+    removed after the test."""
+    base = ROOT / "build" / "views"
+    base.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="test_", dir=base))
+    yield folder
+    shutil.rmtree(folder)
+
+
+@pytest.fixture
+def tiny(gds_dir):
+    gds = draw(TINY, gds_dir / "gobi_case_tiny.gds")
+    lef = gds_dir / "gobi_case_tiny.lef"
+    write_lef(gds, TINY["cell"], TINY["pins"], lef)
+    return gds, lef
+
+
+# --- LEF --------------------------------------------------------------------------------
+
+def test_lef_size_site_and_pins(tiny):
+    gds, lef = tiny
+    text = lef.read_text()
+    shown = gds.relative_to(ROOT).as_posix()                # build/views/test_.../...
+    assert text.startswith(f"# Generated by gobi_slice.lef from {shown}; ")
+    got = read_lef(lef)
+    assert got["size"] == tuple(TINY["expect"]["size"])
+    assert got["site"] == "gobi_slice"
+    assert got["order"] == list(TINY["pins"])
+    for port, want in TINY["expect"]["pins"].items():
+        pin = got["pins"][port]
+        assert pin["direction"] == TINY["pins"][port]["direction"]
+        assert pin["use"] == TINY["expect"]["use"][port]
+        assert set(pin["layers"]) == set(want), port
+        for layer, rects in want.items():
+            lef_rects = pin["layers"][layer]
+            # the same area, once: the union is the drawn pin, and no rectangle overlaps
+            assert (region(lef_rects) ^ region(rects)).is_empty(), (port, lef_rects)
+            assert area(lef_rects) == region(rects).merged().area(), (port, lef_rects)
+    for port in ("VB", "VCC", "VEE"):                 # single rectangles, exactly
+        layer, rects = next(iter(TINY["expect"]["pins"][port].items()))
+        assert got["pins"][port]["layers"][layer] == [tuple(map(float, r)) for r in rects]
+    assert got["pins"]["VCC"]["shape"] == got["pins"]["VEE"]["shape"] == "ABUTMENT"
+    assert "shape" not in got["pins"]["OUT"]
+
+
+def test_lef_obs(tiny):
+    _, lef = tiny
+    got = read_lef(lef)
+    want = TINY["expect"]["obs"]
+    assert set(got["obs"]) == set(want)
+    for layer, rects in want.items():
+        assert sorted(got["obs"][layer]) == sorted(tuple(map(float, r)) for r in rects)
+    # the unlabelled Metal1 wire is under OBS
+    wire = region([[v / 1000 for v in s[2:]] for s in TINY["shapes"]
+                   if s[:2] == [8, 0] and s[2:] == [300, 3000, 1600, 3300]])
+    assert (wire - region(got["obs"]["Metal1"])).is_empty()
+    # no OBS rectangle overlaps a pin on its layer (touching is allowed)
+    for port, pin in got["pins"].items():
+        for layer, rects in pin["layers"].items():
+            overlap = region(rects) & region(got["obs"].get(layer, []))
+            assert overlap.area() == 0, (port, layer, overlap)
+
+
+def test_lef_subcell_labels_are_no_ports(tiny):
+    # the subcell's 8/25 'OUT' and 63/0 'C' labels make no pin: OUT is on Metal2 only
+    _, lef = tiny
+    got = read_lef(lef)
+    assert set(got["pins"]) == set(TINY["pins"])
+    assert set(got["pins"]["OUT"]["layers"]) == {"Metal2"}
+    assert (1.0, 9.0, 1.4, 9.4) in got["obs"]["Metal1"]
+
+
+@pytest.mark.parametrize("bad", TINY["bad"], ids=[b["name"] for b in TINY["bad"]])
+def test_lef_refused(gds_dir, bad):
+    gds = draw(edited(bad), gds_dir / "gobi_case_tiny.gds")
+    out = gds_dir / "gobi_case_tiny.lef"
+    with pytest.raises(GobiError) as e:
+        write_lef(gds, TINY["cell"], TINY["pins"], out)
+    assert Path(e.value.path) == gds
+    for w in bad["words"]:
+        assert w in str(e.value), (w, str(e.value))
+    assert not out.exists()
+    assert [p.name for p in gds_dir.iterdir()] == [gds.name]      # no temporary left
+
+
+def test_lef_refused_arguments(tmp_path, tiny):
+    gds, _ = tiny
+    out = tmp_path / "x.lef"
+    with pytest.raises(GobiError, match="no cell gobi_nope"):
+        write_lef(gds, "gobi_nope", TINY["pins"], out)
+    with pytest.raises(GobiError, match="direction 'IN' is not one of"):
+        write_lef(gds, TINY["cell"], {**TINY["pins"], "OUT": {"direction": "IN",
+                                                               "use": "SIGNAL"}}, out)
+    with pytest.raises(GobiError, match="use 'SUPPLY' is not one of"):
+        write_lef(gds, TINY["cell"], {**TINY["pins"], "VCC": {"direction": "INOUT",
+                                                               "use": "SUPPLY"}}, out)
+    with pytest.raises(GobiError, match="port EXTRA has no label"):
+        write_lef(gds, TINY["cell"], {**TINY["pins"], "EXTRA": {"direction": "INPUT",
+                                                                 "use": "SIGNAL"}}, out)
+    assert not out.exists()
+
+
+def test_lef_same_bytes(tmp_path, tiny):
+    gds, lef = tiny
+    again = tmp_path / "again.lef"
+    write_lef(gds, TINY["cell"], TINY["pins"], again)
+    assert again.read_bytes() == lef.read_bytes()
+
+
+def test_site_lef(tmp_path):
+    out = write_site_lef(tmp_path / "site.lef")
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# Generated by gobi_slice.lef")
+    assert lines[1:] == ["VERSION 5.8 ;", "SITE gobi_slice", "  CLASS CORE ;",
+                         "  SYMMETRY X Y ;", "  SIZE 0.48 BY 15.12 ;", "END gobi_slice",
+                         "END LIBRARY"]
+
+
+def test_site_is_the_floorplan_s():
+    # gobi_slice.floorplan is another module's work, not yet in every checkout
+    fp = pytest.importorskip("gobi_slice.floorplan")
+    from gobi_slice import lef
+    assert (lef.SITE_NAME, lef.SITE_WIDTH, lef.SITE_HEIGHT) == \
+        (fp.SITE, round(fp.SITE_W * 1000), round(fp.PITCH * 1000))
+
+
+def test_lef_read_by_openroad(tiny):
+    _, lef = tiny
+    folder = lef.parent
+    site = write_site_lef(folder / "site.lef")
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    assert tech.is_file(), tech
+    (folder / "read.tcl").write_text(
+        f"read_lef {tech}\nread_lef site.lef\nread_lef {lef.name}\n"
+        "set m [[ord::get_db] findMaster gobi_case_tiny]\n"
+        'puts "MASTER [$m getWidth] [$m getHeight] [[$m getSite] getName]"\n'
+        'foreach t [$m getMTerms] { puts "TERM [$t getName] [$t getSigType] '
+        '[$t getIoType]" }\n')
+    rc, out = run(["openroad", "-no_init", "-no_splash", "-exit", "read.tcl"], folder)
+    assert rc == 0, out
+    assert not re.search(r"\[(WARNING|ERROR)|Error", out), out
+    assert "MASTER 1920 15120 gobi_slice" in out
+    terms = re.findall(r"^TERM (\S+) (\S+) (\S+)$", out, re.M)
+    assert terms == [("OUT", "SIGNAL", "OUTPUT"), ("VB", "ANALOG", "INPUT"),
+                     ("VCC", "POWER", "INOUT"), ("VEE", "GROUND", "INOUT")]
+    assert site.exists()
+
+
+# --- Liberty ----------------------------------------------------------------------------
+
+def lib_cells():
+    return copy.deepcopy(CELLS["liberty"])
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_liberty_read_by_opensta_and_yosys(tmp_path, corner):
+    lib = write_liberty(tmp_path / f"{corner}.lib", corner, lib_cells())
+    (tmp_path / "read.tcl").write_text(
+        f"read_liberty {lib.name}\n"
+        f"foreach c [get_lib_cells gobi_slice_{corner}/*] {{ puts \"CELL [get_name $c]\" }}\n")
+    rc, out = run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert rc == 0, out
+    assert out == "CELL gobi_cs_1\nCELL gobi_tail_1\n", out     # nothing else: no warning
+    rc, out = run(["yosys", "-p", f"read_liberty -lib {lib.name}"], tmp_path)
+    assert rc == 0, out
+    assert not re.search(r"warning|error", out, re.I), out
+    assert "Imported 2 cell types from liberty file." in out
+
+
+def test_liberty_content(tmp_path):
+    text = write_liberty(tmp_path / "ss.lib", "ss", lib_cells()).read_text()
+    assert text.startswith("/* Generated by gobi_slice.liberty: corner ss, 2.375 V, 85 C.")
+    assert "library (gobi_slice_ss) {" in text
+    for line in ('time_unit : "1ps" ;', 'voltage_unit : "1V" ;', 'current_unit : "1uA" ;',
+                 "capacitive_load_unit (1, pf) ;", 'leakage_power_unit : "1uW" ;',
+                 "nom_process : 1 ;", "nom_voltage : 2.375 ;", "nom_temperature : 85 ;",
+                 "voltage_map (VCC, 2.375) ;", "voltage_map (VEE, 0) ;",
+                 "input_threshold_pct_rise : 50 ;", "input_threshold_pct_fall : 50 ;",
+                 "output_threshold_pct_rise : 50 ;", "output_threshold_pct_fall : 50 ;",
+                 "slew_lower_threshold_pct_rise : 20 ;", "slew_lower_threshold_pct_fall : 20 ;",
+                 "slew_upper_threshold_pct_rise : 80 ;", "slew_upper_threshold_pct_fall : 80 ;"):
+        assert f"\n  {line}\n" in text, line
+    assert not re.search(r"\btiming\s*\(|lu_table|\bvalues\s*\(", text)         # no arcs, no tables
+    cs, tail = text.split("  cell (gobi_tail_1)")
+    assert "dont_use" not in cs and "dont_touch" not in cs
+    assert "dont_use : true ;" in tail and "dont_touch : true ;" in tail
+    assert "function" not in tail
+    assert 'function : "IN" ;' in cs and 'function : "!IN" ;' in cs
+    assert "cell_leakage_power : 1234.5 ;" in cs and "cell_leakage_power : 625 ;" in tail
+    assert "area : 72.576 ;" in cs
+    vb = re.search(r"pin \(VB\) \{(.*?)\}", cs, re.S).group(1)
+    assert "direction : input ;" in vb and "capacitance : 0.03 ;" in vb
+    assert "function" not in vb
+    assert re.search(r"pg_pin \(VCC\) \{\s*voltage_name : VCC ;\s*pg_type : primary_power ;", cs)
+    assert re.search(r"pg_pin \(VEE\) \{\s*voltage_name : VEE ;\s*pg_type : primary_ground ;", cs)
+
+
+@pytest.mark.parametrize("pin", ["IN", "VB"])
+@pytest.mark.parametrize("how", ["none", "absent"])
+def test_liberty_missing_capacitance(tmp_path, pin, how):
+    cells = lib_cells()
+    p = next(p for p in cells[0]["pins"] if p["name"] == pin)
+    if how == "none":
+        p["capacitance"] = None
+    else:
+        del p["capacitance"]
+    out = tmp_path / "tt.lib"
+    with pytest.raises(GobiError, match=f"cell gobi_cs_1: input {pin} has no capacitance"):
+        write_liberty(out, "tt", cells)
+    assert not out.exists()
+
+
+def test_liberty_refused(tmp_path):
+    out = tmp_path / "tt.lib"
+
+    def refused(edit, pattern, corner="tt"):
+        cells = lib_cells()
+        edit(cells)
+        with pytest.raises(GobiError, match=pattern):
+            write_liberty(out, corner, cells)
+        assert not out.exists()
+
+    refused(lambda c: c[0]["pins"][0].update(function="IN & VB"),
+            r"reads VB, which is no signal input")
+    refused(lambda c: c[0]["pins"][0].update(function="IN &"), "an operand is missing")
+    refused(lambda c: c[0]["pins"][1].pop("function"),
+            "output OUT_N has no function, while other outputs have one")
+    refused(lambda c: c[0].update(leakage=None), "no leakage")
+    refused(lambda c: c[0].pop("area"), "area")
+    refused(lambda c: c[0]["pins"].pop(), "needs one pg pin of each")
+    refused(lambda c: c.append(c[0]), "listed twice")
+    refused(lambda c: None, "corner 'ff' is not one of", corner="ff")
+
+
+def test_liberty_same_bytes(tmp_path):
+    a = write_liberty(tmp_path / "a.lib", "tt", lib_cells())
+    b = write_liberty(tmp_path / "b.lib", "tt", lib_cells())
+    assert a.read_bytes() == b.read_bytes()
+
+
+def test_corners_are_the_specification_s():
+    spec = tomllib.loads((ROOT / "signoff" / "gobi.limits.toml").read_text())
+    got = {c["name"]: (c["vdd"], c["temp"]) for c in spec["corner"]}
+    assert got == {n: (c["vdd"], c["temp"]) for n, c in CORNERS.items()}
+
+
+def test_parse_function():
+    assert parse_function("IN") == ("name", "IN")
+    assert parse_function("A B + C") == ("or", ("and", ("name", "A"), ("name", "B")),
+                                         ("name", "C"))
+    assert parse_function("!A^B") == ("xor", ("not", ("name", "A")), ("name", "B"))
+    assert parse_function("(A|B)'") == ("not", ("or", ("name", "A"), ("name", "B")))
+    assert function_names(parse_function("A*!(B+C)")) == {"A", "B", "C"}
+    assert verilog_expression(parse_function("!IN")) == "~IN"
+    assert verilog_expression(parse_function("A B + !(C ^ 1)")) == \
+        "(A & B) | ~(C ^ 1'b1)"
+    for bad in ("", "A &", "(A", "A ~ B", "A)"):
+        with pytest.raises(GobiError):
+            parse_function(bad)
+
+
+# --- Verilog ----------------------------------------------------------------------------
+
+def write_models(folder):
+    return [write_verilog(folder / f"{v['name']}.v", v["name"], v["ports"], v["functions"])
+            for v in CELLS["verilog"]]
+
+
+def test_verilog_read_by_yosys_and_icarus(tmp_path):
+    files = [p.name for p in write_models(tmp_path)]
+    rc, out = run(["yosys", "-p", f"read_verilog -noblackbox {' '.join(files)}; "
+                   "hierarchy -check; proc; ls"], tmp_path)
+    assert rc == 0, out
+    assert not re.search(r"warning|error", out, re.I), out
+    assert re.search(r"2 modules:\s+gobi_cs_1\s+gobi_tail_1", out), out
+    rc, out = run(["iverilog", "-g2012", "-Wall", "-o", "models.vvp", *files], tmp_path)
+    assert rc == 0 and out == "", out
+
+
+def test_verilog_simulates_its_function(tmp_path):
+    write_models(tmp_path)
+    (tmp_path / "tb.v").write_text("""\
+module tb;
+  reg in_, in_n;
+  wire out, out_n, vb, vb_ef, vcc, vee;
+  gobi_cs_1 dut (.OUT(out), .OUT_N(out_n), .IN(in_), .IN_N(in_n), .VB(vb), .VB_EF(vb_ef),
+                 .VCC(vcc), .VEE(vee));
+  initial begin
+    in_ = 0; in_n = 1; #1 $display("IN=%b OUT=%b OUT_N=%b", in_, out, out_n);
+    in_ = 1; in_n = 0; #1 $display("IN=%b OUT=%b OUT_N=%b", in_, out, out_n);
+    $finish;
+  end
+endmodule
+""")
+    rc, out = run(["iverilog", "-g2012", "-Wall", "-o", "tb.vvp", "tb.v", "gobi_cs_1.v"],
+                  tmp_path)
+    assert rc == 0 and out == "", out
+    rc, out = run(["vvp", "-n", "tb.vvp"], tmp_path)
+    assert rc == 0, out
+    assert "IN=0 OUT=0 OUT_N=1" in out and "IN=1 OUT=1 OUT_N=0" in out, out
+
+
+def test_verilog_text_and_ports_as_schematic(tmp_path):
+    cs, tail = (p.read_text() for p in write_models(tmp_path))
+    for text, name in ((cs, "gobi_cs_1"), (tail, "gobi_tail_1")):
+        assert text.startswith(f"// Generated by gobi_slice.verilog: behavioural model "
+                               f"of {name}.")
+        assert "Delays: none" in text and "specify" in text
+        header = re.search(rf"module {name} \((.*?)\);", text, re.S).group(1)
+        ports = tuple(re.findall(r"(?:input|output|inout) wire (\w+)", header))
+        assert ports == load_cell(name, root=ROOT).ports
+    assert "assign OUT = IN;\n  assign OUT_N = ~IN;\n" in cs
+    assert "inout wire VCC" in cs and "input wire VB," in cs
+    assert "has no logic" in tail and "assign" not in tail
+
+
+def test_verilog_refused(tmp_path):
+    out = tmp_path / "m.v"
+    cs = CELLS["verilog"][0]
+    cases = [
+        ({"OUT": "IN"}, cs["ports"], "output OUT_N has no function"),
+        ({"OUT": "IN", "OUT_N": "!NOPE"}, cs["ports"], "reads NOPE, which is no input"),
+        ({"IN": "IN_N", "OUT": "IN", "OUT_N": "!IN"}, cs["ports"], "'IN', which is no output"),
+        ({}, cs["ports"] + [["VB", "input"]], "port VB is listed twice"),
+        ({}, [["OUT", "out"]], "direction 'out' is not one of"),
+        ({}, [["wire", "input"]], "not a plain Verilog identifier"),
+    ]
+    for functions, ports, pattern in cases:
+        with pytest.raises(GobiError, match=pattern):
+            write_verilog(out, "gobi_cs_1", ports, functions)
+        assert not out.exists()
+
+
+def test_verilog_takes_the_lef_pin_table(tmp_path):
+    pins = {"OUT": {"direction": "OUTPUT", "use": "SIGNAL"},
+            "VB": {"direction": "INPUT", "use": "BIAS"},
+            "VB_EF": {"direction": "INPUT", "use": "BIAS"},
+            "VCC": {"direction": "INOUT", "use": "POWER"},
+            "VEE": {"direction": "INOUT", "use": "GROUND"}}
+    a = write_verilog(tmp_path / "a.v", "gobi_tail_1", pins, None)
+    b = write_models(tmp_path)[1]
+    assert a.read_bytes() == b.read_bytes()

@@ -1,0 +1,109 @@
+"""Build steps of the library, one view at a time (the Makefile runs them in parallel).
+
+    python3 -m gobi_slice.build gds CELL        build/gds/CELL.gds from cells/CELL/layout.py
+    python3 -m gobi_slice.build lef CELL        build/lef/CELL.lef from that GDS
+    python3 -m gobi_slice.build site            build/lef/gobi_slice_site.lef
+    python3 -m gobi_slice.build verilog CELL    build/verilog/CELL.v
+    python3 -m gobi_slice.build liberty CORNER  build/lib/gobi_slice_CORNER.lib (needs build/char/)
+
+Every step reads the cell's schematic first (sizes come from it), refuses bad input
+with the file and line, and writes its view atomically, so a failed step leaves none.
+"""
+
+import argparse
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+from gobi_slice import GobiError
+from gobi_slice.schematic import load_cell, check_kit
+
+KIT = "ihp-sg13g2"
+CELLS = ["gobi_tail_1", "gobi_cs_1"]
+
+
+def recipe(name, root="."):
+    path = Path(root) / "cells" / name / "layout.py"
+    if not path.is_file():
+        raise GobiError(f"cell {name} has no layout recipe", path=str(path))
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def gds(name, root=".", out=None, kit=KIT):
+    check_kit(kit)
+    cell = load_cell(name, root)
+    mod = recipe(name, root)
+    out = Path(out or Path(root) / "build" / "gds" / f"{name}.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if "root" in mod.build.__code__.co_varnames:
+        mod.build(cell, str(out), root=root)
+    else:
+        mod.build(cell, str(out))
+    return out
+
+
+def lef(name, root="."):
+    from gobi_slice.lef import write_lef
+    load_cell(name, root)
+    mod = recipe(name, root)
+    src = Path(root) / "build" / "gds" / f"{name}.gds"
+    out = Path(root) / "build" / "lef" / f"{name}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_lef(str(src), name, mod.PINS, str(out))
+    return out
+
+
+def site(root="."):
+    from gobi_slice.lef import write_site_lef
+    out = Path(root) / "build" / "lef" / "gobi_slice_site.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_site_lef(str(out))
+    return out
+
+
+def verilog(name, root="."):
+    from gobi_slice.verilog import write_verilog
+    cell = load_cell(name, root)
+    mod = recipe(name, root)
+    if list(mod.PINS) != list(cell.ports):
+        raise GobiError(f"{name}: the recipe's PINS {list(mod.PINS)} are not the schematic's ports {list(cell.ports)}",
+                        path=cell.path)
+    out = Path(root) / "build" / "verilog" / f"{name}.v"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_verilog(str(out), name, mod.PINS, getattr(mod, "FUNCTIONS", {}))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m gobi_slice.build")
+    ap.add_argument("step", choices=["gds", "lef", "site", "verilog", "liberty"])
+    ap.add_argument("name", nargs="?")
+    ap.add_argument("--root", default=".")
+    ap.add_argument("--kit", default=KIT)
+    a = ap.parse_args(argv)
+    try:
+        if a.step == "site":
+            print(site(a.root))
+        elif a.name is None:
+            raise GobiError(f"step {a.step} needs a cell or corner name")
+        elif a.step == "gds":
+            print(gds(a.name, a.root, kit=a.kit))
+        elif a.step == "lef":
+            print(lef(a.name, a.root))
+        elif a.step == "verilog":
+            print(verilog(a.name, a.root))
+        elif a.step == "liberty":
+            from gobi_slice.characterise import liberty
+            print(liberty(a.name, a.root))
+    except GobiError as e:
+        print(f"build: ERROR {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,6 +17,7 @@
 Vcc vcc 0 {vdd}
 Vee vee 0 0
 Iref vcc vb 250u
+.nodeset v(vb)=0.95
 Xref vb vb vbef vcc vee gobi_tail_1
 Vbef vbef 0 0
 * ladder top
@@ -39,7 +40,7 @@ alterparam ktap = 1
 reset
 op
 let tail_ua = i(vdee)*1e6
-let tail_err_pct = abs(tail_ua - 250)/250*100
+let tail_err_pct = abs(tail_ua - 335)/335*100
 print tail_ua tail_err_pct
 tran 0.5p 1.2n
 meas tran vhi find v(out) at=650p
@@ -69,7 +70,7 @@ alterparam ktap = 15
 reset
 op
 let tail_ua = i(vdee)*1e6
-let tail_err_pct = abs(tail_ua - 250)/250*100
+let tail_err_pct = abs(tail_ua - 335)/335*100
 print tail_ua tail_err_pct
 tran 0.5p 1.2n
 meas tran vhi find v(out) at=650p

@@ -1,6 +1,6 @@
 """Layout recipe of gobi_cs_1: current-switch comparator.
 
-Row (x, um): gobi_tail_1 | RA | XCA | XA1 XB1 XB2 XA2 XA3 XB3 XB4 XA4 | XCB | RB
+Row (x, um): gobi_tail_1 | RA | XBX | XCA | XA1 XB1 XB2 XA2 XA3 XB3 XB4 XA4 | XCB | XBY | RB
 The eight input npn13G2 sit in common centroid (A and B both centred on the row's
 middle); the cascodes XCA, XCB are turned by 180 degrees so that their bases meet VCC
 above and their collectors meet the output bars below.
@@ -10,6 +10,8 @@ above and their collectors meet the output bars below.
                 B -> xb bus (Metal3, y 12.85) <- XCB emitter
     cascodes:   base -> VCC rail; collector -> OUT_N (XCA) / OUT (XCB) bar (Metal2, y 3.5)
     loads:      RA, RB rppd from the output bars to VCC
+    bleeds:     XBX (xa) and XBY (xb) rhigh, one bend, contacts below: one to VEE,
+                the other up a Metal1 strap beside the resistor to its bus
 """
 
 from gobi_slice import floorplan as fp
@@ -20,9 +22,10 @@ NAME = "gobi_cs_1"
 ROW = ["XA1", "XB1", "XB2", "XA2", "XA3", "XB3", "XB4", "XA4"]
 TAIL_W = 9.6                      # gobi_tail_1's width
 RA_X = 10.54                      # rppd body left edges
-XCA_X = 15.84
-RB_X = 83.5
-WIDTH = 85.44                     # 178 sites
+XCA_X = 18.72
+BX_X, BY_DX, BLEED_Y = 13.1, 4.2, 5.0   # bleed resistors: XBX at x 13.1, XBY 4.2 um right of XCB
+RB_X = 88.48
+WIDTH = 90.24                     # 188 sites
 RES_Y = 9.5
 IN_Y, IN_N_Y, OUT_Y = 3.15, 3.85, 3.5
 TAIL_BUS_Y, XA_Y, XB_Y = 10.5, 12.15, 12.85
@@ -75,11 +78,26 @@ def build(cell, out, root="."):
         cv.via(cx + 0.55, OUT_Y)
     e = q["XCA"].emitter_m2()
     cv.vstrap("Metal2", XCA_X, e.top - 0.1, XA_Y + 0.15, w=0.6)
-    cv.hstrap("Metal2", XA_Y, XCA_X - 0.3, max(a_x) + 0.8, w=0.3)
+    cv.hstrap("Metal2", XA_Y, BX_X + 1.7, max(a_x) + 0.8, w=0.3)
     e = q["XCB"].emitter_m2()
     cv.vstrap("Metal2", xs["XCB"], e.top - 0.1, XB_Y + 0.2, w=0.6)
     cv.via(xs["XCB"], XB_Y, "Metal2", "Metal3")
-    cv.hstrap("Metal3", XB_Y, min(b_x) + 0.35, xs["XCB"] + 0.2)
+    by_x = xs["XCB"] + BY_DX
+    cv.hstrap("Metal3", XB_Y, min(b_x) + 0.35, by_x - 0.3)
+
+    # bleeds: XBX contact 1 -> VEE, 2 -> strap up to xa; XBY contact 1 -> strap up to xb, 2 -> VEE
+    rx = cv.place(device(cv, cell, "XBX"), BX_X, BLEED_Y)
+    t1, t2 = rx.term("1"), rx.term("2")
+    cv.box("Metal1", t1.left, fp.VEE_RAIL[1] - 0.25, t1.right, t1.top)
+    cv.box("Metal1", t2.left, t2.bottom, BX_X + 2.1, t2.top)
+    cv.box("Metal1", BX_X + 1.7, t2.bottom, BX_X + 2.1, XA_Y + 0.2)
+    cv.via(BX_X + 1.9, XA_Y)
+    ry = cv.place(device(cv, cell, "XBY"), by_x, BLEED_Y)
+    t1, t2 = ry.term("1"), ry.term("2")
+    cv.box("Metal1", t2.left, fp.VEE_RAIL[1] - 0.25, t2.right, t2.top)
+    cv.box("Metal1", by_x - 0.7, t1.bottom, t1.right, t1.top)
+    cv.box("Metal1", by_x - 0.7, t1.bottom, by_x - 0.3, XB_Y + 0.2)
+    cv.via(by_x - 0.5, XB_Y, "Metal1", "Metal3")
 
     # loads and output bars
     for rname, rx, port, cname in (("XRA", RA_X, "OUT_N", "XCA"), ("XRB", RB_X, "OUT", "XCB")):

@@ -1,0 +1,76 @@
+# gobi-slice: build the library from source, test it, sign it off.
+#   make          build every view into build/ and install the committed ones
+#                 (cells/NAME/NAME.lef, cells/NAME/NAME.v, lib/*.lib, lib/gobi_slice_site.lef)
+#   make check    the tests, the device gallery, and `signoff run signoff/gobi.toml`
+# Independent jobs run in parallel, as many as there are cores; every tool run
+# writes under build/, in a folder of its own.
+
+NPROC   := $(shell nproc 2>/dev/null || echo 2)
+MAKEFLAGS += -j$(NPROC) --no-print-directory
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CELLS   := gobi_tail_1 gobi_cs_1
+CORNERS := tt ss
+BUILD   := $(PYTHON) -m gobi_slice.build
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef) build/lef/gobi_slice_site.lef
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+EXTRACT  := $(CELLS:%=build/extracted/%.spice)
+CHAR     := $(CORNERS:%=build/char/%.done)
+LIBERTY  := $(CORNERS:%=build/lib/gobi_slice_%.lib)
+SRC      := $(wildcard gobi_slice/*.py) signoff/gobi.toml
+
+.PHONY: all views install check test gallery signoff clean
+all: install
+
+views: $(GDS) $(LEF) $(VERILOG) $(LIBERTY)
+
+# One set of rules a cell. gobi_cs_1 draws gobi_tail_1's recipe inside it.
+define CELL_RULES
+build/gds/$(1).gds: cells/$(1)/layout.py cells/$(1)/$(1).spice cells/gobi_tail_1/layout.py cells/gobi_tail_1/gobi_tail_1.spice $(SRC)
+	$$(BUILD) gds $(1)
+build/lef/$(1).lef: build/gds/$(1).gds gobi_slice/lef.py
+	$$(BUILD) lef $(1)
+build/verilog/$(1).v: cells/$(1)/layout.py cells/$(1)/$(1).spice gobi_slice/verilog.py
+	$$(BUILD) verilog $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+build/lef/gobi_slice_site.lef: gobi_slice/floorplan.py gobi_slice/lef.py
+	$(BUILD) site
+
+# signoff extract gives the only netlists that are characterised.
+build/extracted/.done: $(GDS) $(LEF)
+	$(SIGNOFF) extract signoff/gobi.toml $(CELLS)
+	touch $@
+$(EXTRACT): build/extracted/.done
+
+build/char/%.done: build/extracted/.done gobi_slice/characterise.py
+	$(PYTHON) -m gobi_slice.characterise $* $(CELLS)
+	touch $@
+
+build/lib/gobi_slice_%.lib: build/char/%.done gobi_slice/liberty.py
+	$(BUILD) liberty $*
+
+install: views
+	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	cp build/lef/gobi_slice_site.lef lib/gobi_slice_site.lef
+	for k in $(CORNERS); do cp build/lib/gobi_slice_$$k.lib lib/gobi_slice_$$k.lib; done
+
+check: test gallery signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+gallery:
+	$(PYTHON) -m gobi_slice.gallery --out build/gallery
+
+# signoff's last line decides: SIGNOFF PASS is signed off; SIGNOFF OPEN means every
+# failure is a row of signoff/pending. FAIL and ERROR stop here.
+signoff: views
+	$(SIGNOFF) run signoff/gobi.toml 2>&1 | tee build/signoff.out; \
+	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

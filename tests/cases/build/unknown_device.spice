@@ -1,0 +1,5 @@
+* a tail whose emitter resistor names a device the kit does not have
+.subckt gobi_tail_1 OUT VB VB_EF VCC VEE
+XQ1 OUT VB e1 VEE npn13G2 Nx=1
+XRE e1 VEE VEE rfoo w=1u l=2.27u b=0 ; error here
+.ends gobi_tail_1

@@ -1,0 +1,64 @@
+# gobi-slice
+
+Pitch-matched SiGe HBT current-mode-logic (CML) cells for IHP SG13G2, the Python tool
+that draws them (`gobi_slice`), and their characterisation. The cells are meant for the
+quantizer of a 4-bit flash ADC: a differential emitter follower drives a resistor ladder
+whose taps carry the comparison, feeding 15 slices of comparator and master-slave latch
+(the architecture of *A 4 bit 10 GS/s Flash ADC frontend in SiGe technology with very
+low power consumption*, Ritter and Möller, Sections II and III).
+
+Built so far: `gobi_tail_1` (tail current source) and `gobi_cs_1` (current-switch
+comparator). Every other cell of the plan, and every figure not met yet, is a row of
+`signoff/pending`.
+
+## Two commands
+
+    make          # builds the library from source into build/ and installs the committed views
+    make check    # runs the tests, the device gallery and `signoff run signoff/gobi.toml`
+
+`make` draws each cell from its schematic and layout recipe (`build/gds/`), writes its
+LEF and Verilog, extracts it with `signoff extract`, characterises the extracted
+netlist in ngspice and writes the Liberty file per corner (`lib/gobi_slice_tt.lib`,
+`lib/gobi_slice_ss.lib`). On a fresh machine `bash .ci/run` does the set-up too: it
+makes a venv, installs the package and pytest into it, and calls `make check`.
+
+## Tools it needs
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (models, KLayout technology and PCells,
+  DRC and Magic set-up).
+- ngspice, Magic 8.3, Netgen, KLayout (the `klayout` Python module), OpenSTA, Yosys,
+  Icarus Verilog, OpenROAD.
+- **`signoff`**, the machine's sign-off command. It judges what this project builds:
+  DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the
+  specification's rows, rebuilt views and faults. Its last line decides: only
+  **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that every failure is a row of
+  `signoff/pending`, which CI prints; FAIL and ERROR fail CI.
+
+## Layout
+
+    cells/NAME/NAME.spice     hand-written schematic (sizes come from here)
+    cells/NAME/layout.py      layout recipe (klayout.db)
+    cells/NAME/NAME.lef, .v   generated views (committed; signoff's `rebuilt` holds them equal)
+    cells/NAME/datasheet.md   measured figures, each naming its run
+    lib/                      Liberty per corner and the site LEF (generated, committed)
+    benches/                  ngspice decks that signoff runs as [[bench]]
+    signoff/gobi.toml         sign-off configuration; includes the locked gobi.limits.toml
+    signoff/pending           every unmet row, unbuilt cell and fault of the brief
+    gobi_slice/               the tool: schematic reader, device paths, drawing, views, VCE
+    tests/                    pytest; inputs in tests/cases/, files from elsewhere in tests/fixtures/
+    docs/                     devices, floorplan, headroom, review table, CI budget
+
+## Device paths
+
+Magic 8.3's device generators are the first path and klayout.db with the kit's SG13_dev
+PCells the fallback; the device gallery (`make gallery`, `python3 -m gobi_slice.gallery`)
+draws each kind at the sizes used both ways and runs the kit's DRC and LVS on each.
+Every kind took the PCell path (run of 2026-12-22; details in `docs/devices.md`):
+
+| device | path | why not Magic's generator |
+|---|---|---|
+| npn13G2 | SG13_dev PCell | its GDS fails CntB.g/h1, NBL.a/b/e/f, nSDB.c/e, and the kit's LVS finds no npn13G2 in it |
+| rppd | SG13_dev PCell | no EXTBlock (111/0): neither the kit's LVS nor Magic finds an rppd |
+| rhigh | SG13_dev PCell | no EXTBlock; M1.d at w = 0.5 um |
+| rsil | SG13_dev PCell | M1.d at w = 0.5 um |
+| ptap1, ntap1 | SG13_dev PCell | Magic has no generator; its substrate contact has no Substrate layer or label |

@@ -1,0 +1,41 @@
+# Review table
+
+One row per finding of the plan's design review (R1 to R11), naming the test or run that
+covers it now, or saying plainly that none does yet. Below it, the cases of the second
+review of the plan (filed as an issue), each with what was run.
+
+| finding | covered by | state |
+|---|---|---|
+| R1 comparator off-side VCE | bench `cs` on the extracted gobi_cs_1, at taps 1 and 15 with a full-scale DC sweep, vdd 2.5 and 2.625 V at tt and ss; row `cs_vce` | met: largest VCE 1.01 V (run of 2026-12-22, `signoff run signoff/gobi.toml`). The comparator uses a cascode with its bases on VCC, not a common-mode drop: the input pair's VCE is held near one VBE and the outputs keep VCC-referred levels (docs/headroom.md) |
+| R2 EF and clock-buffer sink VCE | none yet | gobi_ef_1 and gobi_ckbuf_1 are not built; their sinks will sit on the reserved VB_EF track (second review, case 1) |
+| R3 two end cells for the column | none yet | gobi_end_top, gobi_end_bot not built (pending) |
+| R4 TIS-latch at 2.5 V; study points drawn | none yet | latches not built (pending) |
+| R5 figures the extracted netlist does not hold | none yet | gobi_tap and the columns with `parasitics = "rc"` not built; node C for the RC bound not run (pending) |
+| R6 comparator offset | the layout: four npn13G2 a side in common centroid (cells/gobi_cs_1/layout.py); no run yet | bench `cs_offset` (30 samples) comes with the latch issue; `gobi:spec:cs_offset` is pending |
+| R7 a fault's function check can crash | none yet | the faults come with the latches (pending) |
+| R8 column bench cost | none yet | the column is not built (pending) |
+| R9 sequential characterisation cost | none yet | the characteriser's arcs are not written; today it measures pin capacitance and static power only |
+| R10 abutment cost | `signoff run --only abutment`, timed in docs/ci-budget.md | one DRC of the junction array |
+| R11 column power against its budget | none yet | `plan:budget:column_power` is pending; gobi_cs_1 alone draws 335 uA (datasheet) |
+
+## Second review of the plan (cases 1 to 5)
+
+1. **One VB line cannot give the EF sinks a larger emitter drop.** Held for the plan.
+   Run: `tests/test_review_cases.py` simulates an npn13G2 follower with its base at VCC,
+   sunk by gobi_tail_1 on the tails' own VB, at 2.625 V: the sink's VCE is 1.641 V at tt
+   and 1.667 V at ss (ngspice, 2026-12-22), above the 1.6 V row. Fixed in the floorplan:
+   every row cell now carries a second Metal3 bias track, VB_EF, beside VB. The sinks
+   and gobi_bias's second output are not built; the rule is in their pending rows.
+2. **The column bench forces the taps it should measure.** Held for the plan (by
+   reading; the column is not built, so nothing was simulated). The rule is on the
+   pending list as `plan:case2:column_unforced`.
+3. **A column that never switches has zero bubbles.** Held for the plan (by reading;
+   not built). Pending as `plan:case3:column_codes`.
+4. **The comparator's output level takes away the master's clock-pair headroom.**
+   Held for the plan's common-mode-drop comparator; gobi_cs_1 was built with a cascode
+   instead, so its outputs are VCC-referred: the cs bench's extracted runs give a high
+   level of about VCC - 30 mV (the bleed current in the load) and a low level about
+   170 mV below it. The latches' rows at both ends of that range are pending as
+   `plan:case4:latch_levels`.
+5. **gobi_bias is never measured driving the column.** Held for the plan (by reading;
+   not built). Pending as `plan:case5:bias_load`.

@@ -35,9 +35,11 @@ import klayout.db as db
 from . import GobiError
 from .util import atomic_write
 
-SITE_NAME = "gobi_slice"
-SITE_WIDTH = 480        # nm, the site: 0.48 x 15.12 um
-SITE_HEIGHT = 15120
+from gobi_slice import floorplan as _fp
+
+SITE_NAME = _fp.SITE
+SITE_WIDTH = round(_fp.SITE_W * 1000)     # nm, from gobi_slice.floorplan
+SITE_HEIGHT = round(_fp.PITCH * 1000)
 DBU = 0.001             # um per database unit; all coordinates below are in nm
 
 BOUNDARY = (189, 0)     # prBoundary

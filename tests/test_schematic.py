@@ -241,8 +241,8 @@ def _kit_json():
     root = os.environ.get("PDK_ROOT")
     path = Path(root or "/nonexistent") / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" \
         / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    if not path.is_file():
-        pytest.skip(f"no kit JSON at {path}")
+    # no kit, no comparison: that is a failure, not a skip
+    assert path.is_file(), f"no kit JSON at {path}"
     return json.loads(path.read_text())
 
 

@@ -242,8 +242,7 @@ def test_site_lef(tmp_path):
 
 
 def test_site_is_the_floorplan_s():
-    # gobi_slice.floorplan is another module's work, not yet in every checkout
-    fp = pytest.importorskip("gobi_slice.floorplan")
+    from gobi_slice import floorplan as fp
     from gobi_slice import lef
     assert (lef.SITE_NAME, lef.SITE_WIDTH, lef.SITE_HEIGHT) == \
         (fp.SITE, round(fp.SITE_W * 1000), round(fp.PITCH * 1000))

@@ -64,6 +64,7 @@ print delay_ps
 let delay_ps = (tupn - 705p)*1e12
 print delay_ps
 write cs.raw
+reset
 dc vin -0.25 0.25 5m
 write cs.raw
 alterparam ktap = 15
@@ -94,6 +95,7 @@ print delay_ps
 let delay_ps = (tupn - 705p)*1e12
 print delay_ps
 write cs.raw
+reset
 dc vin -0.25 0.25 5m
 write cs.raw
 .endc

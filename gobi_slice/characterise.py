@@ -1,0 +1,967 @@
+"""The characteriser, first part: pin capacitance and static power of each cell, measured
+by ngspice on its extracted netlist (build/extracted/CELL.spice), and the Liberty file
+of a corner assembled from those figures.
+
+    python3 -m gobi_slice.characterise CORNER [CELL ...] [-j N] [--level NAME=VALUE]
+                                       [--root DIR] [--char-dir DIR]
+
+runs every measurement of the cells (all of gobi_slice.build.CELLS if none is named) in
+a process pool and prints the ngspice run count and CPU time per cell;
+`python3 -m gobi_slice.build liberty CORNER` then calls liberty() below.
+
+The bench (one deck per ngspice run, written by this module):
+- the kit's corner models (.lib lines in signoff's own form, the sections from
+  signoff/gobi.limits.toml), `.option seed=1`, `.temp`, `.param vdd`, and
+  `set num_threads=1` in the control block; a copy of the kit's .spiceinit (it loads
+  the OSDI models, r3_cmc for rppd) in the run folder, and ngspice run with
+  PDK=ihp-sg13g2;
+- the DUT: the extracted subckt, its ports taken from the netlist's `.subckt` line;
+- VCC on its own source at vdd, VEE on its own 0 V source, so that their currents are
+  the DUT's alone;
+- VB from the bias reference: `Iref` (250 uA) into a diode-connected gobi_tail_1 from
+  build/extracted/gobi_tail_1.spice, on its own VCC source; the DUT's VB hangs on it
+  through a 0 V source that measures the DUT's VB current. VB_EF (reserved, unused in
+  these cells) sits on its own source at level vb_ef (0 V);
+- signal inputs: a pin X and its complement X_N are a pair, legal only complementary,
+  at vdd + in_high and vdd + in_low (levels below); outputs of a cell with logic are left
+  open (no load); outputs of a cell without logic (gobi_tail_1) are held at
+  held_output volts by a source.
+
+pin_capacitance, charge over swing:
+- a signal pin P (with its complement Q ramping the other way) first falls high -> low
+  (a preconditioning edge), settles for `settle`, then rises low -> high over `ramp`.
+  The measured edge is that rise, so it starts from the state the cell is in one
+  settling window after the opposite edge, as in use, not from the DC operating point:
+  a node that settles slowly would otherwise carry into the edge charge that it never
+  holds in use. (On gobi_cs_1's netlist before its bleeds, the off cascode's emitter
+  crept toward its DC level for over a nanosecond; a first edge from DC, in a scratch
+  run with a 320 ps window, gave IN 40.5 fF, against 37.4 fF after the preconditioning
+  edge.)
+  Q = -(integral of the source's branch current from the start of the rise to
+  rise + settle); the DC current is taken from operating points at the two levels
+  (the low-level current up to the ramp's midpoint, the high-level one after it, i.e.
+  the trapezoid over the ramp) and its charge subtracted; C = Q / dV. The complement's
+  figure is its own source's charge over its own (negative) swing. The charge still flowing
+  at the end of the window is not counted; its current times the window length is
+  recorded as `residual_fc`, and a residual above max_residual of the charge is an
+  error (the window did not settle).
+- a bias pin (VB, VB_EF) gets a step of -bias_step -> +bias_step around its operating
+  value from the DC operating point: VB's value from the bias reference found in a first
+  ngspice run (op), the step then driven by a voltage source in a second run; VB_EF's is
+  level vb_ef (0 V). The window and the DC subtraction are as above, starting from that DC point.
+  Inputs are in the cell's first legal state.
+  The figures include what the bench includes: the pin's share of wiring capacitance
+  to every other net (to a complement moving the other way, twice), the devices'
+  junction and diffusion charge, and the large-signal Miller charge through the
+  outputs' and internal nodes' swing.
+
+static_power: one operating point per legal input state (gobi_cs_1: IN high / IN_N low
+and the swap; gobi_tail_1: its one state, OUT held). The cell's static power is what its
+VCC pin draws: vdd x I(VCC). The bias reference (Iref and its replica, shared along a
+row, part of gobi_bias) is not counted; neither are the powers delivered into the cell's
+signal, bias and held-output pins, which are recorded per state as `pin_power_uw`
+(their source is another cell's VCC, where that cell's own figure counts it).
+Liberty's cell_leakage_power is the mean over the legal states.
+
+Each ngspice run has its own folder, build/char/CORNER/runs/CELL/NAME/ (deck.sp, the
+.spiceinit copy, ngspice.log), emptied before the run. Every measurement merges its
+record into build/char/CORNER/CELL.json (under a lock file beside it, written with
+gobi_slice.util.atomic_write), with the figures, the run folders, the ngspice command
+and the run's CPU time. A record of another netlist,
+another model set or other levels is dropped, not mixed in.
+
+Any run that cannot give its figure raises GobiError: a missing netlist or kit file, a
+nonzero ngspice exit, an `Error` line from ngspice, a figure it did not print, a
+figure line that does not read as `gobi_NAME = number`, an unsettled window.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import fcntl
+import hashlib
+import itertools
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from gobi_slice import GobiError
+from gobi_slice.util import atomic_write
+
+__all__ = ["DEFAULT_LEVELS", "DEFAULT_TIMING", "corner_setup", "cell_pins",
+           "legal_states", "pin_capacitance", "static_power", "characterise",
+           "liberty", "run_ngspice", "read_figures", "main"]
+
+MODULE = "gobi_slice.characterise"
+KIT = "ihp-sg13g2"
+REPLICA = "gobi_tail_1"
+# The kit's corner files and the corner key that selects each one's section.
+MODEL_FILES = [("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"),
+               ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap"),
+               ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio")]
+
+# Levels. Signal levels are in V from vdd, held_output and vb_ef in V from VEE,
+# bias_step in V, iref in A. A cell's [[cell]] table in signoff/gobi.toml may state its
+# inputs' levels (`levels = {IN = ["vdd - 1.05", "vdd - 0.85"], ...}`) and VB_EF's
+# value (`bias = {VB_EF = "0"}`); config_levels reads them over these defaults, and a
+# caller's own levels go over both.
+DEFAULT_LEVELS = {
+    "in_low": -1.05,
+    "in_high": -0.85,
+    "held_output": 1.0,
+    "vb_ef": 0.0,
+    "bias_step": 0.010,
+    "iref": 250e-6,
+}
+# Transient timing in s: hold before the first edge, signal and bias ramps, settling
+# window after each edge, print step and largest time step (so the run's step count is
+# bounded by window / max_step). max_residual is a fraction of the pin's charge.
+DEFAULT_TIMING = {
+    "hold": 20e-12,
+    "ramp": 20e-12,
+    "bias_ramp": 10e-12,
+    "settle": 200e-12,
+    "step": 0.1e-12,
+    "max_step": 0.5e-12,
+    "max_residual": 0.05,
+}
+# A run still going after this is killed and fails (a guard, not a search bound).
+NGSPICE_TIMEOUT_S = 3600
+
+_FIGURE = re.compile(r"^gobi_([a-z0-9_]+) = (\S+)$")
+
+
+# --- kit and corners --------------------------------------------------------------------
+
+def _kit_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GobiError("PDK_ROOT is not set: the kit's models and .spiceinit are under "
+                        "$PDK_ROOT/ihp-sg13g2")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise GobiError("the kit is not there", path=str(kit))
+    return kit
+
+
+def _lib_sections(path):
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise GobiError(f"cannot read the kit's corner file: {e.strerror}", path=str(path))
+    found = re.finditer(r"^\s*\.lib\s+(\S+)", text, re.I | re.M)
+    return {m.group(1).lower() for m in found}
+
+
+def corner_setup(corner, root="."):
+    """The corner's name, vdd, temp and model lines, from signoff/gobi.limits.toml.
+
+    process tt/ss selects mos_<p> and dio_<p>; res, cap and hbt default to typ, and
+    `res = "wcs"` selects res_wcs. Every section is looked up in its kit file, and vdd
+    and temp must agree with gobi_slice.liberty.CORNERS (the Liberty header's values).
+    """
+    from gobi_slice.liberty import CORNERS
+    path = Path(root) / "signoff" / "gobi.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())
+    except OSError as e:
+        raise GobiError(f"cannot read the corners: {e.strerror}", path=str(path))
+    except tomllib.TOMLDecodeError as e:
+        raise GobiError(f"not TOML: {e}", path=str(path))
+    found = [c for c in limits.get("corner", []) if c.get("name") == corner]
+    if len(found) != 1:
+        raise GobiError(f"corner {corner!r}: {len(found)} [[corner]] tables of that name",
+                        path=str(path))
+    c = found[0]
+    for key in ("vdd", "temp", "process"):
+        if key not in c:
+            raise GobiError(f"corner {corner}: no {key}", path=str(path))
+    lib = CORNERS.get(corner)
+    if lib is None or lib["vdd"] != c["vdd"] or lib["temp"] != c["temp"]:
+        raise GobiError(f"corner {corner}: {c['vdd']} V, {c['temp']} C here but "
+                        f"gobi_slice.liberty.CORNERS has {lib}", path=str(path))
+    models = _kit_dir() / "libs.tech" / "ngspice" / "models"
+    proc = str(c["process"])
+    pick = {"mos": f"mos_{proc}", "dio": f"dio_{proc}"}
+    for key in ("res", "cap", "hbt"):
+        pick[key] = f"{key}_{c.get(key, 'typ')}"
+    lines = []
+    for fname, key in MODEL_FILES:
+        f = models / fname
+        if pick[key].lower() not in _lib_sections(f):
+            raise GobiError(f"corner {corner}: no section {pick[key]}", path=str(f))
+        lines.append(f".lib {f} {pick[key]}")
+    return {"name": corner, "vdd": c["vdd"], "temp": c["temp"], "models": lines}
+
+
+_VDD_REL = re.compile(r"^\s*vdd\s*([+-])\s*([0-9]*\.?[0-9]+)\s*$")
+
+
+def config_levels(cell, root="."):
+    """The levels signoff/gobi.toml states for `cell`, as a dict of DEFAULT_LEVELS keys
+    ({} if the file or the cell's table states none). Its signal inputs must all have
+    the same two levels, each written `vdd - X` or `vdd + X`."""
+    path = Path(root) / "signoff" / "gobi.toml"
+    if not path.is_file():
+        return {}
+    try:
+        conf = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise GobiError(f"not TOML: {e}", path=str(path))
+    tables = [c for c in conf.get("cell", []) if c.get("name") == cell]
+    if len(tables) > 1:
+        raise GobiError(f"{len(tables)} [[cell]] tables name {cell}", path=str(path))
+    if not tables:
+        return {}
+    t, out = tables[0], {}
+    pins = cell_pins(cell, root)
+    pairs = set()
+    for pin in pins["signal_inputs"]:
+        lv = (t.get("levels") or {}).get(pin)
+        if lv is None:
+            continue
+        if not isinstance(lv, list) or len(lv) != 2:
+            raise GobiError(f"{cell}: levels of {pin}: {lv!r} is not two levels",
+                            path=str(path))
+        rel = []
+        for text in lv:
+            m = _VDD_REL.match(str(text))
+            if not m:
+                raise GobiError(f"{cell}: level {text!r} of {pin} is not `vdd - X` or "
+                                f"`vdd + X`", path=str(path))
+            rel.append(float(m.group(2)) * (1 if m.group(1) == "+" else -1))
+        pairs.add((min(rel), max(rel)))
+    if len(pairs) > 1:
+        raise GobiError(f"{cell}: its inputs have different levels {sorted(pairs)}; the "
+                        f"characteriser drives one pair of levels", path=str(path))
+    if pairs:
+        out["in_low"], out["in_high"] = pairs.pop()
+    vbef = (t.get("bias") or {}).get("VB_EF")
+    if vbef is not None:
+        try:
+            out["vb_ef"] = float(vbef)
+        except ValueError:
+            raise GobiError(f"{cell}: bias VB_EF = {vbef!r} is no voltage",
+                            path=str(path)) from None
+    return out
+
+
+# --- cells ------------------------------------------------------------------------------
+
+def _recipe(cell, root):
+    from gobi_slice.build import recipe
+    return recipe(cell, root)
+
+
+def cell_pins(cell, root="."):
+    """The cell's pins from cells/CELL/layout.py: a dict of lists
+    {signal_inputs, pairs, bias, outputs, power, ground} and its FUNCTIONS."""
+    mod = _recipe(cell, root)
+    pins = dict(mod.PINS)
+    out = {"signal_inputs": [], "pairs": [], "bias": [], "outputs": [], "power": [],
+           "ground": [], "order": list(pins)}
+    for name, p in pins.items():
+        d, use = p.get("direction", "").upper(), p.get("use", "").upper()
+        if use == "POWER":
+            out["power"].append(name)
+        elif use == "GROUND":
+            out["ground"].append(name)
+        elif use == "BIAS":
+            out["bias"].append(name)
+        elif d == "INPUT":
+            out["signal_inputs"].append(name)
+        elif d == "OUTPUT":
+            out["outputs"].append(name)
+        else:
+            raise GobiError(f"{cell}: pin {name}: direction {d!r}, use {use!r} is not "
+                            f"one the characteriser knows")
+    if len(out["power"]) != 1 or len(out["ground"]) != 1:
+        raise GobiError(f"{cell}: needs one POWER and one GROUND pin, has "
+                        f"{out['power']} and {out['ground']}")
+    ins = out["signal_inputs"]
+    for name in ins:
+        if name + "_N" in ins:
+            out["pairs"].append((name, name + "_N"))
+        elif not (name.endswith("_N") and name[:-2] in ins):
+            out["pairs"].append((name, None))
+    out["functions"] = dict(getattr(mod, "FUNCTIONS", {}) or {})
+    return out
+
+
+def legal_states(pins):
+    """The legal input states: every pair high or low (its complement the other way).
+    A list of dicts pin -> 'high' | 'low'; one empty state for a cell without inputs."""
+    states = []
+    for combo in itertools.product(("high", "low"), repeat=len(pins["pairs"])):
+        st = {}
+        for (p, q), lvl in zip(pins["pairs"], combo):
+            st[p] = lvl
+            if q:
+                st[q] = "low" if lvl == "high" else "high"
+        states.append(st)
+    return states
+
+
+def _state_name(state):
+    return ",".join(f"{p}={v}" for p, v in state.items()) or "only"
+
+
+def _subckt_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise GobiError(f"no extracted netlist of {cell} (run `signoff extract "
+                        f"signoff/gobi.toml {cell}`)", path=str(path))
+    lines = path.read_text(errors="replace").splitlines()
+    for no, text in enumerate(lines, 1):
+        words = text.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[no:]:
+                if more.lstrip().startswith("+"):
+                    ports += more.lstrip()[1:].split()
+                else:
+                    break
+            ports = [w for w in ports if "=" not in w]
+            if not ports:
+                raise GobiError(f".subckt {cell} has no ports", path=str(path), line=no)
+            return ports
+    raise GobiError(f"no `.subckt {cell}` line", path=str(path))
+
+
+def _sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# --- ngspice ----------------------------------------------------------------------------
+
+def _num(x):
+    return format(float(x), ".12g")
+
+
+def _z(x):
+    """x with -0.0 written as 0.0."""
+    return x + 0.0
+
+
+def read_figures(text, names, where=None):
+    """The `gobi_NAME = number` lines of an ngspice output as {NAME: float}.
+
+    Every name in `names` must be printed once, as a number. An `Error` line, a
+    `gobi_` line that does not read, a name printed twice or not at all raises GobiError
+    naming `where` (the run's log).
+    """
+    got, errors = {}, []
+    for no, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if re.match(r"^error\b", s, re.I) or "simulation interrupted" in s.lower():
+            errors.append(f"line {no}: {s}")
+            continue
+        if not s.lower().startswith("gobi_"):
+            continue
+        m = _FIGURE.match(s)
+        if not m:
+            raise GobiError(f"unparsed figure line: {s!r}", path=where, line=no)
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise GobiError(f"figure {m.group(1)}: {m.group(2)!r} is no number",
+                            path=where, line=no) from None
+        if m.group(1) in got:
+            raise GobiError(f"figure {m.group(1)} printed twice", path=where, line=no)
+        got[m.group(1)] = value
+    if errors:
+        raise GobiError("ngspice reported an error: " + "; ".join(errors[:5]), path=where)
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise GobiError(f"ngspice printed nothing for {', '.join(missing)}", path=where)
+    return got
+
+
+def run_ngspice(deck_text, run_dir, names):
+    """Run one deck in a fresh `run_dir` (deck.sp, the kit's .spiceinit, ngspice.log)
+    and return (figures, info): figures as read_figures, info with the run folder, the
+    command and the run's CPU time (user + system of the ngspice process, in s)."""
+    if shutil.which("ngspice") is None:
+        raise GobiError("ngspice is not on PATH")
+    spiceinit = _kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise GobiError("the kit's .spiceinit is not there", path=str(spiceinit))
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    (run_dir / "deck.sp").write_text(deck_text)
+    cmd = ["ngspice", "-b", "deck.sp"]
+    env = dict(os.environ, PDK=KIT)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        run = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True,
+                             timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise GobiError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s and was stopped",
+                        path=str(run_dir / "deck.sp")) from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = run_dir / "ngspice.log"
+    log.write_text(run.stdout + "\n--- stderr ---\n" + run.stderr)
+    if run.returncode != 0:
+        raise GobiError(f"ngspice exited with {run.returncode}", path=str(log))
+    figures = read_figures(run.stdout + "\n" + run.stderr, names, where=str(log))
+    info = {"run_dir": str(run_dir), "command": cmd, "env": {"PDK": KIT},
+            "cpu_s": round(cpu, 3)}
+    return figures, info
+
+
+# --- benches ----------------------------------------------------------------------------
+
+class _Bench:
+    """One cell at one corner: netlists, pins and the deck's lines."""
+
+    def __init__(self, cell, corner, root=".", levels=None, timing=None, netlist=None,
+                 char_dir=None):
+        from gobi_slice.build import CELLS
+        if cell not in CELLS:
+            raise GobiError(f"cell {cell!r} is not one of gobi_slice.build.CELLS {CELLS}")
+        self.root = Path(root)
+        self.cell = cell
+        self.corner = corner_setup(corner, root)
+        self.pins = cell_pins(cell, root)
+        conf = config_levels(cell, root)
+        self.levels = dict(DEFAULT_LEVELS, **conf, **(levels or {}))
+        self.levels_from = ("defaults" + (", signoff/gobi.toml" if conf else "")
+                            + (", the caller" if levels else ""))
+        self.timing = dict(DEFAULT_TIMING, **(timing or {}))
+        for k in self.levels:
+            if k not in DEFAULT_LEVELS:
+                raise GobiError(f"unknown level {k!r} (known: {', '.join(DEFAULT_LEVELS)})")
+        for k in self.timing:
+            if k not in DEFAULT_TIMING:
+                raise GobiError(f"unknown timing {k!r} (known: "
+                                f"{', '.join(DEFAULT_TIMING)})")
+        ext = self.root / "build" / "extracted"
+        self.netlist = Path(netlist) if netlist else ext / f"{cell}.spice"
+        self.replica = self.netlist if cell == REPLICA else ext / f"{REPLICA}.spice"
+        self.ports = _subckt_ports(self.netlist, cell)
+        _subckt_ports(self.replica, REPLICA)
+        if sorted(self.ports) != sorted(self.pins["order"]):
+            raise GobiError(f"{cell}: the netlist's ports {self.ports} are not the "
+                            f"recipe's PINS {self.pins['order']}", path=str(self.netlist))
+        self.logic = bool(self.pins["functions"])
+        self.vcc, self.vee = self.pins["power"][0], self.pins["ground"][0]
+        self.char_dir = Path(char_dir) if char_dir else self.root / "build" / "char"
+        self.corner_dir = self.char_dir / self.corner["name"]
+
+    # levels
+    def level(self, pin, lvl):
+        vdd = self.corner["vdd"]
+        return vdd + self.levels["in_high" if lvl == "high" else "in_low"]
+
+    # deck pieces
+    @staticmethod
+    def net(pin):
+        return "p_" + pin.lower()
+
+    @staticmethod
+    def src(pin):
+        return "v" + pin.lower()
+
+    def head(self, what):
+        c = self.corner
+        lines = [f"* generated by {MODULE}: {self.cell}, {what}, corner {c['name']} "
+                 f"({c['vdd']} V, {c['temp']} C)",
+                 f"* netlists: {self.netlist} and {self.replica} (bias reference)"]
+        lines += c["models"]
+        lines += [".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}",
+                  f".include {self.replica.resolve()}"]
+        if self.netlist != self.replica:
+            lines.append(f".include {self.netlist.resolve()}")
+        return lines
+
+    def supplies(self, vb_source=None):
+        """VCC, VEE, the bias reference and the DUT instance. `vb_source` replaces the
+        DUT's VB hookup to the reference (a driven source line)."""
+        v = self.levels
+        lines = [f"V{self.vcc.lower()} {self.net(self.vcc)} 0 {{vdd}}",
+                 f"V{self.vee.lower()} {self.net(self.vee)} 0 0",
+                 "* bias reference: Iref into a diode-connected gobi_tail_1, own VCC",
+                 "Vccref ccref 0 {vdd}",
+                 f"Iref ccref vbref {_num(v['iref'])}",
+                 f"Xref vbref vbref vbefref ccref 0 {REPLICA}",
+                 "Vbefref vbefref 0 0"]
+        for b in self.pins["bias"]:
+            if b == "VB":
+                lines.append(vb_source or f"Vvb vbref {self.net(b)} 0")
+        dut = " ".join(self.net(p) for p in self.ports)
+        lines.append(f"Xdut {dut} {self.cell}")
+        return lines
+
+    def bias_static(self, skip=()):
+        """Bias pins other than VB on their own 0 V source."""
+        return [f"{self.src(b)} {self.net(b)} 0 {_num(self.bias_value(b))}"
+                for b in self.pins["bias"] if b != "VB" and b not in skip]
+
+    def bias_value(self, pin):
+        """The operating value of a bias pin other than VB (which comes from the
+        reference)."""
+        if pin == "VB_EF":
+            return self.levels["vb_ef"]
+        raise GobiError(f"{self.cell}: bias pin {pin}: the characteriser knows VB (from "
+                        f"the reference) and VB_EF, not this one")
+
+    def held_outputs(self):
+        if self.logic:
+            return []
+        return [f"{self.src(o)} {self.net(o)} 0 {_num(self.levels['held_output'])}"
+                for o in self.pins["outputs"]]
+
+    def dc_inputs(self, state, skip=()):
+        """Signal inputs on DC sources whose value is a .param (for alterparam)."""
+        lines = []
+        for p in self.pins["signal_inputs"]:
+            if p in skip:
+                continue
+            lines.append(f".param s_{p.lower()}={_num(self.level(p, state[p]))}")
+            lines.append(f"{self.src(p)} {self.net(p)} 0 {{s_{p.lower()}}}")
+        return lines
+
+    def pin_current(self, pin):
+        """A control-block expression of the current into the DUT's pin."""
+        if pin == "VB" and pin in self.pins["bias"]:
+            return "i(vvb)"
+        return f"-i({self.src(pin)})"
+
+    def driven_pins(self):
+        """Pins whose sources feed only the DUT (all but VCC, VEE and open outputs)."""
+        pins = list(self.pins["signal_inputs"]) + list(self.pins["bias"])
+        if not self.logic:
+            pins += self.pins["outputs"]
+        return pins
+
+    def deck(self, what, body, control):
+        return "\n".join(self.head(what) + body + [".control", "set num_threads=1",
+                                                    "set numdgt=12"] + control
+                         + [".endc", ".end", ""])
+
+    def run_dir(self, name):
+        return self.corner_dir / "runs" / self.cell / name
+
+    def header(self):
+        return {"generated_by": f"{MODULE} (generated file: rebuild it, do not edit)",
+                "cell": self.cell, "corner": self.corner["name"],
+                "vdd": self.corner["vdd"], "temp": self.corner["temp"],
+                "models": self.corner["models"],
+                "netlist": str(self.netlist), "netlist_sha256": _sha256(self.netlist),
+                "replica_netlist": str(self.replica),
+                "replica_sha256": _sha256(self.replica),
+                "levels": self.levels, "levels_from": self.levels_from,
+                "timing": self.timing}
+
+
+# --- records ----------------------------------------------------------------------------
+
+_HEADER_KEYS = ("cell", "corner", "vdd", "temp", "models", "netlist_sha256",
+                "replica_sha256", "levels", "timing")
+
+
+def _record(bench, section, key, record):
+    """Merge one measurement into CORNER/CELL.json under `section` (and `key`)."""
+    bench.corner_dir.mkdir(parents=True, exist_ok=True)
+    path = bench.corner_dir / f"{bench.cell}.json"
+    lock = bench.corner_dir / f".{bench.cell}.json.lock"
+    with open(lock, "a") as lf:
+        fcntl.flock(lf, fcntl.LOCK_EX)
+        head = bench.header()
+        data = None
+        if path.is_file():
+            try:
+                data = json.loads(path.read_text())
+            except json.JSONDecodeError:
+                data = None
+            if data is not None and any(data.get(k) != head[k] for k in _HEADER_KEYS):
+                data = None        # measured on another netlist, models or levels
+        if data is None:
+            data = dict(head, static_power=None, pins={})
+        data.update({k: head[k] for k in head})
+        if key is None:
+            data[section] = record
+        else:
+            data[section][key] = record
+        atomic_write(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+# --- measurements -----------------------------------------------------------------------
+
+def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=None):
+    """Static power of `cell` at `corner` for each legal input state, in uW.
+
+    One ngspice run, one operating point per state. The figure per state is
+    vdd x I(VCC pin); leakage_uw, which Liberty's cell_leakage_power gets, is the mean
+    over the states. Returns the record written to CORNER/CELL.json.
+    """
+    b = _Bench(cell, corner, root, levels, None, netlist, char_dir)
+    states = legal_states(b.pins)
+    body = b.supplies() + b.bias_static() + b.held_outputs() + b.dc_inputs(states[0])
+    control, names = [], []
+    pins = b.driven_pins()
+    for k, st in enumerate(states):
+        if k:
+            for p, lvl in st.items():
+                control.append(f"alterparam s_{p.lower()} = {_num(b.level(p, lvl))}")
+            control.append("reset")
+        control.append("op")
+        lets = [(f"s{k}_i_vcc", f"-i(v{b.vcc.lower()})")]
+        for p in pins:
+            lets.append((f"s{k}_i_{p.lower()}", b.pin_current(p)))
+            lets.append((f"s{k}_v_{p.lower()}", "v(vbref)" if p == "VB"
+                         else f"v({b.net(p)})"))
+        for name, expr in lets:
+            control += [f"let gobi_{name} = {expr}", f"print gobi_{name}"]
+            names.append(name)
+    deck = b.deck("static power, one op per legal state", body, control)
+    fig, info = run_ngspice(deck, b.run_dir("static_power"), names)
+    vdd = b.corner["vdd"]
+    out = []
+    for k, st in enumerate(states):
+        i_vcc = fig[f"s{k}_i_vcc"]
+        pin_p = {p: _z(fig[f"s{k}_v_{p.lower()}"] * fig[f"s{k}_i_{p.lower()}"] * 1e6)
+                 for p in pins}
+        out.append({"state": _state_name(st), "inputs": st,
+                    "i_vcc_ua": _z(i_vcc * 1e6), "power_uw": _z(vdd * i_vcc * 1e6),
+                    "pin_power_uw": pin_p,
+                    "pin_current_ua": {p: _z(fig[f"s{k}_i_{p.lower()}"] * 1e6)
+                                       for p in pins},
+                    "vb_v": fig.get(f"s{k}_v_vb")})
+    leak = _z(sum(s["power_uw"] for s in out) / len(out))
+    record = {"what": "vdd x I(VCC) at DC per legal input state; bias reference and "
+                      "pin powers not counted",
+              "states": out,
+              "leakage_uw": leak,       # mean over the legal states: cell_leakage_power
+              "runs": [info]}
+    _record(b, "static_power", None, record)
+    return record
+
+
+def _tran(t, t1):
+    """The tran line: ten print steps past the window's end t1, so that a `find ...
+    at=t1` lies inside the run; the time step is at most max_step."""
+    return f"tran {_num(t['step'])} {_num(t1 + 10 * t['step'])} 0 {_num(t['max_step'])}"
+
+
+def _window_control(src_expr, name, t0, t1):
+    """meas lines: the charge of a source's branch current from t0 to t1, and the
+    current at t1."""
+    return [f"meas tran m_q_{name} integ {src_expr} from={_num(t0)} to={_num(t1)}",
+            f"meas tran m_ie_{name} find {src_expr} at={_num(t1)}",
+            f"let gobi_q_{name} = m_q_{name}", f"print gobi_q_{name}",
+            f"let gobi_ie_{name} = m_ie_{name}", f"print gobi_ie_{name}"]
+
+
+def _charge_figure(q_branch, i_start, i_end, ie_branch, dv, ramp, window, max_res, what):
+    """C from the branch charge: Q = -(q - DC charge), C = Q / dV; all in SI units.
+    i_start / i_end are the DC branch currents at the start and end levels."""
+    q_dc = i_start * ramp / 2 + i_end * (window - ramp / 2)
+    q = -(q_branch - q_dc)
+    c = q / dv
+    residual = abs(ie_branch - i_end) * window
+    if c <= 0:
+        raise GobiError(f"{what}: charge {q:.4g} C over {dv:.4g} V gives no positive "
+                        f"capacitance")
+    if residual > max_res * abs(q):
+        raise GobiError(f"{what}: not settled: the current at the window's end "
+                        f"({(ie_branch - i_end) * 1e9:.4g} nA above DC) times the window "
+                        f"is {residual / abs(q) * 100:.3g}% of the charge (limit "
+                        f"{max_res * 100:g}%)")
+    return {"capacitance_ff": c * 1e15, "capacitance_pf": c * 1e12,
+            "charge_fc": q * 1e15, "dc_charge_fc": _z(-q_dc * 1e15), "dv_v": dv,
+            "residual_fc": residual * 1e15,
+            "window_ps": window * 1e12, "ramp_ps": ramp * 1e12}
+
+
+def _signal_capacitance(b, pin):
+    pair = next(((p, q) for p, q in b.pins["pairs"] if pin in (p, q)), None)
+    p, q = (pin, None) if pair is None else ((pin, pair[1]) if pin == pair[0]
+                                             else (pin, pair[0]))
+    t = b.timing
+    ta, tr, w = t["hold"], t["ramp"], t["settle"]
+    tb = ta + tr + w
+    t1 = tb + tr + w
+    state_hi = dict(legal_states(b.pins)[0])
+    state_hi[p] = "high"
+    if q:
+        state_hi[q] = "low"
+    state_lo = {k: ("low" if v == "high" else "high") if k in (p, q) else v
+                for k, v in state_hi.items()}
+    moving = [x for x in (p, q) if x]
+    lines = []
+    for x in moving:
+        a, z = b.level(x, state_hi[x]), b.level(x, state_lo[x])
+        lines += [f".param s_{x.lower()}={_num(a)}",
+                  f"{b.src(x)} {b.net(x)} 0 pwl(0 {{s_{x.lower()}}} {_num(ta)} "
+                  f"{{s_{x.lower()}}} {_num(ta + tr)} {_num(z)} {_num(tb)} {_num(z)} "
+                  f"{_num(tb + tr)} {_num(a)})"]
+    st0 = {k: v for k, v in state_hi.items() if k not in moving}
+    body = (b.supplies() + b.bias_static() + b.held_outputs()
+            + b.dc_inputs(dict(st0, **{x: state_hi[x] for x in moving}), skip=moving)
+            + lines)
+    control, names = [], []
+    # DC currents at the measured edge's two states (op uses each pwl's t=0 value)
+    for tag, st in (("lo", state_lo), ("hi", state_hi)):
+        for x in moving:
+            control.append(f"alterparam s_{x.lower()} = {_num(b.level(x, st[x]))}")
+        control += ["reset", "op"]
+        for x in moving:
+            n = f"i{tag}_{x.lower()}"
+            control += [f"let gobi_{n} = i({b.src(x)})", f"print gobi_{n}"]
+            names.append(n)
+    for x in moving:
+        control.append(f"alterparam s_{x.lower()} = {_num(b.level(x, state_hi[x]))}")
+    control += ["reset", _tran(t, t1)]
+    for x in moving:
+        control += _window_control(f"i({b.src(x)})", x.lower(), tb, t1)
+        names += [f"q_{x.lower()}", f"ie_{x.lower()}"]
+    what = (f"{p} falls then rises" + (f", {q} the complement" if q else "")
+            + f"; measured edge: {p} low -> high at {tb * 1e12:.4g} ps")
+    deck = b.deck(f"pin capacitance of {'/'.join(moving)}: {what}", body, control)
+    fig, info = run_ngspice(deck, b.run_dir(f"pin_{p}"), names)
+    out = {}
+    for x in moving:
+        lx = x.lower()
+        dv = b.level(x, state_hi[x]) - b.level(x, state_lo[x])
+        fx = _charge_figure(fig[f"q_{lx}"], fig[f"ilo_{lx}"], fig[f"ihi_{lx}"],
+                            fig[f"ie_{lx}"], dv, tr, t1 - tb, t["max_residual"],
+                            f"{b.cell} pin {x}")
+        fx.update({"method": "charge over swing, " + what,
+                   "from_v": b.level(x, state_lo[x]), "to_v": b.level(x, state_hi[x]),
+                   "outputs": "open" if b.logic else "held",
+                   "runs": [info]})
+        out[x] = fx
+        _record(b, "pins", x, fx)
+    return out
+
+
+def _bias_capacitance(b, pin):
+    t = b.timing
+    step = b.levels["bias_step"]
+    state = legal_states(b.pins)[0]
+    runs = []
+    body_common = b.held_outputs() + b.dc_inputs(state)
+    if pin == "VB":
+        control = ["op", "let gobi_vb0 = v(vbref)", "print gobi_vb0"]
+        deck = b.deck("VB operating value from the bias reference",
+                      b.supplies() + b.bias_static() + body_common, control)
+        fig, info = run_ngspice(deck, b.run_dir("pin_VB.op"), ["vb0"])
+        runs.append(info)
+        v0 = fig["vb0"]
+    else:
+        v0 = b.bias_value(pin)
+    ta, tr, w = t["hold"], t["bias_ramp"], t["settle"]
+    t1 = ta + tr + w
+    lo, hi = v0 - step, v0 + step
+    src = (f"{b.src(pin)} {b.net(pin)} 0 pwl(0 {{s_b}} {_num(ta)} {{s_b}} "
+           f"{_num(ta + tr)} {_num(hi)})")
+    body = ([f".param s_b={_num(lo)}"]
+            + b.supplies(vb_source=src if pin == "VB" else None)
+            + b.bias_static(skip=(pin,)) + ([] if pin == "VB" else [src]) + body_common)
+    control = [f"alterparam s_b = {_num(hi)}", "reset", "op",
+               f"let gobi_ihi = i({b.src(pin)})", "print gobi_ihi",
+               f"alterparam s_b = {_num(lo)}", "reset", "op",
+               f"let gobi_ilo = i({b.src(pin)})", "print gobi_ilo",
+               _tran(t, t1)]
+    control += _window_control(f"i({b.src(pin)})", "b", ta, t1)
+    what = (f"{pin} stepped {_num(lo)} -> {_num(hi)} V around its operating value "
+            f"{_num(v0)} V"
+            + (" (from the bias reference)" if pin == "VB" else " (its source)"))
+    deck = b.deck(f"pin capacitance of {pin}: {what}", body, control)
+    fig, info = run_ngspice(deck, b.run_dir(f"pin_{pin}"), ["ihi", "ilo", "q_b", "ie_b"])
+    runs.append(info)
+    fx = _charge_figure(fig["q_b"], fig["ilo"], fig["ihi"], fig["ie_b"], hi - lo, tr,
+                        t1 - ta, t["max_residual"], f"{b.cell} pin {pin}")
+    fx.update({"method": "charge over swing, " + what, "operating_v": v0,
+               "inputs": state, "outputs": "open" if b.logic else "held",
+               "runs": runs})
+    _record(b, "pins", pin, fx)
+    return {pin: fx}
+
+
+def pin_capacitance(cell, pin, corner, root=".", levels=None, timing=None, netlist=None,
+                    char_dir=None):
+    """Capacitance of an input or bias pin of `cell` at `corner`, charge over swing.
+
+    For a signal pin with a complement both pins' figures come from the one run (each
+    from its own source's charge) and both are recorded. Returns {pin: record, ...}
+    with capacitance_ff / capacitance_pf and the run's details.
+    """
+    b = _Bench(cell, corner, root, levels, timing, netlist, char_dir)
+    if pin in b.pins["signal_inputs"]:
+        return _signal_capacitance(b, pin)
+    if pin in b.pins["bias"]:
+        return _bias_capacitance(b, pin)
+    raise GobiError(f"{cell}: pin {pin} is not an input or bias pin (inputs "
+                    f"{b.pins['signal_inputs']}, bias {b.pins['bias']})")
+
+
+# --- a corner in a process pool ---------------------------------------------------------
+
+def _tasks(cell, root):
+    pins = cell_pins(cell, root)
+    tasks = [(cell, "static_power", None)]
+    tasks += [(cell, "pin", p) for p, _ in pins["pairs"]]
+    tasks += [(cell, "pin", p) for p in pins["bias"]]
+    return tasks
+
+
+def _run_task(task, corner, root, levels, timing, char_dir):
+    cell, kind, pin = task
+    if kind == "static_power":
+        rec = static_power(cell, corner, root, levels, char_dir=char_dir)
+        runs = rec["runs"]
+    else:
+        recs = pin_capacitance(cell, pin, corner, root, levels, timing, char_dir=char_dir)
+        runs = next(iter(recs.values()))["runs"]
+    return cell, len(runs), sum(r["cpu_s"] for r in runs)
+
+
+def characterise(corner, cells=None, root=".", levels=None, timing=None, char_dir=None,
+                 jobs=None):
+    """Every measurement of `cells` at `corner`, in a process pool of at most
+    os.cpu_count() workers (each ngspice run has one thread). Returns
+    {cell: {"runs": n, "cpu_s": s}}; the first failing task's GobiError propagates."""
+    from gobi_slice.build import CELLS
+    cells = list(cells or CELLS)
+    tasks = [t for c in cells for t in _tasks(c, root)]
+    width = max(1, min(len(tasks), os.cpu_count() or 1, jobs or len(tasks)))
+    out = {c: {"runs": 0, "cpu_s": 0.0} for c in cells}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=width) as pool:
+        futs = [pool.submit(_run_task, t, corner, root, levels, timing, char_dir)
+                for t in tasks]
+        for f in futs:
+            cell, n, cpu = f.result()
+            out[cell]["runs"] += n
+            out[cell]["cpu_s"] += cpu
+    return out
+
+
+# --- Liberty ----------------------------------------------------------------------------
+
+def _area_um2(gds, cell):
+    import klayout.db as db
+    if not Path(gds).is_file():
+        raise GobiError(f"no GDS of {cell} (python3 -m gobi_slice.build gds {cell})",
+                        path=str(gds))
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise GobiError(f"no cell {cell} in it", path=str(gds))
+    li = ly.find_layer(189, 0)
+    shapes = [] if li is None else [s for s in top.shapes(li).each()]
+    if len(shapes) != 1 or not shapes[0].is_box():
+        raise GobiError(f"{cell}: prBoundary (189/0) is {len(shapes)} shapes, not one box",
+                        path=str(gds))
+    box = shapes[0].dbox
+    return round(box.width() * box.height(), 6)
+
+
+def liberty(corner, root=".", char_dir=None, out=None):
+    """Write build/lib/gobi_slice_CORNER.lib from CORNER/CELL.json of every cell in
+    gobi_slice.build.CELLS, the prBoundary of build/gds/CELL.gds and the recipes'
+    PINS and FUNCTIONS. A missing JSON, a missing figure or a JSON measured on another
+    netlist than build/extracted/CELL.spice raises GobiError and writes nothing."""
+    from gobi_slice.build import CELLS
+    from gobi_slice.liberty import write_liberty
+    root = Path(root)
+    char = Path(char_dir) if char_dir else root / "build" / "char"
+    cells = []
+    for cell in CELLS:
+        path = char / corner / f"{cell}.json"
+        if not path.is_file():
+            raise GobiError(f"no characterisation of {cell} at {corner} (python3 -m "
+                            f"gobi_slice.characterise {corner} {cell})", path=str(path))
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as e:
+            raise GobiError(f"not JSON: {e}", path=str(path))
+        netlist = root / "build" / "extracted" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise GobiError("no extracted netlist to check the figures against",
+                            path=str(netlist))
+        if data.get("netlist_sha256") != _sha256(netlist):
+            raise GobiError(f"measured on another netlist than {netlist}", path=str(path))
+        if data.get("corner") != corner:
+            raise GobiError(f"corner {data.get('corner')!r}, not {corner}", path=str(path))
+        sp = data.get("static_power")
+        if not sp or sp.get("leakage_uw") is None:
+            raise GobiError(f"{cell}: no static power", path=str(path))
+        pins = cell_pins(cell, root)
+        figs = data.get("pins") or {}
+        lib_pins = []
+        for name in pins["order"]:
+            if name in pins["outputs"]:
+                lib_pins.append({"name": name, "direction": "output",
+                                 "function": pins["functions"].get(name)})
+            elif name in pins["signal_inputs"] or name in pins["bias"]:
+                if name not in figs:
+                    raise GobiError(f"{cell}: no capacitance of pin {name}", path=str(path))
+                p = {"name": name, "direction": "input",
+                     "capacitance": round(figs[name]["capacitance_pf"], 6)}
+                if name in pins["bias"]:
+                    p["bias"] = True
+                lib_pins.append(p)
+            elif name in pins["power"]:
+                lib_pins.append({"name": name, "pg": "power"})
+            else:
+                lib_pins.append({"name": name, "pg": "ground"})
+        area = _area_um2(root / "build" / "gds" / f"{cell}.gds", cell)
+        # cell_leakage_power: the mean of the legal states' static power (uW)
+        cells.append({"name": cell, "area": area,
+                      "leakage": round(sp["leakage_uw"], 6), "pins": lib_pins})
+    out = Path(out) if out else root / "build" / "lib" / f"gobi_slice_{corner}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    return write_liberty(out, corner, cells,
+                         source=f"{char / corner}/*.json (measured by {MODULE})")
+
+
+# --- command line -----------------------------------------------------------------------
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m gobi_slice.characterise")
+    ap.add_argument("corner")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--root", default=".")
+    ap.add_argument("--char-dir", default=None,
+                    help="where CORNER/CELL.json and the run folders go "
+                         "(default ROOT/build/char)")
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    ap.add_argument("--level", action="append", default=[], metavar="NAME=VALUE")
+    a = ap.parse_args(argv)
+    try:
+        levels = {}
+        for item in a.level:
+            k, sep, v = item.partition("=")
+            if not sep:
+                raise GobiError(f"--level {item!r}: not NAME=VALUE")
+            try:
+                levels[k] = float(v)
+            except ValueError:
+                raise GobiError(f"--level {item!r}: {v!r} is no number") from None
+        res = characterise(a.corner, a.cells or None, a.root, levels or None,
+                           char_dir=a.char_dir, jobs=a.jobs)
+    except GobiError as e:
+        print(f"characterise: ERROR {e}", file=sys.stderr)
+        return 1
+    for cell, r in res.items():
+        print(f"{cell} {a.corner}: {r['runs']} ngspice runs, {r['cpu_s']:.2f} s CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

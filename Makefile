@@ -22,6 +22,8 @@ LIBERTY  := $(CORNERS:%=build/lib/gobi_slice_%.lib)
 SRC      := $(wildcard gobi_slice/*.py) signoff/gobi.toml
 
 .PHONY: all views install check test gallery signoff clean
+# Keep the stamps and views that pattern rules chain through.
+.SECONDARY:
 all: install
 
 views: $(GDS) $(LEF) $(VERILOG) $(LIBERTY)

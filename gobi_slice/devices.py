@@ -111,10 +111,20 @@ def load_kit(tech=KIT):
     for p in (kl / "python", kl / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(p) not in sys.path:
             sys.path.append(str(p))
+    # The kit's loader writes preprocessed copies of its modules to the temp folder under
+    # fixed names; two builds loading it at once (make -j) would overwrite each other's,
+    # so each process loads it through a temp folder of its own.
+    import shutil
+    import tempfile
+    own_tmp, saved = tempfile.mkdtemp(prefix="gobi-kit-"), tempfile.tempdir
+    tempfile.tempdir = own_tmp
     try:
         import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
     except Exception as exc:  # the kit's own code failed: say so, with its message
         raise GobiError(f"the kit's sg13g2_pycell_lib did not load: {exc}", path=str(kl / "python"))
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(own_tmp, ignore_errors=True)
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:
         raise GobiError(f"the kit loaded but registered no library {LIBRARY!r}", path=str(kl / "python"))

@@ -14,7 +14,7 @@ CORNERS := tt ss
 BUILD   := $(PYTHON) -m gobi_slice.build
 
 GDS      := $(CELLS:%=build/gds/%.gds)
-LEF      := $(CELLS:%=build/lef/%.lef) build/lef/gobi_slice_site.lef
+LEF      := $(CELLS:%=build/lef/%.lef) build/site/gobi_slice_site.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 CHAR     := $(CORNERS:%=build/char/%.done)
@@ -39,7 +39,7 @@ build/verilog/$(1).v: cells/$(1)/layout.py cells/$(1)/$(1).spice gobi_slice/veri
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
-build/lef/gobi_slice_site.lef: gobi_slice/floorplan.py gobi_slice/lef.py
+build/site/gobi_slice_site.lef: gobi_slice/floorplan.py gobi_slice/lef.py
 	$(BUILD) site
 
 # signoff extract gives the only netlists that are characterised.
@@ -57,7 +57,7 @@ build/lib/gobi_slice_%.lib: build/char/%.done gobi_slice/liberty.py
 
 install: views
 	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
-	cp build/lef/gobi_slice_site.lef lib/gobi_slice_site.lef
+	cp build/site/gobi_slice_site.lef lib/gobi_slice_site.lef
 	for k in $(CORNERS); do cp build/lib/gobi_slice_$$k.lib lib/gobi_slice_$$k.lib; done
 
 check: test gallery signoff

@@ -2,7 +2,7 @@
 
     python3 -m gobi_slice.build gds CELL        build/gds/CELL.gds from cells/CELL/layout.py
     python3 -m gobi_slice.build lef CELL        build/lef/CELL.lef from that GDS
-    python3 -m gobi_slice.build site            build/lef/gobi_slice_site.lef
+    python3 -m gobi_slice.build site            build/site/gobi_slice_site.lef
     python3 -m gobi_slice.build verilog CELL    build/verilog/CELL.v
     python3 -m gobi_slice.build liberty CORNER  build/lib/gobi_slice_CORNER.lib (needs build/char/)
 
@@ -59,7 +59,7 @@ def lef(name, root="."):
 
 def site(root="."):
     from gobi_slice.lef import write_site_lef
-    out = Path(root) / "build" / "lef" / "gobi_slice_site.lef"
+    out = Path(root) / "build" / "site" / "gobi_slice_site.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_site_lef(str(out))
     return out

@@ -62,7 +62,7 @@ install: views
 
 check: test gallery signoff
 
-test:
+test: views
 	$(PYTHON) -m pytest -q tests
 
 gallery:

@@ -55,7 +55,7 @@ inputs are the ladder stand-in at taps 1 and 15.
 | static power, VCC x VCC pin current | 0.837 mW | 0.768 mW | H | |
 | static power at 2.625 V | 0.897 mW | 0.881 mW | H | |
 | area | 90.24 x 15.12 um = 1364.43 um2 | same | A | |
-| input pin capacitance | not measured yet | not measured yet | build/char/tt/gobi_cs_1.json does not exist | |
+| input pin capacitance, charge over a 200 mV edge: IN / IN_N / VB | 35.06 / 33.08 / 17.48 fF | 38.36 / 36.39 / 17.98 fF | C: `python3 -m gobi_slice.characterise CORNER gobi_tail_1 gobi_cs_1` as `make` ran it, 2026-12-22 09:17 UTC (build/char/CORNER/gobi_cs_1.json; in lib/gobi_slice_CORNER.lib) | |
 
 Notes:
 - **VCE at tt 2.625 V.** SP's 1.0102 V was read by signoff in the bench's DC sweep,

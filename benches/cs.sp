@@ -8,7 +8,8 @@
 *   IN_N = v(top) - (16 - k) R I - vin/2
 * The comparator at tap k trips at vin = (k - 8) V_LSB. The runs put it at tap 1
 * and at tap 15 (design review R1) and step vin from 4 LSB below its trip to 4 LSB
-* above and back (10 ps edges), and sweep vin over the full scale, D = 500 mV
+* above and back (10 ps edges; at the trip both inputs sit at the common mode,
+* top - 8 R I, whatever k, so the two taps' steps are the same run), and sweep vin over the full scale, D = 500 mV
 * differential (-250 .. +250 mV), where the largest input sets the highest emitters.
 * Load: one latch input. Until gobi_rlatch_1 exists its stand-in is that latch's data
 * pair: two npn13G2 (Nx = 1) on OUT and OUT_N with a 200 uA ideal tail.

@@ -68,7 +68,8 @@ def record(char, cell):
 def test_in_capacitance_against_ac(tt):
     """IN of gobi_cs_1 at tt: an AC run of the same extracted netlist at the mid level.
 
-    The AC figure is C = Im(I)/(2 pi f V) at 100 MHz with IN and IN_N both at
+    The AC figure is C = Im(I)/(2 pi f V) at 1 GHz (well above the npn13G2's thermal
+    pole near 33 MHz, whose AC sign ngspice 45 reverses; tests/test_bench_figures.py) with IN and IN_N both at
     vdd - 0.95 V and driven complementary (IN_N at 180 degrees), as the ramp drives them.
     The two are not the same quantity: the AC run sees the pair balanced, where each side
     carries half the tail and its diffusion capacitance (tau_F gm) and junction
@@ -86,7 +87,7 @@ def test_in_capacitance_against_ac(tt):
     run_dir = CHAR / "ac_in"
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-    f = 100e6
+    f = 1e9
     deck = f"""* test_characterise: AC input capacitance of gobi_cs_1 IN at tt, mid level
 .lib {m}/cornerMOSlv.lib mos_tt
 .lib {m}/cornerMOShv.lib mos_tt
@@ -141,15 +142,17 @@ def test_static_power_by_hand(tt):
       input pair's base current, which comes from IN, not VCC (under 1 uA: dropped);
     - a bleed: the kit's rhigh (resistors_mod.lib, res_typ): rsh 1360 Ohm/sq,
       weff = w - 0.04 um = 0.46 um, leff = (b+1) l + (2/kappa weff + ps) b with
-      kappa 1.85, ps 0.18 um: 11.4 + 0.497 + 0.18 = 12.077 um; R = 1360 x 12.077/0.46
-      + 2 x 80e-6/0.5e-6 = 35.71 + 0.32 = 36.03 kOhm. Across it: VCC less one VBE of the
+      kappa 1.85, ps 0.18 um: 11.4 + 0.497 + 0.18 = 12.077 um; the r3_cmc model card
+      takes a further xw = -0.04 um off the width (0.42 um) and its df term 0.99684, so
+      R = 1360 x 12.077/0.42 x 0.99684 + 2 x 160 = 39.30 kOhm (a lone-resistor run gave
+      39.43 kOhm; tests/test_bench_figures.py). Across it: VCC less one VBE of the
       cascode: about 0.90 V on the side with the tail, 0.85 V on the other
-      (60 mV/decade for its 6.5 x smaller current): 1.60 V / 36.03 kOhm = 44.4 uA and
-      1.65 V / 36.03 kOhm = 45.8 uA;
-    - P = 2.5 V x (250 + 44.4 + 45.8) uA = 2.5 V x 340.2 uA = 850.5 uW.
+      (60 mV/decade for its 6.5 x smaller current): 1.60 V / 39.30 kOhm = 40.7 uA and
+      1.65 V / 39.30 kOhm = 42.0 uA;
+    - P = 2.5 V x (250 + 40.7 + 42.0) uA = 2.5 V x 332.7 uA = 831.8 uW.
     The measured figure must lie within 5% of it, in both legal states.
     """
-    hand_uw = 2.5 * (250 + 44.4 + 45.8)
+    hand_uw = 2.5 * (250 + 40.7 + 42.0)
     sp = record(tt, "gobi_cs_1")["static_power"]
     assert len(sp["states"]) == 2
     for st in sp["states"]:

@@ -13,6 +13,8 @@
 * differential (-250 .. +250 mV), where the largest input sets the highest emitters.
 * Load: one latch input. Until gobi_rlatch_1 exists its stand-in is that latch's data
 * pair: two npn13G2 (Nx = 1) on OUT and OUT_N with a 200 uA ideal tail.
+* out_high_drop_mv: how far the outputs' high level sits below VCC (second review,
+* case 4: the comparator feeds a latch at the latches' own VCC-referred levels).
 * Bias: VB from a 250 uA reference into a diode-connected gobi_tail_1.
 .param ri = 15.5m lsb = 31m ktap = 1
 Vcc vcc 0 {vdd}
@@ -56,6 +58,11 @@ let swing_mv = (vhi - vlo)*1e3
 print swing_mv
 let swing_mv = (vhin - vlon)*1e3
 print swing_mv
+meas tran vccv find v(vcc) at=650p
+let out_high_drop_mv = (vccv - vhi)*1e3
+print out_high_drop_mv
+let out_high_drop_mv = (vccv - vhin)*1e3
+print out_high_drop_mv
 let delay_ps = (tup - 205p)*1e12
 print delay_ps
 let delay_ps = (tdnn - 205p)*1e12
@@ -87,6 +94,11 @@ let swing_mv = (vhi - vlo)*1e3
 print swing_mv
 let swing_mv = (vhin - vlon)*1e3
 print swing_mv
+meas tran vccv find v(vcc) at=650p
+let out_high_drop_mv = (vccv - vhi)*1e3
+print out_high_drop_mv
+let out_high_drop_mv = (vccv - vhin)*1e3
+print out_high_drop_mv
 let delay_ps = (tup - 205p)*1e12
 print delay_ps
 let delay_ps = (tdnn - 205p)*1e12

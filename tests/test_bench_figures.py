@@ -302,3 +302,20 @@ def test_cs_delay_hand_bound(cs, cs_cout):
     assert len(delays) == 8, delays
     for d in delays:
         assert 0.3 * pole_ps < d < 3 * pole_ps, (d, pole_ps, delays)
+
+
+def test_cs_out_high_drop_by_hand(cs):
+    # The high output sits below VCC by the off side's bleed current through its load:
+    #   drop = v(x_off) / R_bleed x R_load, with x_off the off cascode's emitter
+    #   (xa when IN is high: the A side carries no tail current) read from the same run.
+    # At tt: 1.73 V / 39.30 kOhm x 694.9 Ohm = 30.6 mV; the bench printed 32.4 mV (the
+    # cascode's base current and the bleed's share of it). Within 20%: a factor of 2, or
+    # the low level taken for the high one (about 200 mV), fails.
+    drops = cs.values("out_high_drop_mv")
+    plots = transients(cs)
+    assert len(drops) == 2 * len(plots), drops
+    for r, tran in enumerate(plots):
+        v_off = max(tran.node("xdut.xa")[0], tran.node("xdut.xb")[0])
+        hand_mv = v_off / R_BLEED * R_LOAD * 1e3
+        for got in drops[2 * r:2 * r + 2]:
+            assert abs(got - hand_mv) / hand_mv < 0.20, (got, hand_mv)

@@ -35,7 +35,9 @@ review of the plan (filed as an issue), each with what was run.
    Held for the plan's common-mode-drop comparator; gobi_cs_1 was built with a cascode
    instead, so its outputs are VCC-referred: the cs bench's extracted runs give a high
    level of about VCC - 30 mV (the bleed current in the load) and a low level about
-   170 mV below it. The latches' rows at both ends of that range are pending as
-   `plan:case4:latch_levels`.
+   170 mV below it. The project's own row `cs_out_level` (signoff/gobi.toml) holds the
+   high level within 50 mV of VCC at tt and ss (32 to 34 mV in the run of 2026-12-22,
+   `signoff run signoff/gobi.toml --only spec`). The latches' rows at both ends of that
+   range are pending as `plan:case4:latch_levels`.
 5. **gobi_bias is never measured driving the column.** Held for the plan (by reading;
    not built). Pending as `plan:case5:bias_load`.

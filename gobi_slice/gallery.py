@@ -146,11 +146,16 @@ def read_lyrdb(path):
     return counts
 
 
-def run_drc(entry, run):
-    rdir = run / "drc" / entry.name
+def _fresh(rdir):
+    """An empty run folder of its own for one tool run."""
     if rdir.exists():
         shutil.rmtree(rdir)
     rdir.mkdir(parents=True)
+    return rdir
+
+
+def run_drc(entry, run):
+    rdir = _fresh(run / "drc" / entry.name)
     script = kit_klayout() / "tech" / "drc" / "run_drc.py"
     cmd = [sys.executable, str(script), f"--path={entry.gds}", f"--topcell={TOP}",
            f"--run_dir={rdir}", "--no_density", "--mp=1", f"--density_thr={DRC_THREADS}"]
@@ -236,10 +241,7 @@ def _spice_devices(text):
 
 
 def run_lvs_extract(entry, run):
-    rdir = run / "lvs" / entry.name
-    if rdir.exists():
-        shutil.rmtree(rdir)
-    rdir.mkdir(parents=True)
+    rdir = _fresh(run / "lvs" / entry.name)
     script = kit_klayout() / "tech" / "lvs" / "run_lvs.py"
     cmd = [sys.executable, str(script), f"--layout={entry.gds}", f"--topcell={TOP}",
            f"--run_dir={rdir}", "--net_only"]
@@ -271,10 +273,7 @@ quit -noprompt
 
 
 def run_magic_extract(entry, run):
-    rdir = run / "magic_ext" / entry.name
-    if rdir.exists():
-        shutil.rmtree(rdir)
-    rdir.mkdir(parents=True)
+    rdir = _fresh(run / "magic_ext" / entry.name)
     (rdir / "ext.tcl").write_text(_MAGIC_EXT_TCL % {"gds": Path(entry.gds).resolve(), "top": TOP})
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(devices.magic_rcfile()), "ext.tcl"]
     try:

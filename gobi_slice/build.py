@@ -12,7 +12,6 @@ with the file and line, and writes its view atomically, so a failed step leaves 
 
 import argparse
 import importlib.util
-import json
 import sys
 from pathlib import Path
 
@@ -39,10 +38,7 @@ def gds(name, root=".", out=None, kit=KIT):
     mod = recipe(name, root)
     out = Path(out or Path(root) / "build" / "gds" / f"{name}.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    if "root" in mod.build.__code__.co_varnames:
-        mod.build(cell, str(out), root=root)
-    else:
-        mod.build(cell, str(out))
+    mod.build(cell, str(out), root=root)
     return out
 
 

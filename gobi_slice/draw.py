@@ -83,19 +83,16 @@ class Canvas:
         """Place a Device with its origin at (x, y), turned by rot degrees (0 or 180)."""
         t = db.DCplxTrans(1.0, rot, False, x, y)
         self.cell.insert(db.DCellInstArray(dev.cell.cell_index(), t))
-        return Placed(dev, t, self.layout.dbu)
+        return Placed(dev, t)
 
-    def frame(self, labels=True):
-        """Boundary, rails, bias tracks and the substrate tie along the bottom edge."""
+    def frame(self):
+        """Boundary, labelled rails and bias tracks, and the substrate tie along the bottom edge."""
         w = self.width
         self.box("prBoundary", 0, 0, w, fp.PITCH)
         rails = [("VEE", fp.VEE_RAIL, "Metal1"), ("VCC", fp.VCC_RAIL, "Metal1"),
                  ("VB", fp.VB_TRACK, "Metal3"), ("VB_EF", fp.VB_EF_TRACK, "Metal3")]
         for name, (y1, y2), layer in rails:
-            if labels:
-                self.port(name, layer, 0, y1, w, y2)
-            else:
-                self.box(layer, 0, y1, w, y2)
+            self.port(name, layer, 0, y1, w, y2)
         tie = devices.make_device(self.layout, "ptap1",
                                   {"w": round(w - 2 * fp.PTAP_INSET, 3) * 1e-6, "l": fp.PTAP_L * 1e-6})
         self.place(tie, fp.PTAP_INSET, fp.PTAP_Y)
@@ -117,19 +114,11 @@ class Canvas:
 class Placed:
     """A placed device: its terminal boxes in the cell's coordinates (um)."""
 
-    def __init__(self, dev, trans, dbu):
-        self.dev, self.trans, self.dbu = dev, trans, dbu
+    def __init__(self, dev, trans):
+        self.dev, self.trans = dev, trans
 
     def term(self, name):
         return self.dev.terminal_box(name).transformed(self.trans)
-
-    @property
-    def x(self):
-        return self.trans.disp.x
-
-    @property
-    def y(self):
-        return self.trans.disp.y
 
     def emitter_m2(self):
         """The npn13G2 emitter's Metal2 (the PCell's own) in cell coordinates."""

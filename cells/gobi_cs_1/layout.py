@@ -16,7 +16,6 @@ above and their collectors meet the output bars below.
 
 from gobi_slice import floorplan as fp
 from gobi_slice.draw import Canvas, device
-from gobi_slice.schematic import load_cell
 
 NAME = "gobi_cs_1"
 ROW = ["XA1", "XB1", "XB2", "XA2", "XA3", "XB3", "XB4", "XA4"]
@@ -32,11 +31,8 @@ TAIL_BUS_Y, XA_Y, XB_Y = 10.5, 12.15, 12.85
 
 
 def build(cell, out, root="."):
-    import importlib.util, pathlib
-    spec = importlib.util.spec_from_file_location(
-        "gobi_tail_1_layout", pathlib.Path(root) / "cells" / "gobi_tail_1" / "layout.py")
-    tail = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tail)
+    from gobi_slice.build import recipe
+    tail = recipe("gobi_tail_1", root)
 
     cv = Canvas(NAME, WIDTH)
     cv.frame()

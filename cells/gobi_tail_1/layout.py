@@ -49,7 +49,7 @@ def draw(cv, cell, x0=0.0, labels=True):
     return (cx, TAP_Y)
 
 
-def build(cell, out):
+def build(cell, out, root="."):
     cv = Canvas(NAME, WIDTH)
     cv.frame()
     draw(cv, cell)

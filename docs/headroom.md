@@ -216,7 +216,7 @@ cascoded cell with the cascode taken away on paper; no cell without the cascode 
 ## Not run, or not on this page
 
 - No separate `signoff sim ... --at vdd=2.625` run: the `--corner` runs hold those points.
-- No mismatch samples (`cs_offset` is not measured yet). VCE is from the nominal runs only.
+- VCE is from the nominal runs only; the `cs_offset` bench's mismatch samples (datasheet) were not read for VCE.
 - The HBT's internal junction voltages (collci, the thermal node) are not used. All VCE
   and VBC figures are between terminal nets.
 - gobi_tail_1's VCE below 0.5 V is not characterised (see "The tail's compliance").

@@ -11,7 +11,7 @@ review of the plan (filed as an issue), each with what was run.
 | R3 two end cells for the column | none yet | gobi_end_top, gobi_end_bot not built (pending) |
 | R4 TIS-latch at 2.5 V; study points drawn | none yet | latches not built (pending) |
 | R5 figures the extracted netlist does not hold | none yet | gobi_tap and the columns with `parasitics = "rc"` not built; node C for the RC bound not run (pending) |
-| R6 comparator offset | the layout: four npn13G2 a side in common centroid (cells/gobi_cs_1/layout.py); no run yet | bench `cs_offset` (30 samples) comes with the latch issue; `gobi:spec:cs_offset` is pending |
+| R6 comparator offset | bench `cs_offset` on the extracted gobi_cs_1 (four npn13G2 a side in common centroid), 30 mismatch samples; row `cs_offset` | met: 3 sigma 5.23 mV at tt, 6.32 mV at ss, against 7.75 mV (`signoff sim signoff/gobi.toml cs_offset`, 2026-12-22 18:58 UTC; hand figure 1.83 mV sigma against 1.71 mV, cells/gobi_cs_1/datasheet.md) |
 | R7 a fault's function check can crash | none yet | the faults come with the latches (pending) |
 | R8 column bench cost | none yet | the column is not built (pending) |
 | R9 sequential characterisation cost | none yet | the characteriser's arcs are not written; today it measures pin capacitance and static power only |

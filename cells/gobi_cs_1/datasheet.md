@@ -68,8 +68,20 @@ Notes:
 - **Area.** signoff's own figure `gobi_cs_1.area_um2` = 1364.4 um2 is printed in
   build/full1.out, a whole `signoff run` at 08:50 UTC on the same GDS (the same sha256 in
   its report's inputs).
-- **Not measured.** Offset (`cs_offset`, 30 mismatch samples) has no bench yet. Pin
-  capacitance waits for the characteriser.
+- **Offset.** Bench `cs_offset` (benches/cs_offset.sp): the inputs at the middle tap's
+  common mode, a DC sweep of vin over +-30 mV in 0.25 mV steps, the offset where
+  v(OUT) = v(OUT_N). Runs of 2026-12-22, 18:58 UTC,
+  `signoff sim signoff/gobi.toml cs_offset --corner tt` and `--corner ss` (30 mismatch
+  samples each, the kit's mismatch models, signoff's fixed seeds; output in
+  build/signoff/gobi.sim.cs_offset/): 3 sigma about the mean 5.23 mV at tt (samples
+  -3.34 .. +3.77 mV, sigma 1.71 mV) and 6.32 mV at ss (sigma 2.07 mV), against the
+  7.75 mV row. With `--samples 0` (no mismatch) the offset is 4.6 nV at tt.
+  Hand figure: the kit's npn13G2 carries `qarea = agauss(1, 0.1, 1)` per instance
+  (sg13g2_hbt_mod_mismatch.lib), so each instance's IC varies by about 10 % (1 sigma);
+  four in parallel a side give 5 %, the difference of two sides 7.1 %, and
+  VT x 0.071 = 1.83 mV sigma at 27 C, against the 1.71 mV the tt samples give. The hand
+  figure leaves out the load and bleed resistors' mismatch and the pair's emitter
+  resistance.
 
 ## Against kit cells
 

@@ -1,0 +1,512 @@
+"""The latch study's method (architecture Section 8, steps 1 to 4).
+
+After A 4 bit 10 GS/s Flash ADC frontend in SiGe technology with very low power
+consumption (Ritter and Möller), Section III.A (the RC bound of the R-latch) and
+Section III.C (the output signal quality assessment). docs/study.md holds the method
+with its formulas; in short:
+
+RC bound (Section III.A). The worst case of eqs. (13) and (14) put into eq. (12):
+
+    v_out(t) = I_1 R e^(-t/RC) - (V_LSB/2) (I_1/V_K) R (1 - e^(-t/RC))
+
+changes sign at t = RC ln(V_K/(V_LSB/2) + 1); eq. (15) asks for v_out(T_clk/2) < 0,
+hence eq. (16):
+
+    RC < (T_clk/2) / ln(V_K/(V_LSB/2) + 1)          rc_bound(), r_max()
+
+I_1 cancels out of the bound; it only scales the waveform (worst_case_vout()).
+
+Assessment (Section III.C):
+1. coherent(f_clk, N, M): N/f_clk = T_sim = M/f_sig with gcd(N, M) = 1.
+2. store(time, v, ...): the differential output at the middle of each of N latching
+   phases plus a storing phase offset in -T_clk/4 .. +T_clk/4. The project's latches
+   track while CK is high and latch while CK is low (latch_on="ck_low", the default);
+   t_rise is the CK rising edge (CK - CK_N crossing 0 upwards) that starts the first
+   tracking phase counted, so store k (k = 0 .. N-1) is at
+   t_rise + k T_clk + 3 T_clk/4 + offset.  latch_on="ck_high" (a latch whose clock
+   pins get CK_N, CK) puts it at t_rise + k T_clk + T_clk/4 + offset.
+3. reorder(samples, M): sample n is taken at signal phase (n M mod N)/N; the samples
+   are put in order of that phase, one signal period.
+4. correlate(y, v_s): cross-correlation with the unit pattern N/2 ones, N/2 minus
+   ones, over the lags m = 1 .. 2N; the peak normalised by V_S N.
+   At lag m pattern sample j meets output sample j + m - N (the paper: at m = 1 the
+   pattern's last sample meets the output's first). The reordered output is one
+   period of a periodic pattern, so the default form is circular: output index taken
+   mod N, and m = 1 .. 2N are exactly two periods of it (c(m + N) = c(m)). The
+   paper's two end statements (m = 1: last meets first; m = 2N: first meets last)
+   describe a linear correlation, which has 2N - 1 lags (m = 1 .. 2N - 1);
+   mode="linear" gives that form. Odd N is refused (no N/2 ones).
+
+Every refusal raises GobiError; nothing is clipped, rounded or defaulted silently.
+
+Command line (prints `name = number` lines, errors as `study: ERROR ...`, exit 1):
+
+    python3 -m gobi_slice.study rc --c 20f --v-lsb 30m --v-k 70m --t-clk 78p
+    python3 -m gobi_slice.study coherent --f-clk 10g --n 64 --m 31
+    python3 -m gobi_slice.study assess --raw X.raw --node q --node-n q_n --f-clk 10g \\
+        --n 64 --m 31 --t-rise 200p --v-s 0.3 --offsets-ps -25 -12.5 0 12.5 25
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import numbers
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from gobi_slice import GobiError
+from gobi_slice.raw import read_raw
+
+__all__ = ["rc_bound", "r_max", "worst_case_vout", "Plan", "coherent", "storing_times",
+           "store", "phase_order", "reorder", "pattern", "Correlation", "correlate",
+           "Assessment", "offset_grid", "assess", "read_waveform", "main"]
+
+LATCH_ON = ("ck_low", "ck_high")
+MODES = ("circular", "linear")
+# Storing offsets at exactly +-T_clk/4 computed in floating point may land a few ulp
+# outside; this relative slack (of T_clk) admits them and nothing else.
+_EDGE_SLACK = 1e-9
+
+
+# ---------------------------------------------------------------------------------
+# Input checks
+
+
+def _real(name: str, x) -> float:
+    if isinstance(x, bool) or not isinstance(x, numbers.Real):
+        raise GobiError(f"{name} must be a real number, not {x!r}")
+    x = float(x)
+    if not math.isfinite(x):
+        raise GobiError(f"{name} must be finite, not {x!r}")
+    return x
+
+
+def _positive(name: str, x) -> float:
+    x = _real(name, x)
+    if x <= 0.0:
+        raise GobiError(f"{name} must be positive, not {x!r}")
+    return x
+
+
+def _whole(name: str, x) -> int:
+    if isinstance(x, bool) or not isinstance(x, numbers.Integral):
+        raise GobiError(f"{name} must be a whole number, not {x!r}")
+    x = int(x)
+    if x <= 0:
+        raise GobiError(f"{name} must be a positive whole number, not {x}")
+    return x
+
+
+def _array(name: str, a) -> np.ndarray:
+    if a is None:
+        raise GobiError(f"{name} is missing")
+    try:
+        arr = np.asarray(a, dtype=np.float64)
+    except (TypeError, ValueError):
+        raise GobiError(f"{name} is not an array of real numbers") from None
+    if arr.ndim != 1:
+        raise GobiError(f"{name} must be one-dimensional, not of shape {arr.shape}")
+    if arr.size == 0:
+        raise GobiError(f"{name} is empty")
+    if not np.all(np.isfinite(arr)):
+        bad = int(np.flatnonzero(~np.isfinite(arr))[0])
+        raise GobiError(f"{name}[{bad}] is not finite ({arr[bad]!r})")
+    return arr
+
+
+def _choice(name: str, x, allowed) -> str:
+    if x not in allowed:
+        raise GobiError(f"{name} must be one of {', '.join(allowed)}, not {x!r}")
+    return x
+
+
+# ---------------------------------------------------------------------------------
+# Section III.A: the RC bound, eqs. (12) to (16)
+
+
+def rc_bound(t_clk: float, v_lsb: float, v_k: float) -> float:
+    """The largest load time constant RC (s) of eq. (16): (T_clk/2) / ln(V_K/(V_LSB/2) + 1)."""
+    t_clk = _positive("T_clk", t_clk)
+    v_lsb = _positive("V_LSB", v_lsb)
+    v_k = _positive("V_K", v_k)
+    return (t_clk / 2.0) / math.log(v_k / (v_lsb / 2.0) + 1.0)
+
+
+def r_max(c: float, t_clk: float, v_lsb: float, v_k: float) -> float:
+    """The largest load resistance R (Ohm) for node capacitance C (F), by eq. (16)."""
+    c = _positive("C", c)
+    return rc_bound(t_clk, v_lsb, v_k) / c
+
+
+def worst_case_vout(t, r: float, c: float, i1: float, v_lsb: float, v_k: float):
+    """The worst-case differential output of eq. (12) with eqs. (13), (14) (V).
+
+    v_out(t) = I_1 R e^(-t/RC) - (V_LSB/2) (I_1/V_K) R (1 - e^(-t/RC)), t >= 0 from the
+    start of the tracking phase. `t` is a number or an array; the result has its form.
+    """
+    r = _positive("R", r)
+    c = _positive("C", c)
+    i1 = _positive("I_1", i1)
+    v_lsb = _positive("V_LSB", v_lsb)
+    v_k = _positive("V_K", v_k)
+    scalar = np.ndim(t) == 0
+    if scalar:
+        tt = np.array([_real("t", t)])
+    else:
+        tt = _array("t", t)
+    if np.any(tt < 0.0):
+        raise GobiError(f"t must be >= 0 (the start of tracking), not {tt[tt < 0.0][0]!r}")
+    decay = np.exp(-tt / (r * c))
+    i_track = -(v_lsb / 2.0) * (i1 / v_k)                       # eq. (14)
+    v = i1 * r * decay + i_track * r * (1.0 - decay)            # eq. (12) with (13)
+    return float(v[0]) if scalar else v
+
+
+# ---------------------------------------------------------------------------------
+# Section III.C step 1: coherent sampling
+
+
+@dataclass(frozen=True)
+class Plan:
+    """A coherent-sampling run: N / f_clk = T_sim = M / f_sig, gcd(N, M) = 1."""
+
+    f_clk: float
+    n: int
+    m: int
+    f_sig: float
+    t_clk: float
+    t_sim: float
+
+
+def coherent(f_clk: float, n: int, m: int) -> Plan:
+    """f_sig = M f_clk / N and T_sim = N / f_clk; N >= 2, M >= 1, N and M mutually prime."""
+    f_clk = _positive("f_clk", f_clk)
+    n = _whole("N", n)
+    m = _whole("M", m)
+    if n < 2:
+        raise GobiError(f"N must be at least 2, not {n}")
+    if math.gcd(n, m) != 1:
+        raise GobiError(f"N = {n} and M = {m} are not mutually prime "
+                        f"(gcd {math.gcd(n, m)}): the samples would repeat")
+    return Plan(f_clk=f_clk, n=n, m=m, f_sig=m * f_clk / n, t_clk=1.0 / f_clk,
+                t_sim=n / f_clk)
+
+
+# ---------------------------------------------------------------------------------
+# Step 2: storing
+
+
+def storing_times(t_clk: float, n: int, t_rise: float, offset: float = 0.0,
+                  latch_on: str = "ck_low") -> np.ndarray:
+    """The N storing times (s): the middle of each latching phase plus `offset`.
+
+    t_rise: the CK rising edge (CK - CK_N through 0 upwards) that starts the first
+    tracking phase counted. latch_on="ck_low" (the project's latches: track while CK is
+    high, latch while it is low): t_rise + k T_clk + 3 T_clk/4 + offset;
+    latch_on="ck_high": t_rise + k T_clk + T_clk/4 + offset; k = 0 .. N-1.
+    offset must lie in -T_clk/4 .. +T_clk/4 (the latching phase).
+    """
+    t_clk = _positive("T_clk", t_clk)
+    n = _whole("N", n)
+    t_rise = _real("t_rise", t_rise)
+    offset = _real("storing phase offset", offset)
+    latch_on = _choice("latch_on", latch_on, LATCH_ON)
+    if abs(offset) > t_clk / 4.0 * (1.0 + _EDGE_SLACK):
+        raise GobiError(f"storing phase offset {offset:g} s lies outside -T_clk/4 .. "
+                        f"+T_clk/4 ({t_clk / 4.0:g} s)")
+    mid = 0.75 if latch_on == "ck_low" else 0.25
+    return t_rise + (np.arange(n) + mid) * t_clk + offset
+
+
+def _check_waveform(time, v) -> tuple[np.ndarray, np.ndarray]:
+    time = _array("time", time)
+    v = _array("v", v)
+    if time.size != v.size:
+        raise GobiError(f"time has {time.size} points and v {v.size}")
+    if time.size < 2:
+        raise GobiError("the waveform has one point; at least two are needed")
+    back = np.flatnonzero(np.diff(time) < 0.0)
+    if back.size:
+        i = int(back[0])
+        raise GobiError(f"time goes backwards at point {i + 1} "
+                        f"({time[i]!r} then {time[i + 1]!r})")
+    return time, v
+
+
+def store(time, v, t_clk: float, n: int, t_rise: float, offset: float = 0.0,
+          latch_on: str = "ck_low") -> np.ndarray:
+    """The N stored output values: `v` interpolated linearly at storing_times().
+
+    time must not decrease (equal neighbours are allowed, as ngspice may write them);
+    every storing time must lie within time[0] .. time[-1], else GobiError.
+    """
+    time, v = _check_waveform(time, v)
+    ts = storing_times(t_clk, n, t_rise, offset, latch_on)
+    if ts[0] < time[0] or ts[-1] > time[-1]:
+        k = int(np.flatnonzero((ts < time[0]) | (ts > time[-1]))[0])
+        raise GobiError(f"storing time {k} ({ts[k]:.6g} s) lies outside the waveform "
+                        f"({time[0]:.6g} .. {time[-1]:.6g} s)")
+    return np.interp(ts, time, v)
+
+
+# ---------------------------------------------------------------------------------
+# Step 3: reorder
+
+
+def phase_order(n: int, m: int) -> np.ndarray:
+    """Sample indices in the order of signal phase: entry j is the n with n M mod N = j."""
+    n = _whole("N", n)
+    m = _whole("M", m)
+    if math.gcd(n, m) != 1:
+        raise GobiError(f"N = {n} and M = {m} are not mutually prime (gcd {math.gcd(n, m)})")
+    inv = pow(m, -1, n) if n > 1 else 0
+    return (np.arange(n) * inv) % n
+
+
+def reorder(samples, m: int) -> np.ndarray:
+    """The N stored samples in the order of one signal period (N = len(samples))."""
+    y = _array("samples", samples)
+    return y[phase_order(y.size, m)]
+
+
+# ---------------------------------------------------------------------------------
+# Step 4: correlate
+
+
+def pattern(n: int) -> np.ndarray:
+    """The unit rectangular pattern: N/2 ones, then N/2 minus ones (N even)."""
+    n = _whole("N", n)
+    if n % 2:
+        raise GobiError(f"N = {n} is odd: the pattern of N/2 ones and N/2 minus ones "
+                        "needs N even")
+    return np.concatenate([np.ones(n // 2), -np.ones(n // 2)])
+
+
+@dataclass(frozen=True)
+class Correlation:
+    """The cross-correlation of a reordered output with pattern(N)."""
+
+    mode: str
+    lags: np.ndarray          # m = 1 .. 2N (circular) or 1 .. 2N-1 (linear)
+    values: np.ndarray        # c(m), in the output's unit (V) times samples
+    peak: float               # the greatest c(m)
+    m_peak: int               # the smallest m at which c(m) == peak
+    peak_norm: float          # peak / (V_S N)
+
+
+def correlate(y, v_s: float, mode: str = "circular") -> Correlation:
+    """Correlate the reordered output `y` with pattern(N); peak normalised by V_S N.
+
+    c(m) = sum_j p[j] y[j + m - N], j = 0 .. N-1. circular: the output index is taken
+    mod N, m = 1 .. 2N (two periods). linear: only 0 <= j + m - N < N, m = 1 .. 2N-1.
+    """
+    y = _array("reordered output", y)
+    v_s = _positive("V_S", v_s)
+    mode = _choice("mode", mode, MODES)
+    n = y.size
+    p = pattern(n)
+    j = np.arange(n)
+    if mode == "circular":
+        lags = np.arange(1, 2 * n + 1)
+        values = np.array([np.dot(p, y[(j + m - n) % n]) for m in lags])
+    else:
+        lags = np.arange(1, 2 * n)
+        values = np.empty(lags.size)
+        for i, m in enumerate(lags):
+            k = j + m - n
+            ok = (k >= 0) & (k < n)
+            values[i] = np.dot(p[ok], y[k[ok]])
+    best = int(np.argmax(values))  # the first of equal greatest values: smallest m
+    peak = float(values[best])
+    return Correlation(mode=mode, lags=lags, values=values, peak=peak,
+                       m_peak=int(lags[best]), peak_norm=peak / (v_s * n))
+
+
+# ---------------------------------------------------------------------------------
+# Steps 2 to 4 per storing phase offset
+
+
+@dataclass(frozen=True)
+class Assessment:
+    offset: float             # storing phase offset (s)
+    times: np.ndarray         # the N storing times (s)
+    stored: np.ndarray        # the N stored values, in time order
+    reordered: np.ndarray     # the same, in signal phase order
+    correlation: Correlation
+
+
+def offset_grid(t_clk: float, count: int) -> np.ndarray:
+    """`count` storing phase offsets evenly over -T_clk/4 .. +T_clk/4 (count odd: 0 is one)."""
+    t_clk = _positive("T_clk", t_clk)
+    count = _whole("count", count)
+    if count == 1:
+        return np.zeros(1)
+    return np.linspace(-t_clk / 4.0, t_clk / 4.0, count)
+
+
+def assess(time, v, plan: Plan, t_rise: float, v_s: float, offsets,
+           latch_on: str = "ck_low", mode: str = "circular") -> list[Assessment]:
+    """Steps 2 to 4 on one waveform, one Assessment per storing phase offset."""
+    if not isinstance(plan, Plan):
+        raise GobiError(f"plan must come from coherent(), not {plan!r}")
+    pattern(plan.n)                       # refuse odd N before any work
+    _positive("V_S", v_s)
+    _choice("mode", mode, MODES)
+    offs = _array("storing phase offsets", offsets)
+    time, v = _check_waveform(time, v)
+    out = []
+    for off in offs:
+        ts = storing_times(plan.t_clk, plan.n, t_rise, float(off), latch_on)
+        stored = store(time, v, plan.t_clk, plan.n, t_rise, float(off), latch_on)
+        y = reorder(stored, plan.m)
+        out.append(Assessment(offset=float(off), times=ts, stored=stored, reordered=y,
+                              correlation=correlate(y, v_s, mode)))
+    return out
+
+
+# ---------------------------------------------------------------------------------
+# Waveforms from ngspice raw files
+
+
+def read_waveform(path, node: str, node_n: str | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Time and v(node) - v(node_n) (or v(node)) from the one transient plot of a raw file."""
+    plots = [p for p in read_raw(path) if p.name.lower().startswith("transient")]
+    if not plots:
+        raise GobiError("no transient plot in the raw file", str(path))
+    if len(plots) > 1:
+        raise GobiError(f"{len(plots)} transient plots in the raw file: which one is "
+                        "meant is not known", str(path))
+    tran = plots[0]
+    if tran.is_complex:
+        raise GobiError("the transient plot is complex", str(path))
+    if tran.scale_name != "time":
+        raise GobiError(f"the transient plot's scale is '{tran.scale_name}', not time",
+                        str(path))
+    v = tran.node(node)
+    if node_n is not None:
+        v = v - tran.node(node_n)
+    return np.array(tran.scale, dtype=np.float64), np.array(v, dtype=np.float64)
+
+
+# ---------------------------------------------------------------------------------
+# Command line
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+
+
+def _spice_number(text: str) -> float:
+    """A number with an optional SPICE scale suffix (20f, 1.1k, 10g, 78p, 4meg)."""
+    s = text.strip().lower()
+    for suf in sorted(_SUFFIX, key=len, reverse=True):
+        if s.endswith(suf):
+            head = s[: -len(suf)]
+            try:
+                return float(head) * _SUFFIX[suf]
+            except ValueError:
+                break
+    try:
+        return float(s)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"study: ERROR {message}", file=sys.stderr)
+        sys.exit(1)
+
+
+def _cmd_rc(args) -> None:
+    # Everything is computed before the first line is printed: an error prints no figure.
+    rc = rc_bound(args.t_clk, args.v_lsb, args.v_k)
+    r = r_max(args.c, args.t_clk, args.v_lsb, args.v_k)
+    v = None
+    if args.r is not None:
+        if args.i1 is None:
+            raise GobiError("--r needs --i1 (the worst-case waveform scales with I_1)")
+        v = worst_case_vout(args.t_clk / 2.0, args.r, args.c, args.i1, args.v_lsb, args.v_k)
+    print(f"rc_max_ps = {rc * 1e12:.4f}")
+    print(f"r_max_ohm = {r:.2f}")
+    if v is not None:
+        print(f"vout_half_mv = {v * 1e3:.4f}")
+        print(f"* eq. (12) worst case at t = T_clk/2, R = {args.r:g} Ohm: "
+              f"{'negative (stores right)' if v < 0 else 'not negative (stores wrong)'}")
+
+
+def _cmd_coherent(args) -> None:
+    plan = coherent(args.f_clk, args.n, args.m)
+    print(f"f_sig_ghz = {plan.f_sig * 1e-9:.9g}")
+    print(f"t_sim_ns = {plan.t_sim * 1e9:.9g}")
+
+
+def _cmd_assess(args) -> None:
+    plan = coherent(args.f_clk, args.n, args.m)
+    time, v = read_waveform(args.raw, args.node, args.node_n)
+    if args.offsets_ps is not None:
+        offs = np.array(args.offsets_ps, dtype=float) * 1e-12
+    else:
+        offs = offset_grid(plan.t_clk, args.offset_count)
+    res = assess(time, v, plan, args.t_rise, args.v_s, offs, args.latch_on, args.mode)
+    print(f"* study: N = {plan.n}, M = {plan.m}, f_sig = {plan.f_sig:g} Hz, "
+          f"latch on {args.latch_on}, {args.mode} correlation")
+    print("* offset_ps  peak_norm  m_peak")
+    for a in res:
+        c = a.correlation
+        print(f"* {a.offset * 1e12:9.3f}  {c.peak_norm:9.5f}  {c.m_peak:6d}")
+    print(f"peak_norm_min = {min(a.correlation.peak_norm for a in res):.5f}")
+
+
+def main(argv=None) -> int:
+    ap = _Parser(prog="python3 -m gobi_slice.study",
+                 description="The latch study's method: the RC bound of eq. (16) and the "
+                             "output signal quality assessment (paper Section III.C). "
+                             "Numbers take SPICE suffixes (20f, 78p, 10g).")
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+    p = sub.add_parser("rc", help="the RC bound of eq. (16) and the largest R for C")
+    p.add_argument("--c", type=_spice_number, required=True, help="node capacitance C (F)")
+    p.add_argument("--v-lsb", type=_spice_number, required=True, help="V_LSB (V)")
+    p.add_argument("--v-k", type=_spice_number, required=True, help="knee voltage V_K (V)")
+    p.add_argument("--t-clk", type=_spice_number, required=True,
+                   help="effective clock period T_clk (s)")
+    p.add_argument("--i1", type=_spice_number, help="tail current I_1 (A), for --r")
+    p.add_argument("--r", type=_spice_number,
+                   help="a load R (Ohm): print the eq. (12) worst case at T_clk/2")
+    p.set_defaults(func=_cmd_rc)
+    p = sub.add_parser("coherent", help="f_sig and T_sim of a coherent-sampling run")
+    p.add_argument("--f-clk", type=_spice_number, required=True, help="clock rate (Hz)")
+    p.add_argument("--n", type=int, required=True, help="N, the number of samples")
+    p.add_argument("--m", type=int, required=True, help="M, signal periods in T_sim")
+    p.set_defaults(func=_cmd_coherent)
+    p = sub.add_parser("assess", help="steps 2 to 4 on the transient plot of a raw file")
+    p.add_argument("--raw", required=True, help="ngspice raw file")
+    p.add_argument("--node", required=True, help="output node (Q)")
+    p.add_argument("--node-n", help="complementary output node (Q_N)")
+    p.add_argument("--f-clk", type=_spice_number, required=True)
+    p.add_argument("--n", type=int, required=True)
+    p.add_argument("--m", type=int, required=True)
+    p.add_argument("--t-rise", type=_spice_number, required=True,
+                   help="CK rising edge that starts the first tracking phase counted (s)")
+    p.add_argument("--v-s", type=_spice_number, required=True,
+                   help="threshold V_S of the next stage, in the output's (differential) V")
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--offsets-ps", type=float, nargs="+", help="storing phase offsets (ps)")
+    g.add_argument("--offset-count", type=int, default=5,
+                   help="offsets evenly over -T_clk/4 .. +T_clk/4 (default 5)")
+    p.add_argument("--latch-on", choices=LATCH_ON, default="ck_low")
+    p.add_argument("--mode", choices=MODES, default="circular")
+    p.set_defaults(func=_cmd_assess)
+    args = ap.parse_args(argv)
+    try:
+        args.func(args)
+    except GobiError as exc:
+        print(f"study: ERROR {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+# The latch study: the method
+
+The method of the architecture's Section 8, steps 1 to 4, as coded in
+`gobi_slice/study.py`, with its tests in `tests/test_study.py`. It follows A 4 bit 10 GS/s
+Flash ADC frontend in SiGe technology with very low power consumption (Ritter and
+Möller): Section III.A for the RC bound of the R-latch, Section III.C for the output
+signal quality assessment.
+
+**No latch has been run through this method yet.** The R-latch and TIS-latch cells,
+their extraction and the signoff `[[bench]]` entries whose `post` script calls this
+method come with plan step 5. The only waveforms that have gone through it are
+synthetic ones (arrays made in the tests, three hand-written raw files) and one ngspice run
+of an ideal behavioural latch made of a switch, a capacitor and B sources (no kit
+models, no transistor). The tables and plots of the study itself are not here yet.
+
+## 1. The RC bound (Section III.A, eqs. (11) to (16))
+
+During tracking, the difference of the two output nodes' current laws is eq. (11),
+C dv_out/dt + v_out/R = i_C3,4, solved by eq. (12). The worst case of Section III.A:
+the output starts at positive full scale, eq. (13) v_out(0) = I_1 R, and the input
+steps to -V_LSB/2, so the track pair gives the constant current of eq. (14),
+i_C3,4 = -(V_LSB/2)(I_1/V_K). Eq. (12) then is
+
+    v_out(t) = I_1 R e^(-t/RC) - (V_LSB/2)(I_1/V_K) R (1 - e^(-t/RC))      worst_case_vout()
+
+It crosses 0 at t = RC ln(V_K/(V_LSB/2) + 1). Eq. (15) asks v_out(T_clk/2) < 0, which is
+eq. (16):
+
+    RC < (T_clk/2) / ln(V_K/(V_LSB/2) + 1)                                  rc_bound()
+    R  < rc_bound / C                                                        r_max()
+
+I_1 cancels out of the bound; it only scales the waveform. T_clk is the paper's
+*effective* clock period (the time in which the clock pair's collector current exceeds
+I_1/2: 78 ps in the paper), not 1/f_clk; the caller chooses it. Every input must be a
+finite positive number (t >= 0 for the waveform); anything else raises `GobiError`.
+
+On the paper's inputs (C = 20 fF, V_LSB = 30 mV, I_1 = 300 uA, V_K = 70 mV,
+T_clk = 78 ps), by hand: ln(70/15 + 1) = 1.73460, RC < 39 ps / 1.73460 = 22.48 ps,
+R < 1124 Ohm; the paper states R < 1.1 kOhm. The code (run R below):
+
+| figure | value |
+|---|---|
+| rc_max_ps | 22.4836 |
+| r_max_ohm | 1124.18 |
+| v_out(T_clk/2) at R = 1.1 kOhm (eq. (12) worst case) | -2.6453 mV (negative: stores right) |
+| v_out(T_clk/2) at R = 1.123 kOhm | -0.1312 mV |
+| v_out(T_clk/2) at R = 1.125 kOhm | +0.0917 mV (stores wrong) |
+
+## 2. The output signal quality assessment (Section III.C)
+
+### Step 1: coherent sampling — `coherent(f_clk, n, m) -> Plan`
+
+N / f_clk = T_sim = M / f_sig, so f_sig = M f_clk / N and T_sim = N / f_clk. N and M
+must be whole numbers (a float such as 8.0, a string or a bool is refused), N >= 2,
+M >= 1, and gcd(N, M) = 1, else the samples repeat and `GobiError` is raised. Step 4
+also needs N even (see below), so a study run picks N even and M odd. Example:
+f_clk = 10 GHz, N = 64, M = 31 gives f_sig = 4.84375 GHz, T_sim = 6.4 ns.
+
+### Step 2: storing — `storing_times(...)`, `store(time, v, t_clk, n, t_rise, offset=0, latch_on="ck_low")`
+
+The output (the differential v(Q) - v(Q_N), as `read_waveform(raw, "q", "q_n")` gives
+it from the one transient plot of an ngspice raw file) is stored once in each of N
+latching phases. The clock phase that latches is a parameter:
+
+- `latch_on="ck_low"` (the default, the project's latches: transparent while CK is high,
+  holding while CK is low). `t_rise` is the CK rising edge (CK - CK_N crossing 0 upwards)
+  that starts the first tracking phase counted. Tracking k runs t_rise + k T_clk ..
+  + T_clk/2, latching k runs t_rise + (k + 1/2) T_clk .. t_rise + (k + 1) T_clk, and
+  store k is at **t_rise + k T_clk + 3 T_clk/4 + offset**, k = 0 .. N-1.
+- `latch_on="ck_high"` (a latch whose clock pins get CK_N, CK): store k is at
+  t_rise + k T_clk + T_clk/4 + offset.
+
+The storing phase offset must lie in -T_clk/4 .. +T_clk/4, the latching phase (its two
+ends are the clock edges; an offset past them is refused). The waveform is interpolated
+linearly between its time points. Refused: empty or missing arrays, arrays of unequal
+length or of one point, values that are not finite or not numbers, a time that goes
+backwards (equal neighbours are allowed), and any storing time before the first or after
+the last time point (no extrapolation). `offset_grid(t_clk, count)` gives `count`
+offsets evenly over -T_clk/4 .. +T_clk/4.
+
+### Step 3: reorder — `phase_order(n, m)`, `reorder(samples, m)`
+
+Sample n is taken at signal phase (n M mod N)/N (plus a constant: the sine's phase at
+sample 0, the same for all). The reordered output takes at place j the sample n with
+n M mod N = j, that is n = j M^-1 mod N: one signal period in phase steps of 1/N. For
+N = 7, M = 3 the order is 0 5 3 1 6 4 2.
+
+### Step 4: correlate — `pattern(n)`, `correlate(y, v_s, mode="circular") -> Correlation`
+
+The unit pattern p is N/2 ones, then N/2 minus ones. **Odd N is refused** (there is no
+N/2), in `pattern`, `correlate` and, before any storing, `assess`. At lag m, pattern
+sample j meets output sample j + m - N, so at m = 1 the pattern's last sample meets the
+output's first, as the paper defines it:
+
+    c(m) = sum_{j=0}^{N-1} p[j] y[(j + m - N) mod N],   m = 1 .. 2N          (circular)
+
+**How the 2N lags arise.** The paper's two end statements (m = 1: the pattern's last
+sample meets the output's first; m = 2N: the pattern's first meets the output's last)
+describe a linear correlation of two N-sample sequences, which has only 2N - 1 lags: the
+pattern's first sample meets the output's last at m = 2N - 1. The code's default is
+circular: the reordered output is one period of a periodic pattern (T_sim holds exactly M
+whole signal periods, step 1), and the rectangle in it sits at a rotation set by the
+sine's phase at the first sample and the latch's delay, neither of which is a property
+of the latch. Over m = 1 .. 2N the circular c(m) runs exactly two periods
+(c(m + N) = c(m)); at every m = 1 .. 2N - 1 it pairs the same samples as the linear form
+plus the wrapped ones (c(m) = c_lin(m) + c_lin(m +- N), tested), and m = 2N repeats
+m = N. `mode="linear"` gives the paper's linear form over m = 1 .. 2N - 1, where only
+0 <= j + m - N < N is summed.
+
+The figure is the peak, the greatest c(m), normalised by V_S N (the area of an ideal
+rectangle of height V_S). `m_peak` is the smallest m at which it occurs. V_S is the
+next stage's threshold in the same (differential) volts as the output; the study's
+benches will state it (the project's 150 mV single-ended swing row is 300 mV
+differential).
+
+What the two forms see:
+
+| reordered output (N = 8) | circular | linear |
+|---|---|---|
+| V_S p (ideal, aligned) | 1 at m = 8 | 1 at m = 8 |
+| V_S p rotated by k samples | 1 at m = k | (N - k)/N (7/8 for k = 1, at m = 9) |
+| one sample of wrong sign | (N - 2)/N = 0.75 | |
+| all at V_S/2 | 0.5 | |
+| -V_S p (output inverted throughout) | 1 at m = N/2 = 4 | 0.5 at m = 4 |
+
+The circular form does not tell a latch whose output is inverted throughout from one
+whose rectangle sits half a period later: both give 1, at lags N/2 apart. Where the
+bench fixes the sine's phase at the first sample, the lag of the peak tells which; the
+`post` script of plan step 5 has to read `m_peak` for that (or use the linear form).
+The linear form's peak instead falls with any rotation, so it would mark an ideal latch
+below 1 for the bench's phase, not for the latch.
+
+### Steps 2 to 4 together — `assess(time, v, plan, t_rise, v_s, offsets, latch_on, mode)`
+
+One `Assessment` per storing phase offset: the storing times, the stored values, the
+reordered values and the `Correlation`. The command line does the same on a raw file:
+
+    python3 -m gobi_slice.study assess --raw X.raw --node q --node-n q_n --f-clk 10g \
+        --n 16 --m 7 --t-rise 100p --v-s 0.3 --offset-count 5
+
+It prints a table of offset, normalised peak and m_peak as `*` comment lines and one
+figure, `peak_norm_min` (the least over the offsets). Which figures the study's benches
+print is for plan step 5 and its `post` script; this command line is not that script.
+Errors print `study: ERROR ...` on stderr, no figure, and exit 1. `rc` and `coherent`
+subcommands print the figures of Sections 1 and 2, step 1 (`--help` lists them; numbers
+take SPICE suffixes: 20f, 78p, 10g).
+
+## 3. What the tests show
+
+`tests/test_study.py`, 93 tests, all passed (run T below). Inputs are in
+`tests/cases/study/` (its README lists them).
+
+- RC bound: the paper's case gives 1124.2 Ohm (1.12 kOhm within 1 %); the eq. (12)
+  worst case at T_clk/2 is negative at 0.999 x the bound, positive at 1.001 x, 0 to
+  rounding at it; v_out(0) = I_1 R; -2.645 mV at R = 1.1 kOhm and -70.71 mV as
+  t -> infinity, by hand. Zero, negative, NaN, infinite, missing, string and bool inputs
+  are refused, as are negative or empty times.
+- Coherent sampling: 10 GHz, N = 64, M = 31 against hand values; N, M not mutually prime
+  (64/32, 64/2, 15/9, 16/16), not positive whole numbers (0, -8, 8.0, "8", True, None,
+  N = 1) and a bad clock (0, negative, NaN, inf, None) are refused.
+- Storing: on a triangle waveform against hand values at offsets 0, +20 ps, -20 ps and
+  -T_clk/4, and latching while CK is high; on a sine on a 0.1 ps grid at 0, +10 ps and
+  -10 ps against sine table values (within 2e-5); just inside and just past the end and
+  the start of the waveform (500 ps in, 501 ps out; 0 ps in, -1 ps out); offsets just past
+  +-T_clk/4 refused, +T_clk/4 accepted; ten garbled waveforms (empty, missing, unequal
+  length, one point, time backwards, NaN, inf, two-dimensional, strings) refused; an
+  unknown latching phase refused.
+- Reorder: N = 7, M = 3 and N = 8, M = 3 against hand-written orders; coherent samples
+  of a sine reordered into one period; non-coprime, empty, NaN and non-integer M refused.
+- Correlate: the ideal pattern returns 1 (N = 2, 8, 64) at m = N, and at m = k when
+  rotated by k; one flipped sign returns (N - 2)/N (0.75 for N = 8 at six positions,
+  62/64 for N = 64); half height 0.5; two metastable (0 V) samples 0.75; the peak picked
+  in both orders (greatest at the later lag 8 or at the earlier lag 2, with a second,
+  lower local peak present); the inversion row of the table above; the linear form's
+  end lags and 7/8 for a one-sample rotation; the circular = linear + wrapped identity
+  on seeded random data; odd N (both forms), empty, missing, NaN, two-dimensional
+  outputs, V_S <= 0 and an unknown mode refused.
+- Through ngspice: `ideal_latch.sp` (run by the test in a tmp dir) gives 1 at m = 16 at
+  offsets -25, -20, 0 and +20 ps, the reordered samples being the pattern itself; its
+  inverted pair 1 at m = 8 (circular) and 0.5 (linear); a first CK rise at 180 ps puts
+  the last store past the run's end and is refused. The command line gives
+  `peak_norm_min = 1.00000` on it.
+- Raw files: the differential and single-ended waveform of a hand-written raw file;
+  a file with no transient plot, one with two, a missing node and a missing file refused.
+
+The command line on the ideal latch at five offsets (run A below):
+
+| offset (ps) | -25 | -12.5 | 0 | +12.5 | +25 |
+|---|---|---|---|---|---|
+| peak / (V_S N) | 1.00000 | 1.00000 | 1.00000 | 1.00000 | 0.73387 |
+| m_peak | 16 | 16 | 16 | 16 | 13 |
+
+At +25 ps = +T_clk/4 the storing time is the next CK rise, where the ideal latch turns
+transparent and its output is switching at that very instant (the stored values of six
+samples are interpolated mid-step), so the figure drops there. This is the behavioural
+stand-in's edge, not a latch result.
+
+## Runs
+
+All on 2026-12-22, times UTC, Python 3.11.7, numpy 2.4.6, ngspice 45 (one thread,
+`set num_threads=1` in the deck).
+
+| run | command (from /work/main) | time | output |
+|---|---|---|---|
+| T | `python3 -m pytest -v tests/test_study.py` | 19:15:48 | 93 passed; log in build/h_study/test_study.log |
+| R | `python3 -m gobi_slice.study rc --c 20f --v-lsb 30m --v-k 70m --t-clk 78p --i1 300u --r 1.1k` (and `--r 1.123k`, `--r 1.125k`) | 19:13:06 | build/h_study/rc_paper.txt (the 1.1k run) |
+| A | `ngspice -b ideal_latch.sp` in build/h_study (a copy of tests/cases/study/ideal_latch.sp), then `python3 -m gobi_slice.study assess --raw build/h_study/ideal_latch.raw --node q --node-n q_n --f-clk 10g --n 16 --m 7 --t-rise 100p --v-s 0.3 --offset-count 5` | 19:13:06 | build/h_study/assess_ideal.txt; the linear run on the inverted pair in assess_ideal_inv_linear.txt |
+
+## Not run yet
+
+- No R-latch or TIS-latch, drawn or extracted, has been through any step of this
+  method; there is no study table or plot (architecture Section 8, plan step 5).
+- The `post` script that signoff benches call, and the figure names it prints, are not
+  written (plan step 5).
+- The node capacitance C from an AC run of the extracted latch, its hand sum, and the
+  R-latch load sweep against the bound are not done.
+- The ramp through an ideal ladder into the extracted column (bubble count) is not done.

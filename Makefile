@@ -9,7 +9,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += -j$(NPROC) --no-print-directory
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CELLS   := gobi_tail_1 gobi_cs_1
+CELLS   := gobi_tail_1 gobi_cs_1 gobi_sink_1 gobi_ef_1
 CORNERS := tt ss
 BUILD   := $(PYTHON) -m gobi_slice.build
 
@@ -28,9 +28,11 @@ all: install
 
 views: $(GDS) $(LEF) $(VERILOG) $(LIBERTY)
 
-# One set of rules a cell. gobi_cs_1 draws gobi_tail_1's recipe inside it.
+# One set of rules a cell. Recipes draw one another's (gobi_cs_1 draws gobi_tail_1's
+# inside it), so every cell's GDS depends on every recipe and schematic.
+RECIPES := $(foreach c,$(CELLS),cells/$(c)/layout.py cells/$(c)/$(c).spice)
 define CELL_RULES
-build/gds/$(1).gds: cells/$(1)/layout.py cells/$(1)/$(1).spice cells/gobi_tail_1/layout.py cells/gobi_tail_1/gobi_tail_1.spice $(SRC)
+build/gds/$(1).gds: $(RECIPES) $(SRC)
 	$$(BUILD) gds $(1)
 build/lef/$(1).lef: build/gds/$(1).gds gobi_slice/lef.py
 	$$(BUILD) lef $(1)

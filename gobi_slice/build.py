@@ -19,7 +19,7 @@ from gobi_slice import GobiError
 from gobi_slice.schematic import load_cell, check_kit
 
 KIT = "ihp-sg13g2"
-CELLS = ["gobi_tail_1", "gobi_cs_1"]
+CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1"]
 
 
 def recipe(name, root="."):
@@ -70,7 +70,8 @@ def verilog(name, root="."):
                         path=cell.path)
     out = Path(root) / "build" / "verilog" / f"{name}.v"
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_verilog(str(out), name, mod.PINS, getattr(mod, "FUNCTIONS", {}))
+    write_verilog(str(out), name, mod.PINS, getattr(mod, "FUNCTIONS", {}), getattr(mod, "LATCH", None),
+                  source=mod.__file__)
     return out
 
 

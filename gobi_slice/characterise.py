@@ -3,6 +3,7 @@ by ngspice on its extracted netlist (build/extracted/CELL.spice), and the Libert
 of a corner assembled from those figures.
 
     python3 -m gobi_slice.characterise CORNER [CELL ...] [-j N] [--level NAME=VALUE]
+                                       [--level PIN=LOW,HIGH] [--config FILE]
                                        [--root DIR] [--char-dir DIR]
 
 runs every measurement of the cells (all of gobi_slice.build.CELLS if none is named) in
@@ -20,12 +21,22 @@ The bench (one deck per ngspice run, written by this module):
   the DUT's alone;
 - VB from the bias reference: `Iref` (250 uA) into a diode-connected gobi_tail_1 from
   build/extracted/gobi_tail_1.spice, on its own VCC source; the DUT's VB hangs on it
-  through a 0 V source that measures the DUT's VB current. VB_EF (reserved, unused in
-  these cells) sits on its own source at level vb_ef (0 V);
+  through a 0 V source that measures the DUT's VB current. VB_EF sits on its own
+  source at a fixed voltage (level vb_ef, 0 V, or the configuration's
+  `bias = {VB_EF = "0"}`), or, with `bias = {VB_EF = "open"}`, on a reference that the
+  cell's `fixture` states: one current source from VCC into VB_EF and one cell
+  diode-connected on it (the EF: `Iref_ef VCC VB_EF 220u` / `Xref_ef VB_EF VB VB_EF VCC
+  VEE gobi_sink_1`), built from build/extracted/CELL.spice on the reference's own VCC
+  source, the DUT's VB_EF hung on it through a 0 V source as VB is;
 - signal inputs: a pin X and its complement X_N are a pair, legal only complementary,
-  at vdd + in_high and vdd + in_low (levels below); outputs of a cell with logic are left
-  open (no load); outputs of a cell without logic (gobi_tail_1) are held at
-  held_output volts by a source.
+  each pair between its own two levels (V from vdd): the configuration's
+  `levels = {CK = ["vdd - 1.10", "vdd - 0.85"], D = [...], ...}` per pin (both pins of
+  a pair alike; the defaults in_low / in_high only for a cell without `levels` and
+  without a latch; input_levels); outputs of a cell with logic are left open (no load);
+  outputs of a cell without logic (gobi_tail_1) are held at held_output volts by a
+  source.
+- the configuration is signoff/gobi.toml (its [[cell]] table of the cell: levels, bias,
+  fixture, the keys signoff's logic check reads too) or the caller's `config` file.
 
 pin_capacitance, charge over swing:
 - a signal pin P (with its complement Q ramping the other way) first falls high -> low
@@ -56,7 +67,14 @@ pin_capacitance, charge over swing:
   outputs' and internal nodes' swing.
 
 static_power: one operating point per legal input state (gobi_cs_1: IN high / IN_N low
-and the swap; gobi_tail_1: its one state, OUT held). The cell's static power is what its
+and the swap; gobi_tail_1: its one state, OUT held). A latch (the recipe's LATCH) has
+states that an operating point cannot choose between, so it is run as one transient
+through six phases (latch_phases): tracking with D high, then CK low holding 1 with D
+high and then low, tracking D low, holding 0 with D low and then high; each phase settles
+for static_window (1 ns) and is measured at its end, where I(VCC) must have settled
+(static_tol of it over the last quarter window) and the output pair must show the
+stored value (Q - Q_N of its sign, at least MIN_SWING_V), or the run fails. The
+capacitance runs of a latch start from a tracking state (CK high). The cell's static power is what its
 VCC pin draws: vdd x I(VCC). The bias reference (Iref and its replica, shared along a
 row, part of gobi_bias) is not counted; neither are the powers delivered into the cell's
 signal, bias and held-output pins, which are recorded per state as `pin_power_uw`
@@ -95,9 +113,10 @@ from pathlib import Path
 from gobi_slice import GobiError
 from gobi_slice.util import atomic_write
 
-__all__ = ["DEFAULT_LEVELS", "DEFAULT_TIMING", "corner_setup", "cell_pins",
-           "legal_states", "pin_capacitance", "static_power", "characterise",
-           "liberty", "run_ngspice", "read_figures", "main"]
+__all__ = ["DEFAULT_LEVELS", "DEFAULT_TIMING", "corner_setup", "cell_config",
+           "input_levels", "bias_setup", "cell_pins", "legal_states", "latch_phases",
+           "pin_capacitance", "static_power", "characterise", "liberty", "run_ngspice",
+           "read_figures", "main"]
 
 MODULE = "gobi_slice.characterise"
 KIT = "ihp-sg13g2"
@@ -108,10 +127,11 @@ MODEL_FILES = [("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"),
                ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio")]
 
 # Levels. Signal levels are in V from vdd, held_output and vb_ef in V from VEE,
-# bias_step in V, iref in A. A cell's [[cell]] table in signoff/gobi.toml may state its
-# inputs' levels (`levels = {IN = ["vdd - 1.05", "vdd - 0.85"], ...}`) and VB_EF's
-# value (`bias = {VB_EF = "0"}`); config_levels reads them over these defaults, and a
-# caller's own levels go over both.
+# bias_step in V, iref in A. A cell's [[cell]] table in signoff/gobi.toml states its
+# inputs' levels per pin (`levels = {IN = ["vdd - 1.05", "vdd - 0.85"], ...}`) and VB_EF's
+# value or reference (`bias = {VB_EF = "0"}` or "open" with a `fixture`); cell_config
+# reads them, input_levels and bias_setup put them over these defaults, and a caller's
+# own levels (these keys, or a signal input's name with [low, high]) go over both.
 DEFAULT_LEVELS = {
     "in_low": -1.05,
     "in_high": -0.85,
@@ -131,7 +151,12 @@ DEFAULT_TIMING = {
     "step": 0.1e-12,
     "max_step": 0.5e-12,
     "max_residual": 0.05,
+    "static_window": 1e-9,
+    "static_tol": 1e-3,
 }
+# A latch's output pair must show its stored value by at least this much (V) in the
+# static-power transient, or the run fails.
+MIN_SWING_V = 0.05
 # A run still going after this is killed and fails (a guard, not a search bound).
 NGSPICE_TIMEOUT_S = 3600
 
@@ -202,68 +227,252 @@ def corner_setup(corner, root="."):
 
 
 _VDD_REL = re.compile(r"^\s*vdd\s*([+-])\s*([0-9]*\.?[0-9]+)\s*$")
+_SPICE_VALUE = re.compile(r"^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)"
+                          r"(meg|[tgkmunpf])?[a-z]*$", re.I)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, None: 1.0}
 
 
-def config_levels(cell, root="."):
-    """The levels signoff/gobi.toml states for `cell`, as a dict of DEFAULT_LEVELS keys
-    ({} if the file or the cell's table states none). Its signal inputs must all have
-    the same two levels, each written `vdd - X` or `vdd + X`."""
-    path = Path(root) / "signoff" / "gobi.toml"
+def _spice_value(text):
+    """A SPICE number (220u, 2.5, 1meg) as a float, or None if it does not read."""
+    m = _SPICE_VALUE.match(str(text).strip())
+    if not m:
+        return None
+    return float(m.group(1)) * _SCALE[m.group(2).lower() if m.group(2) else None]
+
+
+def _config_path(root=".", config=None):
+    return Path(config) if config else Path(root) / "signoff" / "gobi.toml"
+
+
+def _table_lines(text, cell):
+    """{key: line} of the [[cell]] table named `cell` in a TOML text (first lines of
+    its keys), for error messages; {} where it is not found."""
+    lines, out, inside, start = text.splitlines(), {}, False, None
+    for no, line in enumerate(lines, 1):
+        s = line.strip()
+        if s.startswith("["):
+            if inside and out.get("name"):
+                return out
+            inside, start, out = s == "[[cell]]", no, {}
+            if inside:
+                out["[[cell]]"] = no
+            continue
+        if inside:
+            m = re.match(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=", s)
+            if m:
+                out.setdefault(m.group(1), no)
+                if m.group(1) == "name" and not re.match(
+                        rf"""^name\s*=\s*["']{re.escape(cell)}["']\s*(#.*)?$""", s):
+                    inside = False
+    return out if inside and out.get("name") else {}
+
+
+def cell_config(cell, pins=None, root=".", config=None):
+    """What the signoff configuration (default ROOT/signoff/gobi.toml, or `config`)
+    states for `cell` and the characteriser reads:
+
+        {"path", "table": bool, "lines": {key: line},
+         "levels": {input: [low, high]},   # V from vdd, of the signal inputs only
+         "bias": {pin: text}, "fixture": text}
+
+    Levels are `vdd - X` or `vdd + X`; both levels of a pin must differ, and are taken
+    low, high in either order. A missing file is {} for the default path and an error
+    for a `config` given by the caller; a garbled entry is an error with the file and
+    the line of its key."""
+    path = _config_path(root, config)
+    empty = {"path": str(path), "table": False, "lines": {}, "levels": {}, "bias": {},
+             "fixture": ""}
     if not path.is_file():
-        return {}
+        if config:
+            raise GobiError("no such configuration file", path=str(path))
+        return empty
+    text = path.read_text()
     try:
-        conf = tomllib.loads(path.read_text())
+        conf = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise GobiError(f"not TOML: {e}", path=str(path))
     tables = [c for c in conf.get("cell", []) if c.get("name") == cell]
     if len(tables) > 1:
         raise GobiError(f"{len(tables)} [[cell]] tables name {cell}", path=str(path))
     if not tables:
-        return {}
-    t, out = tables[0], {}
-    pins = cell_pins(cell, root)
-    pairs = set()
-    for pin in pins["signal_inputs"]:
-        lv = (t.get("levels") or {}).get(pin)
-        if lv is None:
-            continue
+        return empty
+    t, lines = tables[0], _table_lines(text, cell)
+    out = dict(empty, table=True, lines=lines)
+
+    def fail(key, message):
+        raise GobiError(f"{cell}: {message}", path=str(path), line=lines.get(key))
+
+    levels = t.get("levels", {})
+    if not isinstance(levels, dict):
+        fail("levels", f"levels {levels!r} is not a table of pins")
+    inputs = set(pins["signal_inputs"]) if pins else None
+    for pin, lv in levels.items():
+        if inputs is not None and pin not in inputs:
+            continue                     # outputs' levels are signoff's (the swing)
         if not isinstance(lv, list) or len(lv) != 2:
-            raise GobiError(f"{cell}: levels of {pin}: {lv!r} is not two levels",
-                            path=str(path))
+            fail("levels", f"levels of {pin}: {lv!r} is not two levels [low, high]")
         rel = []
-        for text in lv:
-            m = _VDD_REL.match(str(text))
+        for item in lv:
+            m = _VDD_REL.match(str(item)) if isinstance(item, str) else None
             if not m:
-                raise GobiError(f"{cell}: level {text!r} of {pin} is not `vdd - X` or "
-                                f"`vdd + X`", path=str(path))
+                fail("levels", f"level {item!r} of {pin} is not `vdd - X` or `vdd + X` "
+                               f"(the characteriser drives levels that follow vdd)")
             rel.append(float(m.group(2)) * (1 if m.group(1) == "+" else -1))
-        pairs.add((min(rel), max(rel)))
-    if len(pairs) > 1:
-        raise GobiError(f"{cell}: its inputs have different levels {sorted(pairs)}; the "
-                        f"characteriser drives one pair of levels", path=str(path))
-    if pairs:
-        out["in_low"], out["in_high"] = pairs.pop()
-    vbef = (t.get("bias") or {}).get("VB_EF")
-    if vbef is not None:
-        try:
-            out["vb_ef"] = float(vbef)
-        except ValueError:
-            raise GobiError(f"{cell}: bias VB_EF = {vbef!r} is no voltage",
-                            path=str(path)) from None
+        if rel[0] == rel[1]:
+            fail("levels", f"levels of {pin}: both are {lv[0]!r}; a low and a high "
+                           f"level must differ")
+        out["levels"][pin] = [min(rel), max(rel)]
+    bias = t.get("bias", {})
+    if not isinstance(bias, dict):
+        fail("bias", f"bias {bias!r} is not a table of pins")
+    out["bias"] = {k: str(v) for k, v in bias.items()}
+    fixture = t.get("fixture", "")
+    if not isinstance(fixture, str):
+        fail("fixture", f"fixture {fixture!r} is not SPICE text")
+    out["fixture"] = fixture
+    return out
+
+
+def input_levels(cell, pins, conf, caller=None):
+    """The two levels (V from vdd, [low, high]) of each signal input of `cell`.
+
+    Each pin takes the first of: the caller's entry for the pin (`levels={"CK": (-1.10,
+    -0.85)}`); the caller's in_low / in_high, which go over every pin; the pin's entry
+    in the configuration (`conf`, from cell_config); DEFAULT_LEVELS' in_low / in_high.
+    The defaults serve only a cell with no `levels` in its table and no latch: a latch,
+    or a table with levels, must state every signal input. Both pins of a pair must get
+    the same levels (they are driven complementary)."""
+    caller = dict(caller or {})
+    glob = {k: caller[k] for k in ("in_low", "in_high") if k in caller}
+    out, missing = {}, []
+    for pin in pins["signal_inputs"]:
+        base = conf["levels"].get(pin)
+        if pin in caller:
+            lv = caller[pin]
+            try:
+                lv = [float(x) for x in lv]
+            except (TypeError, ValueError):
+                lv = None
+            if lv is None or len(lv) != 2 or lv[0] == lv[1]:
+                raise GobiError(f"{cell}: the caller's levels of {pin}: {caller[pin]!r} "
+                                f"are not two different numbers (V from vdd)")
+            lv = [min(lv), max(lv)]
+        elif glob:
+            b = base or [DEFAULT_LEVELS["in_low"], DEFAULT_LEVELS["in_high"]]
+            lv = [glob.get("in_low", b[0]), glob.get("in_high", b[1])]
+            if lv[0] >= lv[1]:
+                raise GobiError(f"{cell}: {pin}: low level {lv[0]} is not below the high "
+                                f"level {lv[1]}")
+        elif base:
+            lv = list(base)
+        else:
+            missing.append(pin)
+            lv = [DEFAULT_LEVELS["in_low"], DEFAULT_LEVELS["in_high"]]
+        out[pin] = lv
+    if missing and ("levels" in conf["lines"] or pins.get("latch")):
+        where = ("its levels" if "levels" in conf["lines"] else
+                 "its [[cell]] table" if conf["table"] else "no [[cell]] table for it")
+        raise GobiError(f"{cell}: no levels for {', '.join(missing)} in {where}; "
+                        f"{'a latch' if pins.get('latch') else 'a cell with levels'} "
+                        f"must state each signal input's `[\"vdd - X\", \"vdd - Y\"]`",
+                        path=conf["path"],
+                        line=conf["lines"].get("levels", conf["lines"].get("[[cell]]")))
+    for p, q in pins["pairs"]:
+        if q and out[p] != out[q]:
+            raise GobiError(f"{cell}: the pair {p}/{q} has levels {out[p]} and {out[q]}; "
+                            f"a pair is driven complementary between the same two levels",
+                            path=conf["path"], line=conf["lines"].get("levels"))
+    return out
+
+
+def bias_setup(cell, pins, conf, extracted, caller=None):
+    """How each bias pin other than VB (always from the 250 uA reference) is driven:
+    {pin: {"volts": V}} for a fixed voltage (the configuration's `bias = {VB_EF = "0"}`,
+    a number in V from VEE, or the caller's vb_ef), or {pin: {"current": A, "cell":
+    NAME, "nodes": [...], "netlist": path, "line": text}} for `bias = {VB_EF = "open"}`
+    with a reference in the configuration's `fixture`: one current source into the
+    pin and one instance of a cell diode-connected on it (two or more of its nodes on
+    the pin), whose netlist is EXTRACTED/NAME.spice. No entry: VB_EF at vb_ef (0 V)."""
+    caller = caller or {}
+    out = {}
+    for pin in pins["bias"]:
+        if pin == "VB":
+            continue
+        if pin != "VB_EF":
+            raise GobiError(f"{cell}: bias pin {pin}: the characteriser knows VB (from "
+                            f"the reference) and VB_EF, not this one")
+        text = conf["bias"].get(pin)
+        line = conf["lines"].get("bias")
+        if "vb_ef" in caller or text is None:
+            out[pin] = {"volts": float(caller.get("vb_ef", DEFAULT_LEVELS["vb_ef"]))}
+            continue
+        if text.strip().lower() != "open":
+            try:
+                out[pin] = {"volts": float(text)}
+            except ValueError:
+                raise GobiError(f"{cell}: bias {pin} = {text!r} is neither a voltage "
+                                f"(V from VEE) nor \"open\" (a reference in the "
+                                f"fixture)", path=conf["path"], line=line) from None
+            continue
+        line = conf["lines"].get("fixture", line)
+        sources, diodes = [], []
+        for row in conf["fixture"].splitlines():
+            w = row.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0][0] in "Ii" and len(w) >= 4 and w[2] == pin:
+                value = w[4] if w[3].lower() == "dc" and len(w) > 4 else w[3]
+                amps = _spice_value(value)
+                if amps is None or amps <= 0:
+                    raise GobiError(f"{cell}: fixture line {row.strip()!r}: {value!r} is "
+                                    f"no positive current", path=conf["path"], line=line)
+                sources.append((row.strip(), w[1], amps))
+            elif w[0][0] in "Xx" and len(w) >= 3 and w[1:-1].count(pin) >= 2:
+                diodes.append((row.strip(), w[1:-1], w[-1]))
+        if len(sources) != 1 or len(diodes) != 1:
+            raise GobiError(f"{cell}: bias {pin} is \"open\", so its fixture must hold one "
+                            f"current source into {pin} and one cell diode-connected on "
+                            f"it; it holds {len(sources)} and {len(diodes)}",
+                            path=conf["path"], line=line)
+        (src_row, feed, amps), (x_row, nodes, ref_cell) = sources[0], diodes[0]
+        if feed != pins["power"][0]:
+            raise GobiError(f"{cell}: fixture line {src_row!r}: the reference current "
+                            f"comes from {feed}, not from {pins['power'][0]}",
+                            path=conf["path"], line=line)
+        netlist = Path(extracted) / f"{ref_cell}.spice"
+        ports = _subckt_ports(netlist, ref_cell)
+        if len(ports) != len(nodes):
+            raise GobiError(f"{cell}: fixture line {x_row!r}: {len(nodes)} nodes, but "
+                            f"{ref_cell} has {len(ports)} ports", path=conf["path"],
+                            line=line)
+        out[pin] = {"current": amps, "cell": ref_cell, "nodes": nodes,
+                    "netlist": str(netlist), "lines": [src_row, x_row]}
     return out
 
 
 # --- cells ------------------------------------------------------------------------------
 
-def _recipe(cell, root):
-    from gobi_slice.build import recipe
-    return recipe(cell, root)
+def _recipe(cell, root, recipe=None):
+    if recipe is None:
+        from gobi_slice.build import recipe as load
+        return load(cell, root)
+    import importlib.util
+    path = Path(recipe)
+    if not path.is_file():
+        raise GobiError(f"cell {cell} has no layout recipe", path=str(path))
+    spec = importlib.util.spec_from_file_location(f"{cell}_layout", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
-def cell_pins(cell, root="."):
-    """The cell's pins from cells/CELL/layout.py: a dict of lists
-    {signal_inputs, pairs, bias, outputs, power, ground} and its FUNCTIONS."""
-    mod = _recipe(cell, root)
+def cell_pins(cell, root=".", recipe=None):
+    """The cell's pins from cells/CELL/layout.py (or the recipe file `recipe`): a dict
+    of lists {signal_inputs, pairs, bias, outputs, power, ground, order}, its FUNCTIONS
+    and its LATCH (checked; None for a cell without one)."""
+    from gobi_slice.liberty import check_latch, source_line
+    mod = _recipe(cell, root, recipe)
     pins = dict(mod.PINS)
     out = {"signal_inputs": [], "pairs": [], "bias": [], "outputs": [], "power": [],
            "ground": [], "order": list(pins)}
@@ -292,6 +501,14 @@ def cell_pins(cell, root="."):
         elif not (name.endswith("_N") and name[:-2] in ins):
             out["pairs"].append((name, None))
     out["functions"] = dict(getattr(mod, "FUNCTIONS", {}) or {})
+    source = getattr(mod, "__file__", None)
+    try:
+        out["latch"] = check_latch(cell, getattr(mod, "LATCH", None), ins, pins)
+        if out["latch"] and not out["functions"]:
+            raise GobiError(f"cell {cell}: a latch whose outputs have no FUNCTIONS")
+    except GobiError as e:
+        raise GobiError(str(e), path=source,
+                        line=source and source_line(source, "LATCH")) from None
     return out
 
 
@@ -423,30 +640,46 @@ def run_ngspice(deck_text, run_dir, names):
 # --- benches ----------------------------------------------------------------------------
 
 class _Bench:
-    """One cell at one corner: netlists, pins and the deck's lines."""
+    """One cell at one corner: netlists, pins and the deck's lines.
+
+    `config` is the signoff configuration to read levels, bias and fixture from
+    (default ROOT/signoff/gobi.toml), `recipe` a layout.py to read PINS, FUNCTIONS and
+    LATCH from (default cells/CELL/layout.py; with it, the cell need not be one of
+    gobi_slice.build.CELLS), `extracted` the folder of the replica's and the reference
+    cells' netlists (default ROOT/build/extracted)."""
 
     def __init__(self, cell, corner, root=".", levels=None, timing=None, netlist=None,
-                 char_dir=None):
+                 char_dir=None, config=None, recipe=None, extracted=None):
         from gobi_slice.build import CELLS
-        if cell not in CELLS:
+        if cell not in CELLS and recipe is None:
             raise GobiError(f"cell {cell!r} is not one of gobi_slice.build.CELLS {CELLS}")
         self.root = Path(root)
         self.cell = cell
         self.corner = corner_setup(corner, root)
-        self.pins = cell_pins(cell, root)
-        conf = config_levels(cell, root)
-        self.levels = dict(DEFAULT_LEVELS, **conf, **(levels or {}))
-        self.levels_from = ("defaults" + (", signoff/gobi.toml" if conf else "")
+        self.pins = cell_pins(cell, root, recipe)
+        caller = dict(levels or {})
+        for k, v in caller.items():
+            if k not in DEFAULT_LEVELS and k not in self.pins["signal_inputs"]:
+                raise GobiError(f"unknown level {k!r} (known: "
+                                f"{', '.join(DEFAULT_LEVELS)}, or a signal input of "
+                                f"{cell}: {', '.join(self.pins['signal_inputs'])})")
+        conf = cell_config(cell, self.pins, root, config)
+        self.pin_levels = input_levels(cell, self.pins, conf, caller)
+        self.levels = dict(DEFAULT_LEVELS, **{k: v for k, v in caller.items()
+                                              if k in DEFAULT_LEVELS})
+        ext = Path(extracted) if extracted else self.root / "build" / "extracted"
+        self.bias = bias_setup(cell, self.pins, conf, ext, caller)
+        if "VB_EF" in self.bias and "volts" in self.bias["VB_EF"]:
+            self.levels["vb_ef"] = self.bias["VB_EF"]["volts"]
+        self.refs = {p: r for p, r in self.bias.items() if "current" in r}
+        from_conf = conf["levels"] or conf["bias"]
+        self.levels_from = ("defaults" + (f", {conf['path']}" if from_conf else "")
                             + (", the caller" if levels else ""))
         self.timing = dict(DEFAULT_TIMING, **(timing or {}))
-        for k in self.levels:
-            if k not in DEFAULT_LEVELS:
-                raise GobiError(f"unknown level {k!r} (known: {', '.join(DEFAULT_LEVELS)})")
         for k in self.timing:
             if k not in DEFAULT_TIMING:
                 raise GobiError(f"unknown timing {k!r} (known: "
                                 f"{', '.join(DEFAULT_TIMING)})")
-        ext = self.root / "build" / "extracted"
         self.netlist = Path(netlist) if netlist else ext / f"{cell}.spice"
         self.replica = self.netlist if cell == REPLICA else ext / f"{REPLICA}.spice"
         self.ports = _subckt_ports(self.netlist, cell)
@@ -462,7 +695,7 @@ class _Bench:
     # levels
     def level(self, pin, lvl):
         vdd = self.corner["vdd"]
-        return vdd + self.levels["in_high" if lvl == "high" else "in_low"]
+        return vdd + self.pin_levels[pin][1 if lvl == "high" else 0]
 
     # deck pieces
     @staticmethod
@@ -472,6 +705,14 @@ class _Bench:
     @staticmethod
     def src(pin):
         return "v" + pin.lower()
+
+    @staticmethod
+    def ref_net(pin):
+        return "r_" + pin.lower()
+
+    def referenced(self, pin):
+        """Whether the bias pin hangs on a reference (VB always; VB_EF from a fixture)."""
+        return pin == "VB" or pin in self.refs
 
     def head(self, what):
         c = self.corner
@@ -483,11 +724,18 @@ class _Bench:
                   f".include {self.replica.resolve()}"]
         if self.netlist != self.replica:
             lines.append(f".include {self.netlist.resolve()}")
+        seen = {self.netlist.resolve(), self.replica.resolve()}
+        for r in self.refs.values():
+            path = Path(r["netlist"]).resolve()
+            if path not in seen:
+                seen.add(path)
+                lines.append(f".include {path}")
         return lines
 
-    def supplies(self, vb_source=None):
-        """VCC, VEE, the bias reference and the DUT instance. `vb_source` replaces the
-        DUT's VB hookup to the reference (a driven source line)."""
+    def supplies(self, driven=None):
+        """VCC, VEE, the bias references and the DUT instance. `driven` {pin: line}
+        replaces a referenced bias pin's hookup to its reference (a driven source)."""
+        driven = driven or {}
         v = self.levels
         lines = [f"V{self.vcc.lower()} {self.net(self.vcc)} 0 {{vdd}}",
                  f"V{self.vee.lower()} {self.net(self.vee)} 0 0",
@@ -498,23 +746,35 @@ class _Bench:
                  "Vbefref vbefref 0 0"]
         for b in self.pins["bias"]:
             if b == "VB":
-                lines.append(vb_source or f"Vvb vbref {self.net(b)} 0")
+                lines.append(driven.get(b) or f"Vvb vbref {self.net(b)} 0")
+        for pin, r in self.refs.items():
+            names = {self.vcc: "ccref", self.vee: "0", "VB": "vbref", pin: self.ref_net(pin)}
+            nodes = " ".join(names.get(n, "r_" + n.lower()) for n in r["nodes"])
+            lines += [f"* {pin} reference: {_num(r['current'])} A into a diode-connected "
+                      f"{r['cell']}, own VCC (fixture: {' / '.join(r['lines'])})",
+                      f"Iref_{pin.lower()} ccref {self.ref_net(pin)} {_num(r['current'])}",
+                      f"Xref_{pin.lower()} {nodes} {r['cell']}",
+                      driven.get(pin) or f"{self.src(pin)} {self.ref_net(pin)} "
+                                         f"{self.net(pin)} 0"]
         dut = " ".join(self.net(p) for p in self.ports)
         lines.append(f"Xdut {dut} {self.cell}")
         return lines
 
     def bias_static(self, skip=()):
-        """Bias pins other than VB on their own 0 V source."""
+        """Bias pins on a fixed voltage (VB_EF unless it has a reference) on their own
+        source."""
         return [f"{self.src(b)} {self.net(b)} 0 {_num(self.bias_value(b))}"
-                for b in self.pins["bias"] if b != "VB" and b not in skip]
+                for b in self.pins["bias"] if not self.referenced(b) and b not in skip]
 
     def bias_value(self, pin):
-        """The operating value of a bias pin other than VB (which comes from the
-        reference)."""
-        if pin == "VB_EF":
+        """The value of a bias pin on a fixed voltage."""
+        if pin == "VB_EF" and pin not in self.refs:
             return self.levels["vb_ef"]
-        raise GobiError(f"{self.cell}: bias pin {pin}: the characteriser knows VB (from "
-                        f"the reference) and VB_EF, not this one")
+        raise GobiError(f"{self.cell}: bias pin {pin} has no fixed voltage")
+
+    def bias_node(self, pin):
+        """The node whose voltage is a referenced bias pin's operating value."""
+        return "vbref" if pin == "VB" else self.ref_net(pin)
 
     def held_outputs(self):
         if self.logic:
@@ -534,9 +794,12 @@ class _Bench:
 
     def pin_current(self, pin):
         """A control-block expression of the current into the DUT's pin."""
-        if pin == "VB" and pin in self.pins["bias"]:
-            return "i(vvb)"
+        if pin in self.pins["bias"] and self.referenced(pin):
+            return f"i({self.src(pin)})"
         return f"-i({self.src(pin)})"
+
+    def pin_voltage(self, pin):
+        return "v(vbref)" if pin == "VB" else f"v({self.net(pin)})"
 
     def driven_pins(self):
         """Pins whose sources feed only the DUT (all but VCC, VEE and open outputs)."""
@@ -544,6 +807,21 @@ class _Bench:
         if not self.logic:
             pins += self.pins["outputs"]
         return pins
+
+    def base_state(self):
+        """The legal state the capacitance runs start from: the first one, or for a
+        latch the first one in which it is open (tracking)."""
+        states = legal_states(self.pins)
+        latch = self.pins.get("latch")
+        if not latch:
+            return states[0]
+        from gobi_slice.liberty import evaluate, parse_function
+        en = parse_function(latch["enable"])
+        for st in states:
+            if evaluate(en, {p: int(v == "high") for p, v in st.items()}):
+                return st
+        raise GobiError(f"{self.cell}: no legal input state opens the latch "
+                        f"(enable {latch['enable']!r})")
 
     def deck(self, what, body, control):
         return "\n".join(self.head(what) + body + [".control", "set num_threads=1",
@@ -562,13 +840,16 @@ class _Bench:
                 "replica_netlist": str(self.replica),
                 "replica_sha256": _sha256(self.replica),
                 "levels": self.levels, "levels_from": self.levels_from,
+                "pin_levels": self.pin_levels,
+                "references": {p: dict(r, sha256=_sha256(r["netlist"]))
+                               for p, r in self.refs.items()},
                 "timing": self.timing}
 
 
 # --- records ----------------------------------------------------------------------------
 
 _HEADER_KEYS = ("cell", "corner", "vdd", "temp", "models", "netlist_sha256",
-                "replica_sha256", "levels", "timing")
+                "replica_sha256", "levels", "pin_levels", "references", "timing")
 
 
 def _record(bench, section, key, record):
@@ -600,14 +881,19 @@ def _record(bench, section, key, record):
 
 # --- measurements -----------------------------------------------------------------------
 
-def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=None):
+def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=None,
+                 config=None, recipe=None, extracted=None, timing=None):
     """Static power of `cell` at `corner` for each legal input state, in uW.
 
-    One ngspice run, one operating point per state. The figure per state is
-    vdd x I(VCC pin); leakage_uw, which Liberty's cell_leakage_power gets, is the mean
-    over the states. Returns the record written to CORNER/CELL.json.
+    A cell without a latch: one ngspice run, one operating point per state. A latch:
+    one transient through its states (see _latch_static_power). The figure per state
+    is vdd x I(VCC pin); leakage_uw, which Liberty's cell_leakage_power gets, is the
+    mean over the states. Returns the record written to CORNER/CELL.json.
     """
-    b = _Bench(cell, corner, root, levels, None, netlist, char_dir)
+    b = _Bench(cell, corner, root, levels, timing, netlist, char_dir, config, recipe,
+               extracted)
+    if b.pins.get("latch"):
+        return _latch_static_power(b)
     states = legal_states(b.pins)
     body = b.supplies() + b.bias_static() + b.held_outputs() + b.dc_inputs(states[0])
     control, names = [], []
@@ -621,8 +907,7 @@ def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=Non
         lets = [(f"s{k}_i_vcc", f"-i(v{b.vcc.lower()})")]
         for p in pins:
             lets.append((f"s{k}_i_{p.lower()}", b.pin_current(p)))
-            lets.append((f"s{k}_v_{p.lower()}", "v(vbref)" if p == "VB"
-                         else f"v({b.net(p)})"))
+            lets.append((f"s{k}_v_{p.lower()}", b.pin_voltage(p)))
         for name, expr in lets:
             control += [f"let gobi_{name} = {expr}", f"print gobi_{name}"]
             names.append(name)
@@ -645,6 +930,134 @@ def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=Non
                       "pin powers not counted",
               "states": out,
               "leakage_uw": leak,       # mean over the legal states: cell_leakage_power
+              "runs": [info]}
+    _record(b, "static_power", None, record)
+    return record
+
+
+def latch_phases(pins):
+    """The phases of a latch's static-power transient: a list of
+    (inputs {pin: 'high' | 'low'}, stored 0 | 1, open True | False).
+
+    For each stored value s (1, then 0): tracking with data s (open), then holding with
+    data s, then holding with the data turned over, so that every held state (clock
+    closed x data level x stored value) is reached by the transient from the tracking
+    phase that stored its value. The cell's signal inputs must be the latch's enable
+    pair and data pair."""
+    from gobi_slice.liberty import evaluate, function_names, parse_function
+    latch = pins["latch"]
+    en, da = parse_function(latch["enable"]), parse_function(latch["data_in"])
+    names = function_names(en) | function_names(da)
+    used = [pr for pr in pins["pairs"] if pr[0] in names or pr[1] in names]
+    if len(pins["pairs"]) != 2 or len(used) != 2 \
+            or function_names(en) & function_names(da):
+        raise GobiError(f"the characteriser takes a latch whose inputs are one enable "
+                        f"pair and one data pair; this one has pairs {pins['pairs']}, "
+                        f"enable {latch['enable']!r}, data_in {latch['data_in']!r}")
+    table = {}
+    for st in legal_states(pins):
+        lv = {p: int(v == "high") for p, v in st.items()}
+        table[(evaluate(en, lv), evaluate(da, lv))] = st
+    if len(table) != 4:
+        raise GobiError(f"enable {latch['enable']!r} and data_in {latch['data_in']!r} do "
+                        f"not take all four values over the legal states")
+    phases = []
+    for s in (1, 0):
+        phases += [(table[(1, s)], s, True), (table[(0, s)], s, False),
+                   (table[(0, 1 - s)], s, False)]
+    return phases
+
+
+def _latch_static_power(b):
+    """Static power of a latch: one transient through latch_phases, each phase settled
+    for static_window after its inputs' ramp; the figures are taken at the phase's end
+    (less a twentieth of the window), and I(VCC) a quarter window before that must
+    agree within static_tol (else the phase did not settle). At the same point the
+    output pairs must show the stored value with at least MIN_SWING_V between them."""
+    from gobi_slice.liberty import evaluate, latch_values, parse_function
+    t = b.timing
+    phases = latch_phases(b.pins)
+    tr, w = t["ramp"], t["static_window"]
+    starts = [k * (tr + w) for k in range(len(phases))]
+    ends = [s + tr + w for s in starts]
+    meas_at = [e - w / 20 for e in ends]
+    before = [m - w / 4 for m in meas_at]
+    t1 = ends[-1]
+    body = b.supplies() + b.bias_static() + b.held_outputs()
+    for p in b.pins["signal_inputs"]:
+        pts = [(0.0, b.level(p, phases[0][0][p]))]
+        for k in range(1, len(phases)):
+            pts += [(starts[k], b.level(p, phases[k - 1][0][p])),
+                    (starts[k] + tr, b.level(p, phases[k][0][p]))]
+        body.append(f"{b.src(p)} {b.net(p)} 0 pwl(" +
+                    " ".join(f"{_num(x)} {_num(y)}" for x, y in pts) + ")")
+    pins = b.driven_pins()
+    outs = b.pins["outputs"]
+    control, names = [_tran(t, t1)], []
+
+    def find(name, expr, at):
+        control.extend([f"meas tran m_{name} find {expr} at={_num(at)}",
+                        f"let gobi_{name} = m_{name}", f"print gobi_{name}"])
+        names.append(name)
+
+    for k in range(len(phases)):
+        find(f"s{k}_i_vcc", f"i(v{b.vcc.lower()})", meas_at[k])
+        find(f"s{k}_i_vcc0", f"i(v{b.vcc.lower()})", before[k])
+        for p in pins:
+            find(f"s{k}_i_{p.lower()}", f"i({b.src(p)})", meas_at[k])
+            find(f"s{k}_v_{p.lower()}", b.pin_voltage(p), meas_at[k])
+        for o in outs:
+            find(f"s{k}_v_{o.lower()}", f"v({b.net(o)})", meas_at[k])
+    deck = b.deck("static power of a latch: one transient through its tracking and "
+                  "held states", body, control)
+    fig, info = run_ngspice(deck, b.run_dir("static_power"), names)
+    vdd = b.corner["vdd"]
+    latch = b.pins["latch"]
+    funcs = {o: parse_function(f) for o, f in b.pins["functions"].items()}
+    sign = {p: (-1 if b.pin_current(p).startswith("-") else 1) for p in pins}
+    out = []
+    for k, (st, stored, is_open) in enumerate(phases):
+        i_vcc, i_vcc0 = -fig[f"s{k}_i_vcc"], -fig[f"s{k}_i_vcc0"]
+        name = _state_name(st) + f",{latch['state'][0]}={stored}"
+        if abs(i_vcc - i_vcc0) > max(t["static_tol"] * abs(i_vcc), 1e-9):
+            raise GobiError(f"{b.cell}: static power, state {name}: not settled: I(VCC) "
+                            f"is {i_vcc * 1e6:.6g} uA at {meas_at[k] * 1e12:.6g} ps and "
+                            f"{i_vcc0 * 1e6:.6g} uA {w / 4 * 1e12:.4g} ps before (limit "
+                            f"{t['static_tol'] * 100:g}%)", path=info["run_dir"])
+        lv = {p: int(v == "high") for p, v in st.items()}
+        lv.update(latch_values(latch, stored))
+        vout = {o: fig[f"s{k}_v_{o.lower()}"] for o in outs}
+        for o in outs:
+            if o + "_N" not in outs or o not in funcs or o + "_N" not in funcs:
+                continue
+            want = evaluate(funcs[o], lv) - evaluate(funcs[o + "_N"], lv)
+            diff = vout[o] - vout[o + "_N"]
+            if want == 0 or diff * want < MIN_SWING_V:
+                raise GobiError(f"{b.cell}: static power, state {name}: {o} - {o}_N is "
+                                f"{diff * 1e3:.4g} mV, but the latch stores {stored} "
+                                f"(function {b.pins['functions'][o]!r}); it did not "
+                                f"{'track' if is_open else 'hold'} (at least "
+                                f"{MIN_SWING_V * 1e3:g} mV of the right sign)",
+                                path=info["run_dir"])
+        cur = {p: _z(sign[p] * fig[f"s{k}_i_{p.lower()}"]) for p in pins}
+        out.append({"state": name, "inputs": st, "stored": stored,
+                    "phase": "tracking" if is_open else "holding",
+                    "at_ps": meas_at[k] * 1e12,
+                    "i_vcc_ua": _z(i_vcc * 1e6), "power_uw": _z(vdd * i_vcc * 1e6),
+                    "i_vcc_ua_quarter_window_before": _z(i_vcc0 * 1e6),
+                    "pin_power_uw": {p: _z(fig[f"s{k}_v_{p.lower()}"] * cur[p] * 1e6)
+                                     for p in pins},
+                    "pin_current_ua": {p: _z(cur[p] * 1e6) for p in pins},
+                    "pin_v": {p: fig[f"s{k}_v_{p.lower()}"] for p in pins},
+                    "outputs_v": vout,
+                    "vb_v": fig.get(f"s{k}_v_vb")})
+    leak = _z(sum(s["power_uw"] for s in out) / len(out))
+    record = {"what": "vdd x I(VCC) per state of the latch (clock x data, and for the "
+                      "held states the stored value), each reached by one transient "
+                      "from the tracking phase that stored it and taken after "
+                      f"{_num(w * 1e12)} ps; bias reference and pin powers not counted",
+              "states": out,
+              "leakage_uw": leak,       # mean over the states: cell_leakage_power
               "runs": [info]}
     _record(b, "static_power", None, record)
     return record
@@ -694,7 +1107,7 @@ def _signal_capacitance(b, pin):
     ta, tr, w = t["hold"], t["ramp"], t["settle"]
     tb = ta + tr + w
     t1 = tb + tr + w
-    state_hi = dict(legal_states(b.pins)[0])
+    state_hi = dict(b.base_state())
     state_hi[p] = "high"
     if q:
         state_hi[q] = "low"
@@ -751,14 +1164,15 @@ def _signal_capacitance(b, pin):
 def _bias_capacitance(b, pin):
     t = b.timing
     step = b.levels["bias_step"]
-    state = legal_states(b.pins)[0]
+    state = b.base_state()
     runs = []
     body_common = b.held_outputs() + b.dc_inputs(state)
-    if pin == "VB":
-        control = ["op", "let gobi_vb0 = v(vbref)", "print gobi_vb0"]
-        deck = b.deck("VB operating value from the bias reference",
+    ref = b.referenced(pin)
+    if ref:
+        control = ["op", f"let gobi_vb0 = v({b.bias_node(pin)})", "print gobi_vb0"]
+        deck = b.deck(f"{pin} operating value from the bias reference",
                       b.supplies() + b.bias_static() + body_common, control)
-        fig, info = run_ngspice(deck, b.run_dir("pin_VB.op"), ["vb0"])
+        fig, info = run_ngspice(deck, b.run_dir(f"pin_{pin}.op"), ["vb0"])
         runs.append(info)
         v0 = fig["vb0"]
     else:
@@ -769,8 +1183,8 @@ def _bias_capacitance(b, pin):
     src = (f"{b.src(pin)} {b.net(pin)} 0 pwl(0 {{s_b}} {_num(ta)} {{s_b}} "
            f"{_num(ta + tr)} {_num(hi)})")
     body = ([f".param s_b={_num(lo)}"]
-            + b.supplies(vb_source=src if pin == "VB" else None)
-            + b.bias_static(skip=(pin,)) + ([] if pin == "VB" else [src]) + body_common)
+            + b.supplies(driven={pin: src} if ref else None)
+            + b.bias_static(skip=(pin,)) + ([] if ref else [src]) + body_common)
     control = [f"alterparam s_b = {_num(hi)}", "reset", "op",
                f"let gobi_ihi = i({b.src(pin)})", "print gobi_ihi",
                f"alterparam s_b = {_num(lo)}", "reset", "op",
@@ -779,7 +1193,7 @@ def _bias_capacitance(b, pin):
     control += _window_control(f"i({b.src(pin)})", "b", ta, t1)
     what = (f"{pin} stepped {_num(lo)} -> {_num(hi)} V around its operating value "
             f"{_num(v0)} V"
-            + (" (from the bias reference)" if pin == "VB" else " (its source)"))
+            + (" (from the bias reference)" if ref else " (its source)"))
     deck = b.deck(f"pin capacitance of {pin}: {what}", body, control)
     fig, info = run_ngspice(deck, b.run_dir(f"pin_{pin}"), ["ihi", "ilo", "q_b", "ie_b"])
     runs.append(info)
@@ -793,14 +1207,15 @@ def _bias_capacitance(b, pin):
 
 
 def pin_capacitance(cell, pin, corner, root=".", levels=None, timing=None, netlist=None,
-                    char_dir=None):
+                    char_dir=None, config=None, recipe=None, extracted=None):
     """Capacitance of an input or bias pin of `cell` at `corner`, charge over swing.
 
     For a signal pin with a complement both pins' figures come from the one run (each
     from its own source's charge) and both are recorded. Returns {pin: record, ...}
     with capacitance_ff / capacitance_pf and the run's details.
     """
-    b = _Bench(cell, corner, root, levels, timing, netlist, char_dir)
+    b = _Bench(cell, corner, root, levels, timing, netlist, char_dir, config, recipe,
+               extracted)
     if pin in b.pins["signal_inputs"]:
         return _signal_capacitance(b, pin)
     if pin in b.pins["bias"]:
@@ -819,19 +1234,20 @@ def _tasks(cell, root):
     return tasks
 
 
-def _run_task(task, corner, root, levels, timing, char_dir):
+def _run_task(task, corner, root, levels, timing, char_dir, config=None):
     cell, kind, pin = task
     if kind == "static_power":
-        rec = static_power(cell, corner, root, levels, char_dir=char_dir)
+        rec = static_power(cell, corner, root, levels, char_dir=char_dir, config=config)
         runs = rec["runs"]
     else:
-        recs = pin_capacitance(cell, pin, corner, root, levels, timing, char_dir=char_dir)
+        recs = pin_capacitance(cell, pin, corner, root, levels, timing, char_dir=char_dir,
+                               config=config)
         runs = next(iter(recs.values()))["runs"]
     return cell, len(runs), sum(r["cpu_s"] for r in runs)
 
 
 def characterise(corner, cells=None, root=".", levels=None, timing=None, char_dir=None,
-                 jobs=None):
+                 jobs=None, config=None):
     """Every measurement of `cells` at `corner`, in a process pool of at most
     os.cpu_count() workers (each ngspice run has one thread). Returns
     {cell: {"runs": n, "cpu_s": s}}; the first failing task's GobiError propagates."""
@@ -841,7 +1257,7 @@ def characterise(corner, cells=None, root=".", levels=None, timing=None, char_di
     width = max(1, min(len(tasks), os.cpu_count() or 1, jobs or len(tasks)))
     out = {c: {"runs": 0, "cpu_s": 0.0} for c in cells}
     with concurrent.futures.ProcessPoolExecutor(max_workers=width) as pool:
-        futs = [pool.submit(_run_task, t, corner, root, levels, timing, char_dir)
+        futs = [pool.submit(_run_task, t, corner, root, levels, timing, char_dir, config)
                 for t in tasks]
         for f in futs:
             cell, n, cpu = f.result()
@@ -922,8 +1338,11 @@ def liberty(corner, root=".", char_dir=None, out=None):
                 lib_pins.append({"name": name, "pg": "ground"})
         area = _area_um2(root / "build" / "gds" / f"{cell}.gds", cell)
         # cell_leakage_power: the mean of the legal states' static power (uW)
-        cells.append({"name": cell, "area": area,
-                      "leakage": round(sp["leakage_uw"], 6), "pins": lib_pins})
+        entry = {"name": cell, "area": area, "leakage": round(sp["leakage_uw"], 6),
+                 "pins": lib_pins}
+        if pins["latch"]:
+            entry["latch"] = pins["latch"]
+        cells.append(entry)
     out = Path(out) if out else root / "build" / "lib" / f"gobi_slice_{corner}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     return write_liberty(out, corner, cells,
@@ -941,7 +1360,11 @@ def main(argv=None):
                     help="where CORNER/CELL.json and the run folders go "
                          "(default ROOT/build/char)")
     ap.add_argument("-j", "--jobs", type=int, default=None)
-    ap.add_argument("--level", action="append", default=[], metavar="NAME=VALUE")
+    ap.add_argument("--config", default=None,
+                    help="the signoff configuration with the cells' levels, bias and "
+                         "fixture (default ROOT/signoff/gobi.toml)")
+    ap.add_argument("--level", action="append", default=[],
+                    metavar="NAME=VALUE|PIN=LOW,HIGH")
     a = ap.parse_args(argv)
     try:
         levels = {}
@@ -950,11 +1373,12 @@ def main(argv=None):
             if not sep:
                 raise GobiError(f"--level {item!r}: not NAME=VALUE")
             try:
-                levels[k] = float(v)
+                levels[k] = ([float(x) for x in v.split(",")] if "," in v
+                             else float(v))
             except ValueError:
                 raise GobiError(f"--level {item!r}: {v!r} is no number") from None
         res = characterise(a.corner, a.cells or None, a.root, levels or None,
-                           char_dir=a.char_dir, jobs=a.jobs)
+                           char_dir=a.char_dir, jobs=a.jobs, config=a.config)
     except GobiError as e:
         print(f"characterise: ERROR {e}", file=sys.stderr)
         return 1

@@ -29,11 +29,20 @@ A cell is a dict (the numbers here only show the form; they are no figures):
   over the cell's signal inputs. A cell whose outputs have no function (the tail
   current source) has no logic: it is written with dont_use and dont_touch, its pins and
   no function. In a cell with logic every output needs a function.
+- "latch": {"enable": "CK", "data_in": "D", "state": ["IQ", "IQN"]} makes a level-
+  sensitive latch (transparent while enable is 1): a group
+      latch ("IQ","IQN") { enable : "CK" ; data_in : "D" ; }
+  before the pins, `clock : true` on every pin that enable reads, and functions that may
+  read the state names as well as the inputs (Q: "IQ", Q_N: "IQN"). The second state
+  name is optional (Liberty's IQN is the complement of IQ). enable and data_in are
+  functions of the signal inputs. No timing arc, setup or hold is written: the
+  characteriser adds them (plan step 4).
 """
 
 import math
 import re
 from decimal import Decimal
+from pathlib import Path
 
 from . import GobiError
 from .util import atomic_write
@@ -166,6 +175,92 @@ def verilog_expression(tree):
     return emit(tree, True)
 
 
+def evaluate(tree, values):
+    """A parsed function's value (0 or 1) for {name: 0 | 1}."""
+    kind = tree[0]
+    if kind == "name":
+        try:
+            return int(values[tree[1]])
+        except KeyError:
+            raise GobiError(f"function: no value for {tree[1]}") from None
+    if kind == "const":
+        return int(tree[1])
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+# --- latches ----------------------------------------------------------------------------
+
+LATCH_KEYS = ("enable", "data_in", "state")
+
+
+def check_latch(cell, latch, inputs, ports=()):
+    """A recipe's LATCH attribute checked and made plain:
+    {"enable": text, "data_in": text, "state": (IQ,) or (IQ, IQN)}, or None for None.
+
+    enable and data_in are Liberty functions of the cell's signal `inputs`; the state
+    names are plain identifiers, distinct, and no port of the cell (`ports`)."""
+    if latch is None:
+        return None
+    if not isinstance(latch, dict):
+        raise GobiError(f"cell {cell}: LATCH {latch!r} is not a dict with "
+                        f"{', '.join(LATCH_KEYS)}")
+    unknown = sorted(set(latch) - set(LATCH_KEYS))
+    if unknown:
+        raise GobiError(f"cell {cell}: LATCH has unknown keys {', '.join(map(str, unknown))}"
+                        f" (known: {', '.join(LATCH_KEYS)})")
+    missing = [k for k in LATCH_KEYS if latch.get(k) in (None, "", [])]
+    if missing:
+        raise GobiError(f"cell {cell}: LATCH has no {', '.join(missing)}")
+    out = {}
+    for key in ("enable", "data_in"):
+        text = latch[key]
+        if not isinstance(text, str):
+            raise GobiError(f"cell {cell}: LATCH {key} {text!r} is not a function text")
+        wrong = sorted(function_names(parse_function(text)) - set(inputs))
+        if wrong:
+            raise GobiError(f"cell {cell}: LATCH {key} ({text!r}) reads "
+                            f"{', '.join(wrong)}, which is no signal input of the cell "
+                            f"(inputs: {', '.join(inputs) or 'none'})")
+        out[key] = " ".join(text.split())
+    state = latch["state"]
+    if isinstance(state, str) or not isinstance(state, (list, tuple)) \
+            or not 1 <= len(state) <= 2:
+        raise GobiError(f"cell {cell}: LATCH state {state!r} is not a list of one or two "
+                        f"names (IQ, IQN)")
+    for name in state:
+        if not isinstance(name, str) or not _NAME.match(name):
+            raise GobiError(f"cell {cell}: LATCH state name {name!r} is not a plain "
+                            f"identifier")
+        if name in ports or name in inputs:
+            raise GobiError(f"cell {cell}: LATCH state name {name} is a port of the cell")
+    if len(set(state)) != len(state):
+        raise GobiError(f"cell {cell}: LATCH state names {list(state)} are not distinct")
+    out["state"] = tuple(state)
+    return out
+
+
+def latch_values(latch, stored):
+    """{state name: level} of a latch storing `stored` (0 or 1): IQ and its complement."""
+    names = latch["state"]
+    out = {names[0]: int(stored)}
+    if len(names) > 1:
+        out[names[1]] = 1 - int(stored)
+    return out
+
+
+def source_line(path, attribute):
+    """The line of `ATTRIBUTE =` at the start of a line in a recipe file, or None."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    pattern = re.compile(rf"^{re.escape(attribute)}\s*(?::[^=]*)?=")
+    return next((no for no, text in enumerate(lines, 1) if pattern.match(text)), None)
+
+
 # --- numbers ----------------------------------------------------------------------------
 
 def _num(value, what, minimum=None):
@@ -263,16 +358,20 @@ def _cell_lines(cell):
     power = next(p for p, k in pg.items() if k == "power")
     ground = next(p for p, k in pg.items() if k == "ground")
 
+    latch = check_latch(name, cell.get("latch"), inputs, seen)
+    states = set(latch["state"]) if latch else set()
+    clocks = function_names(parse_function(latch["enable"])) if latch else set()
     functions = {}
     for pin in pins:
         f = pin.get("function")
         if f is None or pin.get("pg") is not None:
             continue
         tree = parse_function(f)
-        wrong = sorted(function_names(tree) - set(inputs))
+        wrong = sorted(function_names(tree) - set(inputs) - states)
         if wrong:
+            what = "signal input or latch state" if latch else "signal input"
             raise GobiError(f"cell {name}: function of {pin['name']} ({f!r}) reads "
-                            f"{', '.join(wrong)}, which is no signal input of the cell")
+                            f"{', '.join(wrong)}, which is no {what} of the cell")
         functions[pin["name"]] = " ".join(f.split())
     logic = bool(functions)
     if logic:
@@ -280,12 +379,20 @@ def _cell_lines(cell):
         if missing:
             raise GobiError(f"cell {name}: output {', '.join(missing)} has no function, "
                             f"while other outputs have one")
+    if latch and not logic:
+        raise GobiError(f"cell {name}: a latch whose outputs have no function")
 
     lines = [f"  cell ({name}) {{", f"    area : {area} ;"]
     if not logic:
         lines += ["    /* no logic: not for synthesis or sizing */",
                   "    dont_use : true ;", "    dont_touch : true ;"]
     lines.append(f"    cell_leakage_power : {leakage} ;")
+    if latch:
+        names = ",".join(f'"{n}"' for n in latch["state"])
+        lines += [f"    latch ({names}) {{",
+                  f'      enable : "{latch["enable"]}" ;',
+                  f'      data_in : "{latch["data_in"]}" ;',
+                  "    }"]
     for pin in pins:
         pname = pin["name"]
         if pname in pg:
@@ -296,6 +403,8 @@ def _cell_lines(cell):
                       "    }"]
             continue
         lines += [f"    pin ({pname}) {{", f"      direction : {pin['direction']} ;"]
+        if pname in clocks:
+            lines.append("      clock : true ;")
         if pin["direction"] == "input":
             cap = _num(pin["capacitance"], f"cell {name}: pin {pname}: capacitance", 0)
             lines.append(f"      capacitance : {cap} ;")

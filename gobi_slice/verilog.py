@@ -15,14 +15,38 @@ output to its Liberty function (the same text as in the Liberty view: ! ' & * | 
 it is written as a Verilog expression. A cell with no functions has no logic: its module
 declares the ports, drives none of them and says so in a comment.
 
+A latch (the recipe's LATCH, passed as `latch`: {"enable": "CK", "data_in": "D",
+"state": ["IQ", "IQN"]}, transparent while enable is 1) gets its state as a reg, set by a
+level-sensitive always block, and the complement state as a wire; the outputs'
+functions read the state names:
+
+    reg IQ;
+    wire IQN;
+    always @*
+      if (CK) IQ <= D;
+    assign IQN = ~IQ;
+    assign Q = IQ;
+    assign Q_N = IQN;
+
+IQ has no initial value (x until the latch is first open), as the cell after power-up.
+enable and data_in may read signal inputs only (not a pin whose `use` in the recipe's
+pin table is BIAS, POWER or GROUND). Yosys reads the model with one message, that it
+infers a latch for IQ (it is meant to).
+Inputs that no function reads (the complements D_N, CK_N of a differential pair) are
+still declared as inputs, in the schematic's order.
+
 The model carries no delays: the Liberty views have no timing arcs yet. The characteriser
 adds `specify` delays from its Liberty later.
+
+`source` (the recipe's file, optional) puts the file and the line of the attribute at
+fault into the error of a bad LATCH or FUNCTIONS.
 """
 
 import re
 
 from . import GobiError
-from .liberty import function_names, parse_function, verilog_expression
+from .liberty import (check_latch, function_names, parse_function, source_line,
+                      verilog_expression)
 from .util import atomic_write
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -83,31 +107,58 @@ def _ports(cell, ports):
     return out
 
 
-def verilog(cell, ports, functions):
+def _located(source, attribute, err):
+    """`err` again with the recipe's file and the attribute's line, if known."""
+    if source is None or err.path is not None:
+        return err
+    return GobiError(str(err), path=str(source), line=source_line(source, attribute))
+
+
+def verilog(cell, ports, functions, latch=None, source=None):
     """The text of the model (see write_verilog)."""
     _ident(cell, "module name")
-    ports = _ports(cell, ports)
+    ports_in, ports = ports, _ports(cell, ports)
     functions = dict(functions or {})
     inputs = {p for p, d in ports.items() if d == "input"}
     outputs = [p for p, d in ports.items() if d == "output"]
+    # a latch's enable and data read signal inputs only: not the bias pins (use BIAS
+    # in the recipe's pin table)
+    items = ports_in.items() if hasattr(ports_in, "items") else ()
+    bias = {n for n, p in items if isinstance(p, dict)
+            and str(p.get("use", "")).upper() in ("BIAS", "POWER", "GROUND")}
+    try:
+        latch = check_latch(cell, latch, sorted(inputs - bias), ports)
+        if latch:
+            for name in latch["state"]:
+                _ident(name, f"module {cell}: latch state")
+    except GobiError as e:
+        raise _located(source, "LATCH", e) from None
+    states = set(latch["state"]) if latch else set()
 
     assigns = []
-    for out, f in functions.items():
-        if ports.get(out) != "output":
-            raise GobiError(f"module {cell}: function given for {out!r}, which is no "
-                            f"output port")
-        tree = parse_function(f)
-        wrong = sorted(function_names(tree) - inputs)
-        if wrong:
-            raise GobiError(f"module {cell}: function of {out} ({f!r}) reads "
-                            f"{', '.join(wrong)}, which is no input port")
-    if functions:
-        missing = [p for p in outputs if p not in functions]
-        if missing:
-            raise GobiError(f"module {cell}: output {', '.join(missing)} has no function")
-        for out in outputs:
-            assigns.append(f"  assign {out} = "
-                           f"{verilog_expression(parse_function(functions[out]))};")
+    try:
+        for out, f in functions.items():
+            if ports.get(out) != "output":
+                raise GobiError(f"module {cell}: function given for {out!r}, which is no "
+                                f"output port")
+            tree = parse_function(f)
+            wrong = sorted(function_names(tree) - inputs - states)
+            if wrong:
+                what = "input port or latch state" if latch else "input port"
+                raise GobiError(f"module {cell}: function of {out} ({f!r}) reads "
+                                f"{', '.join(wrong)}, which is no {what}")
+        if functions:
+            missing = [p for p in outputs if p not in functions]
+            if missing:
+                raise GobiError(f"module {cell}: output {', '.join(missing)} has no "
+                                f"function")
+        elif latch:
+            raise GobiError(f"module {cell}: a latch whose outputs have no function")
+    except GobiError as e:
+        raise _located(source, "FUNCTIONS", e) from None
+    for out in outputs if functions else []:
+        assigns.append(f"  assign {out} = "
+                       f"{verilog_expression(parse_function(functions[out]))};")
 
     lines = [
         f"// Generated by gobi_slice.verilog: behavioural model of {cell}.",
@@ -117,20 +168,34 @@ def verilog(cell, ports, functions):
     if not functions:
         lines.append(f"// {cell} has no logic: the module declares its ports and drives "
                      f"none of them.")
+    body = []
+    if latch:
+        iq = latch["state"][0]
+        enable = verilog_expression(parse_function(latch["enable"]))
+        data = verilog_expression(parse_function(latch["data_in"]))
+        lines.append(f"// Latch: transparent while {enable} is 1 ({iq} follows {data}), "
+                     f"holding while it is 0; {iq} is x until the latch is first open.")
+        body.append(f"  reg {iq};")
+        if len(latch["state"]) > 1:
+            body.append(f"  wire {latch['state'][1]};")
+        body += ["  always @*", f"    if ({enable}) {iq} <= {data};"]
+        if len(latch["state"]) > 1:
+            body.append(f"  assign {latch['state'][1]} = ~{iq};")
     names = list(ports)
     lines.append(f"module {cell} (")
     for i, name in enumerate(names):
         sep = "," if i < len(names) - 1 else ""
         lines.append(f"  {ports[name]} wire {name}{sep}")
     lines.append(");")
-    lines += assigns
+    lines += body + assigns
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def write_verilog(out_path, cell, ports, functions):
+def write_verilog(out_path, cell, ports, functions, latch=None, source=None):
     """Write the behavioural model of `cell` to `out_path` (see the module's doc).
 
-    Returns `out_path` as a Path; on any error nothing is written.
+    `latch` is the recipe's LATCH (or None), `source` the recipe's file for error
+    messages. Returns `out_path` as a Path; on any error nothing is written.
     """
-    return atomic_write(out_path, verilog(cell, ports, functions))
+    return atomic_write(out_path, verilog(cell, ports, functions, latch, source))

@@ -283,4 +283,5 @@ def test_liberty_reads_in_opensta(tt, tmp_path):
                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
     out = run.stdout + run.stderr
     assert run.returncode == 0, out
-    assert sorted(out.splitlines()) == ["CELL gobi_cs_1", "CELL gobi_tail_1"], out
+    from gobi_slice.build import CELLS
+    assert sorted(out.splitlines()) == sorted(f"CELL {c}" for c in CELLS), out

@@ -7,8 +7,9 @@ whose taps carry the comparison, feeding 15 slices of comparator and master-slav
 (the architecture of *A 4 bit 10 GS/s Flash ADC frontend in SiGe technology with very
 low power consumption*, Ritter and Möller, Sections II and III).
 
-Built so far: `gobi_tail_1` (tail current source) and `gobi_cs_1` (current-switch
-comparator). Every other cell of the plan, and every figure not met yet, is a row of
+Built so far: `gobi_tail_1` (tail current source), `gobi_cs_1` (current-switch
+comparator), `gobi_sink_1` (emitter-follower sink on VB_EF) and `gobi_ef_1` (differential
+emitter follower). Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 
 ## Two commands

@@ -7,7 +7,7 @@ review of the plan (filed as an issue), each with what was run.
 | finding | covered by | state |
 |---|---|---|
 | R1 comparator off-side VCE | bench `cs` on the extracted gobi_cs_1, at taps 1 and 15 with a full-scale DC sweep, vdd 2.5 and 2.625 V at tt and ss; row `cs_vce` | met: largest VCE 1.01 V (run of 2026-12-22, `signoff run signoff/gobi.toml`). The comparator uses a cascode with its bases on VCC, not a common-mode drop: the input pair's VCE is held near one VBE and the outputs keep VCC-referred levels (docs/headroom.md) |
-| R2 EF and clock-buffer sink VCE | none yet | gobi_ef_1 and gobi_ckbuf_1 are not built; their sinks will sit on the reserved VB_EF track (second review, case 1) |
+| R2 EF and clock-buffer sink VCE | bench `ef` on the extracted gobi_ef_1, whose sinks are gobi_sink_1 (base on VB_EF, emitter drop 0.58 V tt, 0.64 V ss), output high at 2.625 V; row `ef_vce` | met for the EF: largest VCE 1.2336 V (tt, 2.625 V), 1.2166 V (ss, 2.625 V), under the 1.4 V stretch too (`signoff sim build/h_ef/h_ef.toml ef`, 2026-12-22 19:23 UTC, and `signoff run signoff/gobi.toml`, 19:58 UTC). gobi_ckbuf_1 is not built (pending) |
 | R3 two end cells for the column | none yet | gobi_end_top, gobi_end_bot not built (pending) |
 | R4 TIS-latch at 2.5 V; study points drawn | none yet | latches not built (pending) |
 | R5 figures the extracted netlist does not hold | none yet | gobi_tap and the columns with `parasitics = "rc"` not built; node C for the RC bound not run (pending) |

@@ -8,8 +8,11 @@ whose taps carry the comparison, feeding 15 slices of comparator and master-slav
 low power consumption*, Ritter and Möller, Sections II and III).
 
 Built so far: `gobi_tail_1` (tail current source), `gobi_cs_1` (current-switch
-comparator), `gobi_sink_1` (emitter-follower sink on VB_EF) and `gobi_ef_1` (differential
-emitter follower). Every other cell of the plan, and every figure not met yet, is a row of
+comparator), `gobi_sink_1` (emitter-follower sink on VB_EF), `gobi_ef_1` (differential
+emitter follower), `gobi_rlatch_1` (CML latch with load resistors) and `gobi_tislatch_1`
+(CML latch with a transimpedance-stage load). `gobi_slice.study` holds the latch
+study's method (the RC bound of the paper's eq. 16 and the rectangular-pattern
+correlation of its Section III.C); no extracted latch has been run through it yet. Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 
 ## Two commands

@@ -16,13 +16,18 @@ WIDTH = 9.6
 NPN_X = 3.6
 RES_X, RES_Y = 7.6, 2.5
 TAP_Y = 10.5            # where a containing cell joins the collector on Metal3
+EMITTER_VIA = (6.4, 6.7)  # the emitter's Via1 onto the rppd's upper contact: its y, and the top of that Metal1
 
 
-def draw(cv, cell, x0=0.0, labels=True):
+def draw(cv, cell, x0=0.0, labels=True, bias=fp.VB_TRACK, emitter_via=EMITTER_VIA):
     """Draw the tail into Canvas cv at x offset x0. cell: the schematic (load_cell).
     labels=False draws it as a part of a larger cell: no port labels, and a Via1/Via2
-    stack on the collector strap at TAP_Y, returned as the point to join."""
+    stack on the collector strap at TAP_Y, returned as the point to join.
+    bias: the Metal3 track the base goes to; emitter_via: (y of the emitter's Via1,
+    top of the Metal1 on the rppd's upper contact). gobi_sink_1 draws through this with
+    the VB_EF track and its longer rppd's contact."""
     cy = fp.DEVICE_Y
+    via_y, m1_top = emitter_via
     q = cv.place(device(cv, cell, "XQ1"), x0 + NPN_X, cy)
     r = cv.place(device(cv, cell, "XRE"), x0 + RES_X, RES_Y)
     cx = x0 + NPN_X
@@ -30,13 +35,13 @@ def draw(cv, cell, x0=0.0, labels=True):
     lo, hi = r.term("1"), r.term("2")
     # emitter -> rppd upper contact
     cv.box("Metal2", e.right - 0.4, cy - 0.6, x0 + 8.6, cy + 0.1)
-    cv.box("Metal2", x0 + 7.8, 6.1, x0 + 8.6, cy + 0.1)
-    cv.via(x0 + 8.2, 6.4)
-    cv.box("Metal1", hi.left, hi.bottom, hi.right, 6.7)
+    cv.box("Metal2", x0 + 7.8, min(via_y - 0.3, cy - 0.6), x0 + 8.6, max(cy + 0.1, via_y + 0.2))
+    cv.via(x0 + 8.2, via_y)
+    cv.box("Metal1", hi.left, hi.bottom, hi.right, m1_top)
     # rppd lower contact -> VEE rail
     cv.box("Metal1", lo.left, fp.VEE_RAIL[1] - 0.25, lo.right, lo.top)
-    # base -> VB track
-    vb_y = sum(fp.VB_TRACK) / 2
+    # base -> bias track
+    vb_y = sum(bias) / 2
     cv.vstrap("Metal1", cx, vb_y - 0.2, b.top)
     cv.via(cx, vb_y, "Metal1", "Metal3")
     # collector -> OUT

@@ -36,7 +36,8 @@ How the netlists are read:
   MOSFETs, diodes, taps, pads, pnpMPA) are passed over. An `X` card of any other
   subckt is an error, since HBTs inside it could not be seen.
 
-Each HBT's c and e net is mapped to the name ngspice gives it in the raw file
+Each HBT's c and e net (and b, kept in `Hbt.b` for gobi_slice.headroom) is mapped to
+the name ngspice gives it in the raw file
 (`xdut.xt1.n1` for a net local to a subckt, the parent's net for a port). Every
 plot of the raw file that is an operating point, a transient or a DC sweep is used;
 a node that one of them lacks is an error, never read as 0 V.
@@ -109,6 +110,7 @@ class Hbt:
     e: str        # raw-file node of the emitter
     source: str   # netlist file and line of the card
     line: int
+    b: str = ""   # raw-file node of the base (used by gobi_slice.headroom)
 
 
 @dataclass
@@ -300,14 +302,16 @@ def _walk(net: Netlist, sub: Subckt, prefix: str, node, stack: list[str], out: l
             model = next((w for w in reversed(pos[3:]) if not _is_number(w)), None)
             if model is None:
                 raise card.error(f"'{name}' has no model name")
-            out.append(Hbt(path, model, node(pos[0]), node(pos[2]), card.path, card.line))
+            out.append(Hbt(path, model, node(pos[0]), node(pos[2]), card.path, card.line,
+                           node(pos[1])))
             continue
         nodes, model = _split_x(card)
         if model in HBT_SUBCKTS:
             if len(nodes) != HBT_SUBCKTS[model]:
                 raise card.error(f"'{name}' gives {len(nodes)} nodes to {model}, "
                                  f"which has {HBT_SUBCKTS[model]}")
-            out.append(Hbt(path, model, node(nodes[0]), node(nodes[2]), card.path, card.line))
+            out.append(Hbt(path, model, node(nodes[0]), node(nodes[2]), card.path, card.line,
+                           node(nodes[1])))
         elif model in net.subckts:
             child = net.subckts[model]
             if len(nodes) != len(child.ports):
@@ -353,7 +357,7 @@ def find_hbts(net: Netlist, instances) -> list[Hbt]:
                 if len(nodes) != HBT_SUBCKTS[model]:
                     raise card.error(f"'{part}' gives {len(nodes)} nodes to {model}")
                 out.append(Hbt(path, model, node(nodes[0]), node(nodes[2]),
-                               card.path, card.line))
+                               card.path, card.line, node(nodes[1])))
                 break
             if model not in net.subckts:
                 raise card.error(f"'{part}' instantiates '{model}', which is not defined "

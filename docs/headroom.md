@@ -56,11 +56,15 @@ sed in build/headroom/Makefile, are these:
 - in H only, `reset` before each `dc` (see the next section).
 
 H's printed figures (tail_ua, swing_mv, delay_ps) equal S's to six digits at all four
-corners. The tables come from `PYTHONPATH=. python3 build/headroom/headroom.py runs_reset`
-(output in build/headroom/headroom_runs_reset.txt and .json). The script walks the
-netlists with `gobi_slice.vce.read_netlists` and `find_hbts` and reads the raw files with
-`gobi_slice.raw.read_raw`. For the base net it runs `find_hbts` again on a copy of the
-netlist with each HBT card's c and b words swapped.
+corners. The tables came from `PYTHONPATH=. python3 build/headroom/headroom.py runs_reset`
+(output in build/headroom/headroom_runs_reset.txt and .json). That script was a scratch
+one and was not kept: build/headroom/ is gone (checked 2026-12-22 21:14 UTC), with H's
+run folders and raw files, so its tables cannot be re-made with the committed
+`python3 -m gobi_slice.headroom` (each HBT's largest and smallest VCE and largest VBC,
+with where each occurs) and stand as that run printed them. The raw files signoff keeps
+in build/signoff/gobi/spec/cs/ are later runs of the cs bench, without H's edits (no op
+in the raw file, no `Vccd`), and are not H's. The VBE beside each VCE below is not a
+figure `gobi_slice.headroom` prints.
 
 ## The bench's DC sweeps, as signoff runs them, are not a circuit's state
 

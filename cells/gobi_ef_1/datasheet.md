@@ -60,19 +60,30 @@ The runs, all on 2026-12-22, times in UTC:
   (run.sp, cells.spice, run.log, post.log, ef.raw), and the summary is in build/h_ef/sim_tt.out.
 - **S-ss**: the same with `--corner ss`, 19:23. It ran ss (2.375 V, 85 C, wcs), ss vdd=2.5
   and ss vdd=2.625. Output in build/h_ef/sim_ss/ and build/h_ef/sim_ss.out.
-- **H**: `build/h_ef/headroom/run.sh`, 19:23. This is ngspice on the S decks of tt,
-  tt vdd=2.625, ss and ss vdd=2.625, with their `.control` block replaced by
-  build/h_ef/headroom/control.inc. That block keeps the same two input sets and the same
-  transient, and prints each HBT's largest and smallest VCE, its largest VBC and the
-  levels at the operating point (`vecmax`/`vecmin` over the transient, which starts
-  from the operating point). Output is in build/h_ef/headroom/headroom.txt. Its largest VCE
-  equals signoff's `vce_max_v` at every point (1.1090, 1.2336, 1.0213, 1.2166 V).
+- **H**: `python3 -m gobi_slice.headroom --raw R/ef.raw --netlist R/run.sp --netlist
+  R/cells.spice --instance xdut=gobi_ef_1 --instance xrefef=gobi_sink_1` (VCE, 4
+  decimals; again with `--digits 3` for VBC and the reference) and `python3 -m
+  gobi_slice.headroom --raw R/ef.raw --level a --level an --level y --level yn --level vbef
+  --level xdut.xsa_e1 --level xdut.xsb_e1 --level xrefef.e1 --range xdut.xsa_e1 --range
+  xdut.xsb_e1` (levels at the two operating points, op1 the narrow set and op2 the wide;
+  `--digits 5` for the hand check), for R each run folder of S-tt and S-ss
+  (build/h_ef/sim_tt/spec/ef/tt, tt_vdd_2.625; build/h_ef/sim_ss/spec/ef/ss,
+  ss_vdd_2.625), 21:11. The bench writes both sets' operating point and transient to
+  ef.raw, so H reads S's own runs. Output: build/h_headroom/ef_*.txt. Its largest VCE
+  equals signoff's `vce_max_v` at every point (1.1090, 1.2336, 1.0213, 1.2166 V). It
+  replaces a scratch ngspice control block of 19:23 that reran the same decks. One table
+  figure changes (XQA's largest VCE at ss 2.625 V, 1.0208 to 1.0207 V: 1.020749 V, which
+  the earlier table rounded twice), and the hand check now takes the reference's VBE at
+  the operating point (0.81458 V) where the control block took the narrow set's
+  transient maximum (0.81486 V).
 - **E10**: S's decks with `tr = 10p`, ngspice, 19:25 (build/h_ef/edge10/).
-- **R**: `PYTHONPATH=. python3 build/h_ef/cs_edges/cs_edges.py`, 19:32. It reads gobi_cs_1's
-  OUT in the cs bench's first step (tap 1, at 200 ps) from copies of the raw files that
+- **R**: `python3 -m gobi_slice.headroom --raw build/h_ef/cs_edges/cs_CORNER.raw --edge
+  out,150p,650p`, CORNER tt and ss, 21:11. It reads gobi_cs_1's OUT in the cs bench's
+  first transient (tap 1, the step at 200 ps) from copies of the raw files that
   `signoff run signoff/gobi.toml` wrote at 18:47 (build/signoff/gobi/spec/cs/CORNER/cs.raw).
   It reads at the printed 0.5 ps points and does not interpolate. Output in
-  build/h_ef/cs_edges/cs_edges.txt.
+  build/h_headroom/cs_edges_tt.txt and cs_edges_ss.txt; the same figures as the scratch
+  script of 19:32 that it replaces.
 - **C**: `signoff run build/h_ef/h_ef.toml --only drc,lvs,pex,lef,original,abutment`,
   19:21. All six checks passed (SIGNOFF PARTIAL, since only those were run). Output in
   build/h_ef/final_checks.out and final_checks_report.json.
@@ -132,7 +143,7 @@ VBC = v(b) - v(c), all between terminal nets, in V. Limits: VCE <= 1.6 V (bindin
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| XQA (follower, Y) | largest VCE | 1.0640 | 1.0640 | 1.0207 | 1.0208 |
+| XQA (follower, Y) | largest VCE | 1.0640 | 1.0640 | 1.0207 | 1.0207 |
 | | smallest VCE | 0.8139 | 0.8139 | 0.7707 | 0.7707 |
 | | largest VBC | 0.000 | 0.000 | 0.000 | 0.000 |
 | XQB (follower, Y_N) | largest VCE | 1.0645 | 1.0646 | **1.0213** | 1.0213 |
@@ -147,13 +158,16 @@ VBC = v(b) - v(c), all between terminal nets, in V. Limits: VCE <= 1.6 V (bindin
 | the bench's VB_EF reference (gobi_sink_1, diode-connected) | VCE = VBE | 0.815 | 0.815 | 0.772 | 0.772 |
 
 Where they occur:
-- **Followers.** The largest VCE is VBE + (VCC - A) with A at vdd - 0.25 (wide set), where
-  the follower's VBE peaks at 0.856 V (tt) during the rising edge. The smallest VCE is
+- **Followers.** The largest VCE is VBE + (VCC - A) with A settled at vdd - 0.25 (wide
+  set): XQA's at the transient's end (1 ns), XQB's between A_N's edges (446 to 485 ps).
+  (The earlier text put it at the follower's VBE peak on the rising edge; run H finds it
+  with A settled low.) The smallest VCE is
   with A at VCC. The largest VBC, 0, is also with A at VCC (wide set): the base sits on
   the collector's rail.
 - **Sinks.** The largest VCE is with the output high at the wide set's input (A at VCC),
-  in the transient just after Y rises (248 ps at tt; signoff names xdut.xsa_xq1) and at
-  the operating point for XSB (1.2325 V at tt 2.625 V). This is the case of design review R2:
+  in the transient just after Y rises (248 ps at tt; signoff names xdut.xsa_xq1), and for
+  XSB just after Y_N rises (648.5 ps; 1.2325 V at tt 2.625 V; the earlier text put it at
+  the operating point). This is the case of design review R2:
   VCC - VBE(EF) - I RE = 2.625 - 0.81 - 0.58 = 1.23 V at tt. Without the emitter drop it
   would be 1.81 V. The smallest VCE is at ss 2.375 V with the output low in the wide set.
   There, VBC reaches +0.057 V, far from saturation.
@@ -166,8 +180,9 @@ Every HBT stays below 1.4 V at every point. The worst is 1.2336 V (XSA, tt 2.625
 **Sink current and emitter drop (tt).** The rppd is w = 1 um, l = 10 um, b = 0. By the
 kit's model (resistors_mod.lib, res_typ: rsh_rppd 260 Ohm/sq, W = w + 0.006 + 0.006 = 1.012 um,
 (1 - df sqrt(dp)) = 0.99684, rc = 35 Ohm at each end), RE = 260 x 10 / 1.012 x 0.99684 + 2 x 35 = 2561.1 + 70
-= 2631.1 Ohm. With run H's VB_EF = 1.39373 V and the reference's own VBE, 0.81486 V
-(same current, same RE), I = (1.39373 - 0.81486) / 2631.1 = 220.0 uA and I RE = 0.5789 V. The run
+= 2631.1 Ohm. With run H's VB_EF = 1.39373 V and the reference's own VBE, 0.81458 V
+(VB_EF - 0.57915 V on its e1, at the narrow set's operating point; same current, same RE),
+I = (1.39373 - 0.81458) / 2631.1 = 220.1 uA and I RE = 0.57915 V. The run
 gives e1 = 0.5794 V (XSA) and 0.5797 V (XSB), so I = 220.2 uA each by the same RE.
 The VEE pin carries 439.18 uA for the two (S-tt), 219.6 uA each, 0.2 % under the hand figure.
 The emitter drop of 0.58 V is above the 0.45 V that the 1.4 V stretch row needs.
@@ -197,9 +212,6 @@ above I / C. The follower then never fully cuts off, and the C dV / I picture gi
   reference is not measured beyond the nominal runs.
 - Input pin capacitance and the load of the EF on a latch output: not measured.
 - The 2.625 V points come from the rows' `at`. No separate `--at` run was made.
-- The headroom figures (run H) come from an ngspice control block in build/h_ef/headroom/,
-  which has no pytest test of its own. Its largest VCE equals signoff's `vce_max_v` at
-  all four points.
 - ngspice prints the kit's r3_cmc warning "V(i1,c) voltage is greater than specified by
   vmax" for the rppd resistors at ss, as it does in the cs and tail benches' ss runs.
   It was not looked into.

@@ -63,9 +63,15 @@ runs, all times UTC:
   build/h_rlatch/final/sim_tt.out.
 - **S**: the same with `--corner ss --out build/h_rlatch/sim_ss`, 20:31. Corners ss
   (2.375 V, 85 C, wcs), ss vdd=2.5 and ss vdd=2.625. Kept in build/h_rlatch/final/sim_ss/.
-- **H**: `python3 build/h_rlatch/headroom.py` on the raw files of T and S, 20:34 (the
-  same output as on the 20:17 runs, 20:25).
-  Output: build/h_rlatch/headroom.txt.
+- **H**: `python3 -m gobi_slice.headroom --raw R/rlatch.raw --netlist R/run.sp --netlist
+  R/cells.spice --instance xdut=gobi_rlatch_1 --from 1n --digits 3` (the HBTs) and
+  `python3 -m gobi_slice.headroom --raw R/rlatch.raw --level q --level qn --level d
+  --level xdut.td --level xdut.tl --level ck --level xdut.tail --level vb --level
+  xdut.xt1_e1` (the levels), for R each run folder of T and S kept in
+  build/h_rlatch/final/ (sim_tt/spec/rlatch/tt, tt_vdd_2.625; sim_ss/spec/rlatch/ss,
+  ss_vdd_2.625), 21:06. Output: build/h_headroom/rlatch_*.txt. It replaces a scratch
+  script of 20:34 whose table had rounded six VBC and VCE figures twice (to 4, then 3
+  decimals); those six change by 0.001 V below.
 - **C**: ngspice AC runs of the 20:17 decks of T and S (build/h_rlatch/rc/y_tt.sp, y_ss.sp), about
   20:26. The latch is tracking with D balanced, and a differential AC current goes into
   Q / Q_N. C = Im(Y)/omega per side.
@@ -124,13 +130,13 @@ VCE, smallest VCE and largest VBC = v(b) - v(c), in V.
 
 | HBT | largest VCE: tt 2.5 / tt 2.625 / ss 2.375 / ss 2.625 | smallest VCE, same order | largest VBC, same order |
 |---|---|---|---|
-| XQ3 (tracking, D) | 0.878 / 0.879 / 0.832 / 0.833 | 0.495 / 0.492 / 0.425 / 0.419 | +0.276 / +0.281 / +0.289 / +0.299 |
+| XQ3 (tracking, D) | 0.878 / 0.879 / 0.831 / 0.833 | 0.495 / 0.492 / 0.425 / 0.419 | +0.276 / +0.281 / +0.289 / +0.299 |
 | XQ4 (tracking, D_N) | 0.857 / 0.857 / 0.813 / 0.814 | 0.491 / 0.488 / 0.418 / 0.413 | +0.276 / +0.281 / +0.290 / +0.300 |
-| XQ5 (latching, base Q) | 0.840 / 0.841 / 0.799 / 0.801 | 0.497 / 0.494 / 0.424 / 0.419 | +0.286 / +0.290 / +0.305 / +0.314 |
+| XQ5 (latching, base Q) | 0.840 / 0.841 / 0.799 / 0.801 | 0.497 / 0.494 / 0.424 / 0.419 | +0.285 / +0.290 / +0.305 / +0.314 |
 | XQ6 (latching, base Q_N) | 0.840 / 0.841 / 0.799 / 0.801 | 0.489 / 0.485 / 0.419 / 0.413 | +0.286 / +0.291 / +0.305 / +0.314 |
-| XQ1 (clock, CK) | 0.984 / 0.982 / 0.992 / 0.987 | 0.806 / 0.805 / 0.808 / 0.807 | +0.021 / +0.022 / -0.027 / -0.026 |
-| XQ2 (clock, CK_N) | **0.991** / 0.989 / **0.997** / 0.993 | 0.755 / 0.752 / 0.749 / 0.743 | +0.068 / +0.071 / +0.032 / +0.038 |
-| XT1 (tail, in XT1_XQ1) | 0.669 / 0.793 / 0.571 / 0.820 | 0.599 / 0.724 / 0.509 / 0.758 | +0.221 / +0.096 / +0.269 / +0.020 |
+| XQ1 (clock, CK) | 0.984 / 0.982 / 0.992 / 0.987 | 0.806 / 0.805 / 0.808 / 0.807 | +0.021 / +0.022 / -0.027 / -0.025 |
+| XQ2 (clock, CK_N) | **0.991** / 0.989 / **0.997** / 0.993 | 0.755 / 0.752 / 0.749 / 0.743 | +0.068 / +0.071 / +0.031 / +0.038 |
+| XT1 (tail, in XT1_XQ1) | 0.669 / 0.793 / 0.571 / 0.820 | 0.599 / 0.724 / 0.509 / 0.758 | +0.221 / +0.096 / +0.268 / +0.019 |
 
 The worst VCE is 0.997 V (XQ2, ss 2.375 V), which leaves 0.60 V to the binding 1.6 V and
 0.40 V to the 1.4 V stretch. The stack is VCC-referred down to the clock pair, so VCE

@@ -42,7 +42,8 @@ gobi_sink_1 gobi_ef_1`, 2026-12-22 19:23 UTC; build/gds/gobi_sink_1.gds sha256
 ce55111ed97ceb28..., build/extracted/gobi_sink_1.spice sha256 5d5a8ebf14b9e1ae...). They
 are the sink as XSA and XSB inside gobi_ef_1, and as the bench's diode-connected
 reference, in bench ef. The runs S-tt, S-ss (`signoff sim build/h_ef/h_ef.toml ef
---corner tt|ss`, 19:23), H (build/h_ef/headroom/run.sh, 19:23) and C (`signoff run
+--corner tt|ss`, 19:23), H (`python3 -m gobi_slice.headroom` on S's ef.raw files,
+21:11) and C (`signoff run
 build/h_ef/h_ef.toml --only drc,lvs,pex,lef,original,abutment`, 19:21, all six passed)
 are described in cells/gobi_ef_1/datasheet.md, "Measured".
 
@@ -51,7 +52,7 @@ are described in cells/gobi_ef_1/datasheet.md, "Measured".
 | current, two sinks from the VEE pin of gobi_ef_1 | 439.18 uA, 219.6 uA each (0.185 % off 2 x 220 uA) | 437.32 uA, 218.7 uA each (0.610 %) | S, `ef.tail_ua`, `ef.tail_err_pct` (narrow set) | <= 10 % (`ef_tail`) |
 | emitter drop I RE, XSA / XSB (operating point) | 0.5794 / 0.5797 V | 0.6391 / 0.6395 V | H, v(e1) | >= 0.45 V (design review R2, stretch) |
 | VB_EF from the reference | 1.3937 V | 1.4106 V | H | |
-| VBE: XSA (VB_EF - e1) / the reference | 0.8144 / 0.8149 V | 0.7714 / 0.7718 V | H | |
+| VBE at the narrow set's operating point, VB_EF - e1: XSA / the reference | 0.8144 / 0.8146 V | 0.7714 / 0.7714 V | H (levels vbef, xdut.xsa_e1, xrefef.e1, `--digits 5`) | |
 | largest VCE as XSA / XSB, at the corner's own supply | 1.1090 / 1.1079 V | 0.9673 / 0.9662 V | H (S's `vce_max_v` at tt names xdut.xsa_xq1) | |
 | largest VCE at 2.625 V, XSA / XSB | 1.2336 / 1.2325 V | 1.2166 / 1.2156 V | H; S `ef.vce_max_v` (`ef_vce`, `ef_vce_min_bv`) | <= 1.6 V; 1.4 V stretch |
 | smallest VCE (2.5 V / 2.625 V at tt; 2.375 V / 2.625 V at ss) | 0.8557 / 0.9804 V | 0.7142 / 0.9636 V | H (XSB) | |
@@ -82,9 +83,9 @@ at ss 2.375 V with the output at its lowest (input at vdd - 0.25 V).
 
 By the kit's model (resistors_mod.lib, res_typ: rsh_rppd 260 Ohm/sq, W = w + 0.012 um =
 1.012 um, (1 - df sqrt(dp)) = 0.99684, rc = 35 Ohm at each end), RE = 260 x 10 / 1.012 x 0.99684 + 70 =
-2631.1 Ohm at tt. Run H's VB_EF is 1.39373 V, and the reference's own VBE is 0.81486 V
-(the same current and the same RE as the sink). So (VB_EF - VBE) / RE = 0.57887 / 2631.1 =
-220.0 uA, and I RE = 0.579 V. The run gives v(e1) = 0.5794 V, which is 220.2 uA by the same RE, and
+2631.1 Ohm at tt. Run H's VB_EF is 1.39373 V, and the reference's own VBE is 0.81458 V at the operating point
+(the same current and the same RE as the sink). So (VB_EF - VBE) / RE = 0.57915 / 2631.1 =
+220.1 uA, and I RE = 0.579 V. The run gives v(e1) = 0.5794 V, which is 220.2 uA by the same RE, and
 219.6 uA each from gobi_ef_1's VEE pin, 0.2 % under the hand figure. At ss the rppd corner
 is wcs (rsh_rppd 286 Ohm/sq) at 85 C, and the run gives 0.639 V. The ss drop was not
 worked by hand.
@@ -93,8 +94,8 @@ worked by hand.
 
 - No bench of its own: the sink's current against its VCE (a compliance sweep like bench
   tail's) was not run. Inside gobi_ef_1 its VCE spans 0.714 to 1.234 V, and its current
-  (the emitter drop) changes by 2 % over the transient (run H: v(e1) 0.5771 to 0.5885 V at
-  tt, wide set). That change includes the charge the output's edges move.
+  (the emitter drop) changes by 2 % over the transient (run H, `--range`: XSA's e1 0.5771
+  to 0.5880 V at tt, XSB's 0.5776 to 0.5884 V, all four in the wide set's transient). That change includes the charge the output's edges move.
 - Logic, liberty and arcs: like gobi_tail_1, it has no logic. Its [[cell]] entry gives
   bench = "ef", and it was only read by `signoff validate`.
 - No mismatch samples: the sink-to-reference current ratio is from the nominal runs only.

@@ -93,8 +93,15 @@ sha256 7ee27391...5edf), bench benches/tislatch.sp, on 2026-12-22. Runs:
   tislatch.raw), signoff's summary in build/h_tis/final_tt.out.
 - **S**: the same with `--corner ss`, finished 20:37 UTC (ss 2.375 V, 85 C, wcs; and ss at
   2.5 V, 2.625 V). build/h_tis/final_ss/, build/h_tis/final_ss.out.
-- **H**: `PYTHONPATH=. python3 build/h_tis/headroom.py` on the T and S run folders,
-  20:43 UTC, output build/h_tis/headroom.txt.
+- **H**: `python3 -m gobi_slice.headroom --raw R/tislatch.raw --netlist R/run.sp --netlist
+  R/cells.spice --instance xdut=gobi_tislatch_1 --digits 3` (the HBTs) and `python3 -m
+  gobi_slice.headroom --raw R/tislatch.raw --level q --level qn --level xdut.nq --level
+  xdut.nqn --level xdut.et --level xdut.el --level xdut.ec --level xdut.et2 --level d
+  --level dn --level ck --level ckn` (the levels), for R each run folder of T and S
+  (build/h_tis/final_tt/spec/tislatch/tt, tt_vdd_2.625; build/h_tis/final_ss/spec/tislatch/ss,
+  ss_vdd_2.625), 2026-12-22 21:06 UTC. Output: build/h_headroom/tislatch_*.txt. It
+  replaces a scratch script of 20:43; one figure changes (XL1 / XL2's largest VBC at tt
+  2.5 V, +0.309 to +0.308 V).
 - **L**: `signoff run build/h_tis/h_tis.toml --only drc,lvs,pex,lef,original,abutment`,
   see build/h_tis/run7.out (time in build/h_tis/run7.time).
 
@@ -140,7 +147,7 @@ transistors (x10, x16, x19 in the extracted netlist), all equal.
 | HBT | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.625 V |
 |---|---|---|---|---|
 | XD1 / XD2 (tracking) | 0.651 / 0.359 / +0.373 | 0.651 / 0.358 / +0.373 | 0.587 / **0.265** / **+0.405** | 0.586 / **0.264** / **+0.406** |
-| XL1 / XL2 (latching) | 0.677 / 0.405 / +0.309 | 0.676 / 0.405 / +0.309 | 0.622 / **0.317** / +0.330 | 0.622 / **0.316** / +0.331 |
+| XL1 / XL2 (latching) | 0.677 / 0.405 / +0.308 | 0.676 / 0.405 / +0.309 | 0.622 / **0.317** / +0.330 | 0.622 / **0.316** / +0.331 |
 | XC1 / XC2 (clock) | 0.999 / 0.716 / +0.104 | 0.999 / 0.716 / +0.104 | 1.006 / 0.706 / +0.070 | 1.007 / 0.706 / +0.070 |
 | XTA / XTB (TIS) | 1.061 / 0.841 / +0.022 | 1.061 / 0.841 / +0.022 | 1.035 / 0.809 / +0.021 | 1.036 / 0.809 / +0.021 |
 | XQ1 (I_1 tail) | 0.671 / 0.596 / +0.220 | 0.795 / 0.720 / +0.095 | 0.575 / 0.508 / +0.265 | 0.824 / 0.757 / +0.016 |

@@ -219,5 +219,24 @@ views were not there when these runs were made.
 - Mismatch: no row asks for it.
 - The paper's worst case (V_LSB/2 input after a full-scale latch) as a simulation.
 - The effective clock period in this cell.
-- No LEF or Verilog view was committed to cells/gobi_rlatch_1/. The LEF is in
-  build/lef/ only.
+- The LEF and Verilog views are now built by `make` and committed beside this file, and
+  the Liberty files carry the cell (latch group, pin capacitance, static power; no arcs
+  until plan step 4). signoff's logic check passed on the extracted cell at tt and ss
+  (`signoff run signoff/gobi.toml`, 2026-12-22 21:02 UTC).
+
+## Against kit cells
+
+From the kit's Liberty, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`
+(typical, 1.2 V, 25 C): sg13g2_dlhq_1, the kit's latch, is 30.8448 um2 with a
+`cell_leakage_power` of 368.537 pW; its GATE-to-Q rise delay is 150.5 ps at the table's
+fastest input slew (18.6 ps) and 1 fF, and 217.1 ps at 23.4 fF (the table's `cell_rise`,
+related_pin GATE).
+
+| cell | area | clock to Q | static power |
+|---|---|---|---|
+| sg13g2_dlhq_1 (1.2 V, typical) | 30.8 um2 | 150.5 to 217.1 ps | 368.5 pW (leakage) |
+| gobi_rlatch_1 (2.5 V, tt) | 950.75 um2 | 16.7 ps (tt), 21.6 ps (ss), this datasheet's runs | 0.835 mW |
+
+The CML latch is 31 times the kit latch's area and about 9 to 13 times faster
+from the clock, and it draws its static power whether it switches or not; the kit's
+figure is leakage only, at 1.2 V, and its switching energy is not in this table.

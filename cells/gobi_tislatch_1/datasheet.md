@@ -173,8 +173,27 @@ gobi_cs_1 as the neighbours).
 
 ## Not run, or not here
 
-- No Liberty, arcs or `logic` run for this cell (the latch support is another helper's
-  work); no characteriser run, so no pin capacitance.
+- The LEF, Verilog and Liberty views are now built by `make` and committed (latch group,
+  pin capacitance, static power; no arcs until plan step 4). signoff's logic check passed
+  on the extracted cell at tt and ss (`signoff run signoff/gobi.toml`, 2026-12-22 21:02
+  UTC).
 - No mismatch samples; no corner other than tt and ss.
 - VCE and VBC are between terminal nets of the extracted netlist, not internal nodes.
 - The paper's correlation method (Section III.C) is not run here (the study, step 5).
+
+## Against kit cells
+
+From the kit's Liberty, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`
+(typical, 1.2 V, 25 C): sg13g2_dlhq_1, the kit's latch, is 30.8448 um2 with a
+`cell_leakage_power` of 368.537 pW; its GATE-to-Q rise delay is 150.5 ps at the table's
+fastest input slew (18.6 ps) and 1 fF, and 217.1 ps at 23.4 fF (the table's `cell_rise`,
+related_pin GATE).
+
+| cell | area | clock to Q | static power |
+|---|---|---|---|
+| sg13g2_dlhq_1 (1.2 V, typical) | 30.8 um2 | 150.5 to 217.1 ps | 368.5 pW (leakage) |
+| gobi_tislatch_1 (2.5 V, tt) | 1589.4 um2 | 15.0 to 16.1 ps (tt), 19.8 to 21.1 ps (ss), this datasheet's runs | 2.432 mW |
+
+The CML latch is 52 times the kit latch's area and about 9 to 15 times faster
+from the clock, and it draws its static power whether it switches or not; the kit's
+figure is leakage only, at 1.2 V, and its switching energy is not in this table.

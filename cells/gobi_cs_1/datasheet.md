@@ -40,6 +40,11 @@ build/gds/gobi_cs_1.gds, sha256 7d03105330be4390...), on 2026-12-22. The runs:
 - **A**: the GDS bounding box read with klayout.db, 09:05 UTC (build/headroom/area.py,
   output in build/headroom/area.txt).
 
+build/headroom/ was a scratch folder, and its scripts (H's edits, area.py) were not kept
+in the project; it no longer exists (2026-12-22 21:14 UTC), so SP, H and A stand as those
+runs printed them and cannot be re-read. The committed `python3 -m gobi_slice.headroom`
+makes the later cells' headroom tables; it has not been run on this cell.
+
 The bench's load is one latch input (stand-in: two npn13G2 and a 200 uA ideal tail). The
 inputs are the ladder stand-in at taps 1 and 15.
 

@@ -68,8 +68,9 @@ The runs, all on 2026-12-22, times in UTC:
   xdut.xsb_e1` (levels at the two operating points, op1 the narrow set and op2 the wide;
   `--digits 5` for the hand check), for R each run folder of S-tt and S-ss
   (build/h_ef/sim_tt/spec/ef/tt, tt_vdd_2.625; build/h_ef/sim_ss/spec/ef/ss,
-  ss_vdd_2.625), 21:11. The bench writes both sets' operating point and transient to
-  ef.raw, so H reads S's own runs. Output: build/h_headroom/ef_*.txt. Its largest VCE
+  ss_vdd_2.625), 21:20. The bench writes both sets' operating point and transient to
+  ef.raw, so H reads S's own runs. Output: build/h_headroom/ef_*.txt (commands in
+  build/h_headroom/commands.txt). Its largest VCE
   equals signoff's `vce_max_v` at every point (1.1090, 1.2336, 1.0213, 1.2166 V). It
   replaces a scratch ngspice control block of 19:23 that reran the same decks. One table
   figure changes (XQA's largest VCE at ss 2.625 V, 1.0208 to 1.0207 V: 1.020749 V, which
@@ -78,7 +79,7 @@ The runs, all on 2026-12-22, times in UTC:
   transient maximum (0.81486 V).
 - **E10**: S's decks with `tr = 10p`, ngspice, 19:25 (build/h_ef/edge10/).
 - **R**: `python3 -m gobi_slice.headroom --raw build/h_ef/cs_edges/cs_CORNER.raw --edge
-  out,150p,650p`, CORNER tt and ss, 21:11. It reads gobi_cs_1's OUT in the cs bench's
+  out,150p,650p`, CORNER tt and ss, 21:20. It reads gobi_cs_1's OUT in the cs bench's
   first transient (tap 1, the step at 200 ps) from copies of the raw files that
   `signoff run signoff/gobi.toml` wrote at 18:47 (build/signoff/gobi/spec/cs/CORNER/cs.raw).
   It reads at the printed 0.5 ps points and does not interpolate. Output in

@@ -69,7 +69,8 @@ runs, all times UTC:
   --level xdut.td --level xdut.tl --level ck --level xdut.tail --level vb --level
   xdut.xt1_e1` (the levels), for R each run folder of T and S kept in
   build/h_rlatch/final/ (sim_tt/spec/rlatch/tt, tt_vdd_2.625; sim_ss/spec/rlatch/ss,
-  ss_vdd_2.625), 21:06. Output: build/h_headroom/rlatch_*.txt. It replaces a scratch
+  ss_vdd_2.625), 21:20. Output: build/h_headroom/rlatch_*.txt (commands in
+  build/h_headroom/commands.txt). It replaces a scratch
   script of 20:34 whose table had rounded six VBC and VCE figures twice (to 4, then 3
   decimals); those six change by 0.001 V below.
 - **C**: ngspice AC runs of the 20:17 decks of T and S (build/h_rlatch/rc/y_tt.sp, y_ss.sp), about

@@ -43,7 +43,7 @@ ce55111ed97ceb28..., build/extracted/gobi_sink_1.spice sha256 5d5a8ebf14b9e1ae..
 are the sink as XSA and XSB inside gobi_ef_1, and as the bench's diode-connected
 reference, in bench ef. The runs S-tt, S-ss (`signoff sim build/h_ef/h_ef.toml ef
 --corner tt|ss`, 19:23), H (`python3 -m gobi_slice.headroom` on S's ef.raw files,
-21:11) and C (`signoff run
+21:20) and C (`signoff run
 build/h_ef/h_ef.toml --only drc,lvs,pex,lef,original,abutment`, 19:21, all six passed)
 are described in cells/gobi_ef_1/datasheet.md, "Measured".
 

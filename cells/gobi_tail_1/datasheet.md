@@ -30,6 +30,11 @@ build/gds/gobi_tail_1.gds, sha256 17f9fbfdc1fb2c14...), on 2026-12-22. The runs:
   (docs/headroom.md). These are the tail as XT1 inside gobi_cs_1.
 - **A**: the GDS bounding box read with klayout.db, 09:05 UTC (build/headroom/area.txt).
 
+build/headroom/ was a scratch folder, and its scripts (H's edits, area.py) were not kept
+in the project; it no longer exists (2026-12-22 21:14 UTC), so SP, H and A stand as those
+runs printed them and cannot be re-read. The committed `python3 -m gobi_slice.headroom`
+makes the later cells' headroom tables; it has not been run on this cell.
+
 | figure | tt (2.5 V, 27 C) | ss (2.375 V, 85 C, wcs) | run | limit |
 |---|---|---|---|---|
 | output current at VCE = 1.0 V | 249.97 uA (0.013 % off 250 uA) | 249.06 uA (0.377 %) | SP, `tail.tail_ua`, `tail.tail_err_pct` | <= 10 % (`tail_current`) |

@@ -99,7 +99,8 @@ sha256 7ee27391...5edf), bench benches/tislatch.sp, on 2026-12-22. Runs:
   xdut.nqn --level xdut.et --level xdut.el --level xdut.ec --level xdut.et2 --level d
   --level dn --level ck --level ckn` (the levels), for R each run folder of T and S
   (build/h_tis/final_tt/spec/tislatch/tt, tt_vdd_2.625; build/h_tis/final_ss/spec/tislatch/ss,
-  ss_vdd_2.625), 2026-12-22 21:06 UTC. Output: build/h_headroom/tislatch_*.txt. It
+  ss_vdd_2.625), 2026-12-22 21:20 UTC. Output: build/h_headroom/tislatch_*.txt
+  (commands in build/h_headroom/commands.txt). It
   replaces a scratch script of 20:43; one figure changes (XL1 / XL2's largest VBC at tt
   2.5 V, +0.309 to +0.308 V).
 - **L**: `signoff run build/h_tis/h_tis.toml --only drc,lvs,pex,lef,original,abutment`,

@@ -2,8 +2,18 @@
 
 The supply and the headroom of every stack of `gobi_tail_1` and `gobi_cs_1`, from
 ngspice runs of their extracted netlists. This page replaces the hand estimates of the
-architecture's Section 1 (Electrical frame) for these two cells. The other cells'
-rows (latches, EF, clock buffer, bias) are not here yet, because those cells are not drawn.
+architecture's Section 1 (Electrical frame) for these two cells. The cells drawn since
+keep their headroom tables (node levels; each HBT's largest and smallest VCE and largest
+VBC at tt 2.5 V, tt 2.625 V, ss 2.375 V and ss 2.625 V, from `python3 -m
+gobi_slice.headroom` on their extracted bench runs) in their datasheets:
+
+| cell | largest VCE of any HBT (bench run) | its datasheet |
+|---|---|---|
+| gobi_sink_1, gobi_ef_1 | 1.2336 V (sink, output high, tt 2.625 V) | cells/gobi_ef_1/datasheet.md, cells/gobi_sink_1/datasheet.md |
+| gobi_rlatch_1 | 0.995 V (ss, 2.5 V) | cells/gobi_rlatch_1/datasheet.md |
+| gobi_tislatch_1 | 1.333 V (2.625 V, tt and ss); tracking pair down to VCE 0.26 V, VBC 0.41 V at ss (pending) | cells/gobi_tislatch_1/datasheet.md |
+
+The clock buffer and bias cells are not drawn, and have no rows yet.
 
 ## Supply
 
@@ -224,4 +234,4 @@ cascoded cell with the cascode taken away on paper; no cell without the cascode 
 - The HBT's internal junction voltages (collci, the thermal node) are not used. All VCE
   and VBC figures are between terminal nets.
 - gobi_tail_1's VCE below 0.5 V is not characterised (see "The tail's compliance").
-- The other cells of the plan have no rows here yet.
+- The cells not drawn yet (clock buffer, tap, bias, ends, slices) have no rows.

@@ -24,7 +24,9 @@ review of the plan (filed as an issue), each with what was run.
    Run: `tests/test_review_cases.py` simulates an npn13G2 follower with its base at VCC,
    sunk by gobi_tail_1 on the tails' own VB, at 2.625 V: the sink's VCE is 1.641 V at tt
    and 1.667 V at ss (ngspice, 2026-12-22), above the 1.6 V row. Fixed in the floorplan:
-   every row cell now carries a second Metal3 bias track, VB_EF, beside VB. The sinks
+   every row cell now carries a second Metal3 bias track, VB_EF, beside VB. gobi_ef_1's
+   sinks are gobi_sink_1 on VB_EF (0.58 V emitter drop at tt): the ef bench gives the
+   sink 1.2336 V at tt and 1.2166 V at ss at 2.625 V (R2 above). The clock buffer's sinks
    and gobi_bias's second output are not built; the rule is in their pending rows.
 2. **The column bench forces the taps it should measure.** Held for the plan (by
    reading; the column is not built, so nothing was simulated). The rule is on the

@@ -8,12 +8,12 @@ tests/test_vce.py. ngspice and $PDK_ROOT must be there: without them these tests
 """
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from kit_decks import run_kit_decks
 
 from gobi_slice import GobiError
 from gobi_slice.headroom import edge, headroom, op_levels, spans, spice_number
@@ -28,23 +28,7 @@ PAIR = [("xdut", "hr_pair")]
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Run every deck once; returns the tmp dir holding decks, netlists and raw files."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent"),
-                     "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's .spiceinit is not at {spiceinit} (set PDK_ROOT)")
-    work = tmp_path_factory.mktemp("headroom")
-    for f in CASES.iterdir():
-        shutil.copy(f, work)
-    shutil.copy(spiceinit, work)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    for deck in ("first", "second", "powerup"):
-        run = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=work, env=env,
-                             capture_output=True, text=True, timeout=300)
-        assert run.returncode == 0 and (work / f"{deck}.raw").is_file(), \
-            run.stdout + run.stderr
-    return work
+    return run_kit_decks(tmp_path_factory.mktemp("headroom"), CASES, ("first", "second", "powerup"))
 
 
 def cli(*args):

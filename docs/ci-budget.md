@@ -32,5 +32,5 @@ clone under /tmp, started 21:03 UTC; its log was not kept in the project):
 | of which pytest (291 passed, 1 listed miss) | 181 s |
 | signoff's checks as it printed them: spec 325 s, arcs 232 s, logic 141 s, drc and abutment 125 s, faults 93 s | (they overlap) |
 
-In that clone signoff's `lock` was N/A: the clone has no ../shared/lock beside it. The
+In that clone signoff's `lock` was N/A: the clone has no locked specification beside it to compare. The
 run ended SIGNOFF OPEN, exit 0. No 8-core run of .ci/run was timed for this commit.

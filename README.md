@@ -48,9 +48,9 @@ makes a venv, installs the package and pytest into it, and calls `make check`.
     benches/                  ngspice decks that signoff runs as [[bench]]
     signoff/gobi.toml         sign-off configuration; includes the locked gobi.limits.toml
     signoff/pending           every unmet row, unbuilt cell and fault of the brief
-    gobi_slice/               the tool: schematic reader, device paths, drawing, views, VCE
+    gobi_slice/               the tool: schematic reader, device paths, drawing, views, VCE, headroom, study method
     tests/                    pytest; inputs in tests/cases/, files from elsewhere in tests/fixtures/
-    docs/                     devices, floorplan, headroom, review table, CI budget
+    docs/                     devices, floorplan, headroom, review table, CI budget, latch study method
 
 ## Device paths
 

@@ -34,3 +34,9 @@ clone under /tmp, started 21:03 UTC; its log was not kept in the project):
 
 In that clone signoff's `lock` was N/A: the clone has no locked specification beside it to compare. The
 run ended SIGNOFF OPEN, exit 0. No 8-core run of .ci/run was timed for this commit.
+
+A second run of the same command at commit 1fea673 (the headroom module and its tests
+added), started 21:26 UTC: `bash .ci/run` 899 s wall (27 CPU-min user), of which
+`make check` 876 s and pytest 258 s (307 passed, 1 listed miss); SIGNOFF OPEN, exit 0.
+The two runs are single runs, not averages.
+

@@ -24,7 +24,13 @@ CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1", "gobi_rlatch_1"
 
 
 def recipe(name, root="."):
-    path = Path(root) / "cells" / name / "layout.py"
+    """The layout recipe of cell `name`, cells/NAME/layout.py under `root`."""
+    return load_recipe(name, Path(root) / "cells" / name / "layout.py")
+
+
+def load_recipe(name, path):
+    """The layout recipe of cell `name` from the file `path`, loaded as a module."""
+    path = Path(path)
     if not path.is_file():
         raise GobiError(f"cell {name} has no layout recipe", path=str(path))
     spec = importlib.util.spec_from_file_location(f"{name}_layout", path)

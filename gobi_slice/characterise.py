@@ -111,6 +111,7 @@ import tomllib
 from pathlib import Path
 
 from gobi_slice import GobiError
+from gobi_slice.schematic import parse_value
 from gobi_slice.util import atomic_write
 
 __all__ = ["DEFAULT_LEVELS", "DEFAULT_TIMING", "corner_setup", "cell_config",
@@ -227,20 +228,6 @@ def corner_setup(corner, root="."):
 
 
 _VDD_REL = re.compile(r"^\s*vdd\s*([+-])\s*([0-9]*\.?[0-9]+)\s*$")
-_SPICE_VALUE = re.compile(r"^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)"
-                          r"(meg|[tgkmunpf])?[a-z]*$", re.I)
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, None: 1.0}
-
-
-def _spice_value(text):
-    """A SPICE number (220u, 2.5, 1meg) as a float, or None if it does not read."""
-    m = _SPICE_VALUE.match(str(text).strip())
-    if not m:
-        return None
-    return float(m.group(1)) * _SCALE[m.group(2).lower() if m.group(2) else None]
-
-
 def _config_path(root=".", config=None):
     return Path(config) if config else Path(root) / "signoff" / "gobi.toml"
 
@@ -423,7 +410,7 @@ def bias_setup(cell, pins, conf, extracted, caller=None):
                 continue
             if w[0][0] in "Ii" and len(w) >= 4 and w[2] == pin:
                 value = w[4] if w[3].lower() == "dc" and len(w) > 4 else w[3]
-                amps = _spice_value(value)
+                amps = parse_value(value, units=True)
                 if amps is None or amps <= 0:
                     raise GobiError(f"{cell}: fixture line {row.strip()!r}: {value!r} is "
                                     f"no positive current", path=conf["path"], line=line)
@@ -454,17 +441,11 @@ def bias_setup(cell, pins, conf, extracted, caller=None):
 # --- cells ------------------------------------------------------------------------------
 
 def _recipe(cell, root, recipe=None):
+    """cells/CELL/layout.py under root, or the recipe file `recipe`."""
+    from gobi_slice.build import load_recipe
     if recipe is None:
-        from gobi_slice.build import recipe as load
-        return load(cell, root)
-    import importlib.util
-    path = Path(recipe)
-    if not path.is_file():
-        raise GobiError(f"cell {cell} has no layout recipe", path=str(path))
-    spec = importlib.util.spec_from_file_location(f"{cell}_layout", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+        recipe = Path(root) / "cells" / cell / "layout.py"
+    return load_recipe(cell, recipe)
 
 
 def cell_pins(cell, root=".", recipe=None):

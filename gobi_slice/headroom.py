@@ -65,7 +65,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 
@@ -73,14 +72,11 @@ import numpy as np
 
 from gobi_slice import GobiError
 from gobi_slice.raw import Plot, node_key, read_raw
+from gobi_slice.schematic import parse_value
 from gobi_slice.vce import _USED_PLOTS, Hbt, _instance, find_hbts, read_netlists
 
 __all__ = ["Extreme", "Headroom", "Level", "Span", "Edge", "used_plots", "headroom",
            "op_levels", "spans", "edge", "spice_number", "main"]
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-
 
 @dataclass
 class Extreme:
@@ -135,12 +131,12 @@ class Edge:
 
 
 def spice_number(text: str) -> float:
-    """A number with an optional SPICE suffix: '1n', '150p', '1e-9', '2.5'."""
-    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*",
-                     text.lower())
-    if not m:
+    """A number with an optional SPICE suffix: '1n', '150p', '1e-9', '2.5'
+    (gobi_slice.schematic.parse_value, letters after the scale allowed)."""
+    v = parse_value(text, units=True)
+    if v is None:
         raise GobiError(f"'{text}' is not a number")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
+    return v
 
 
 def used_plots(raw_path) -> list[tuple[int, Plot]]:

@@ -175,9 +175,15 @@ _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "p": 1e-12, "f": 1e-15, "mil": 25.4e-6}
 
 
-def parse_value(text):
-    """A SPICE number with optional scale suffix -> float; None if it is not one."""
-    m = _NUMBER.fullmatch(text)
+def parse_value(text, units=False):
+    """A SPICE number with optional scale suffix -> float; None if it is not one.
+    units=True also takes letters after the scale, as ngspice does on a command or
+    instance line (220uA, 1ns), and spaces around the number."""
+    if units:
+        text = text.strip()
+        m = re.fullmatch(_NUMBER.pattern + r"[a-z]*", text, re.I)
+    else:
+        m = _NUMBER.fullmatch(text)
     if not m:
         return None
     v = float(m.group(1))

@@ -59,6 +59,7 @@ import numpy as np
 
 from gobi_slice import GobiError
 from gobi_slice.raw import read_raw
+from gobi_slice.schematic import parse_value
 
 __all__ = ["rc_bound", "r_max", "worst_case_vout", "Plan", "coherent", "storing_times",
            "store", "phase_order", "reorder", "pattern", "Correlation", "correlate",
@@ -394,24 +395,13 @@ def read_waveform(path, node: str, node_n: str | None = None) -> tuple[np.ndarra
 # ---------------------------------------------------------------------------------
 # Command line
 
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15}
-
-
 def _spice_number(text: str) -> float:
-    """A number with an optional SPICE scale suffix (20f, 1.1k, 10g, 78p, 4meg)."""
-    s = text.strip().lower()
-    for suf in sorted(_SUFFIX, key=len, reverse=True):
-        if s.endswith(suf):
-            head = s[: -len(suf)]
-            try:
-                return float(head) * _SUFFIX[suf]
-            except ValueError:
-                break
-    try:
-        return float(s)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    """A number with an optional SPICE scale suffix (20f, 1.1k, 10g, 78p, 4meg), read by
+    gobi_slice.schematic.parse_value; no letters after the scale (20x is refused)."""
+    v = parse_value(text.strip())
+    if v is None:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    return v
 
 
 class _Parser(argparse.ArgumentParser):

@@ -15,6 +15,7 @@ above and their collectors meet the output bars below.
 """
 
 from gobi_slice import floorplan as fp
+from gobi_slice import pins
 from gobi_slice.draw import Canvas, device
 
 NAME = "gobi_cs_1"
@@ -109,14 +110,5 @@ def build(cell, out, root="."):
     return cv
 
 
-PINS = {
-    "OUT": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "OUT_N": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "IN": {"direction": "INPUT", "use": "SIGNAL"},
-    "IN_N": {"direction": "INPUT", "use": "SIGNAL"},
-    "VB": {"direction": "INPUT", "use": "BIAS"},
-    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
-    "VCC": {"direction": "INOUT", "use": "POWER"},
-    "VEE": {"direction": "INOUT", "use": "GROUND"},
-}
+PINS = pins.signals(outputs=["OUT", "OUT_N"], inputs=["IN", "IN_N"])
 FUNCTIONS = {"OUT": "IN", "OUT_N": "!IN"}

@@ -10,6 +10,7 @@ Row (x, um): gobi_sink_1 (XSA) | XQA | XQB | gobi_sink_1 (XSB); width 33.6 um (7
 """
 
 from gobi_slice import floorplan as fp
+from gobi_slice import pins
 from gobi_slice.draw import Canvas, device
 
 NAME = "gobi_ef_1"
@@ -48,14 +49,5 @@ def build(cell, out, root="."):
     return cv
 
 
-PINS = {
-    "Y": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "Y_N": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "A": {"direction": "INPUT", "use": "SIGNAL"},
-    "A_N": {"direction": "INPUT", "use": "SIGNAL"},
-    "VB": {"direction": "INPUT", "use": "BIAS"},
-    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
-    "VCC": {"direction": "INOUT", "use": "POWER"},
-    "VEE": {"direction": "INOUT", "use": "GROUND"},
-}
+PINS = pins.signals(outputs=["Y", "Y_N"], inputs=["A", "A_N"])
 FUNCTIONS = {"Y": "A", "Y_N": "!A"}

@@ -33,6 +33,7 @@ Q_N; its extracted clock-to-Q at tt was 28 ps).
 """
 
 from gobi_slice import floorplan as fp
+from gobi_slice import pins
 from gobi_slice.draw import Canvas, device
 
 NAME = "gobi_rlatch_1"
@@ -162,17 +163,4 @@ def build(cell, out, root="."):
     return cv
 
 
-PINS = {
-    "Q": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "Q_N": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "D": {"direction": "INPUT", "use": "SIGNAL"},
-    "D_N": {"direction": "INPUT", "use": "SIGNAL"},
-    "CK": {"direction": "INPUT", "use": "CLOCK"},
-    "CK_N": {"direction": "INPUT", "use": "CLOCK"},
-    "VB": {"direction": "INPUT", "use": "BIAS"},
-    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
-    "VCC": {"direction": "INOUT", "use": "POWER"},
-    "VEE": {"direction": "INOUT", "use": "GROUND"},
-}
-FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
-LATCH = {"enable": "CK", "data_in": "D", "state": ["IQ", "IQN"]}
+PINS, FUNCTIONS, LATCH = pins.latch()

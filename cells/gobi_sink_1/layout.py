@@ -14,6 +14,7 @@ about 3 um from the npn13G2's contacts (Rppd.c), as in gobi_tail_1.
 from pathlib import Path
 
 from gobi_slice import floorplan as fp
+from gobi_slice import pins
 from gobi_slice.build import recipe
 from gobi_slice.draw import Canvas
 
@@ -41,11 +42,5 @@ def build(cell, out, root="."):
 
 
 # Ports in the schematic's order, with their LEF direction and use.
-PINS = {
-    "OUT": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "VB": {"direction": "INPUT", "use": "BIAS"},
-    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
-    "VCC": {"direction": "INOUT", "use": "POWER"},
-    "VEE": {"direction": "INOUT", "use": "GROUND"},
-}
+PINS = pins.signals(outputs=["OUT"])
 FUNCTIONS = {}          # a current sink: no logic

@@ -22,6 +22,7 @@ centres (Rppd.c, as in gobi_tail_1).
 """
 
 from gobi_slice import floorplan as fp
+from gobi_slice import pins
 from gobi_slice.draw import Canvas, device
 
 NAME = "gobi_tislatch_1"
@@ -197,17 +198,4 @@ def feedback_strap(cv, q, n):
     cv.hstrap("Metal2", Q_Y, min(x, tis_x) - 0.2, max(x, tis_x) + 0.2)
 
 
-PINS = {
-    "Q": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "Q_N": {"direction": "OUTPUT", "use": "SIGNAL"},
-    "D": {"direction": "INPUT", "use": "SIGNAL"},
-    "D_N": {"direction": "INPUT", "use": "SIGNAL"},
-    "CK": {"direction": "INPUT", "use": "CLOCK"},
-    "CK_N": {"direction": "INPUT", "use": "CLOCK"},
-    "VB": {"direction": "INPUT", "use": "BIAS"},
-    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
-    "VCC": {"direction": "INOUT", "use": "POWER"},
-    "VEE": {"direction": "INOUT", "use": "GROUND"},
-}
-FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
-LATCH = {"enable": "CK", "data_in": "D", "state": ["IQ", "IQN"]}
+PINS, FUNCTIONS, LATCH = pins.latch()

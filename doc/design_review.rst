@@ -1,0 +1,255 @@
+Design review
+=============
+
+This table keeps the faults that the design review showed in the architecture (R1 to
+R16) and the cases of the second review (1 to 5), each with its fix and the test or run
+that covers it now. R12 to R16 come from the review of the low-power (``lp``) latches and
+the shared latch bench. The second review graded no severities. A row that nothing
+covers yet says "none yet" and names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 20 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The comparator's off-side collector sits at VCC and its emitter two VBE plus
+       k R I below it. VCE is 1.60 V at tap 1 and 1.71 V at tap 8 (tt), about 1.8 V
+       worst case, against the 1.6 V row.
+     - critical
+     - gobi_cs_1 uses a cascode with its bases on VCC, not a common-mode drop. The
+       input pair's VCE is held near one VBE and the outputs keep VCC-referred levels
+       (docs/headroom.md).
+     - Bench ``cs`` on the extracted gobi_cs_1 at taps 1 and 15 with a full-scale DC
+       sweep, vdd 2.5 and 2.625 V at tt and ss. Row ``cs_vce``.
+     - Met at tt and ss, 2.5 and 2.625 V (``signoff run signoff/gobi.toml``, spec row
+       ``cs_vce``). The figures are in the generated tables of
+       cells/gobi_cs_1/datasheet.md.
+   * - R2
+     - At the output's high level the EF sink sees VCC - VBE - I RE, 1.65 V at
+       2.625 V (tt) and 1.70 V at ss. The clock buffer's sinks have the same case.
+     - critical
+     - The EF's sinks are gobi_sink_1, a tail with its base on VB_EF and an emitter
+       drop of 0.58 V (tt) and 0.64 V (ss).
+     - Bench ``ef`` on the extracted gobi_ef_1 with the output high at 2.625 V. Row
+       ``ef_vce`` and its 1.4 V stretch.
+     - Met for the EF at tt and ss, under the 1.4 V stretch too (``signoff run
+       signoff/gobi.toml``). The figures are in the generated tables of
+       cells/gobi_ef_1/datasheet.md. gobi_ckbuf_1 is not built (pending
+       ``plan:cell:gobi_ckbuf_1``).
+   * - R3
+     - A mirrored copy of one end cell lays its VEE edge on the VCC rail at one end
+       of the 15-slice column and keeps the input EF on branch P at both ends.
+     - high
+     - Two end cells, gobi_end_top and gobi_end_bot.
+     - none yet
+     - gobi_end_top and gobi_end_bot are not built (pending
+       ``plan:cell:gobi_end_top``, ``plan:cell:gobi_end_bot``).
+   * - R4
+     - At the paper's values (R_C 5 kOhm, I_2 225 uA, R_F 3.5 kOhm) the TIS input
+       sits about 0.84 V below VCC and the top current switch has no VCE left. A
+       comparison at values that no drawn cell has cannot run on extracted netlists.
+     - high
+     - The TIS-latch is redesigned for npn13G2 at 2.5 V (I_1 225 uA, I_2 750 uA,
+       R_C 400 Ohm, R_F 1.26 kOhm). Every point the study compares is a drawn,
+       extracted cell.
+     - Bench ``tislatch`` on the extracted gobi_tislatch_1 and the headroom table in
+       its datasheet. Rows ``tislatch_*``.
+     - The rows are met at tt and ss (``signoff run signoff/gobi.toml``). The figures
+       are in the generated tables of cells/gobi_tislatch_1/datasheet.md. The fit
+       costs current (975 uA stated, against gobi_rlatch_1's 335 uA), and the
+       tracking pair's base-collector junction is forward-biased beyond the 0.4 V aim
+       at ss. Both are pending (``plan:design:tislatch_current``,
+       ``plan:headroom:tislatch_saturation``). The study's drawn pairs are pending too
+       (``plan:study:pairs``).
+   * - R5
+     - The default ``"c"`` extraction keeps no wire resistance, so ``tap_r`` and
+       ``column_lsb`` would pass on the resistor body alone while a 1 x 14 um Metal1
+       strap adds about 1.5 Ohm to a 5 Ohm tap. An RC bound from the extracted
+       capacitor cards is 3 to 5 times too high.
+     - high
+     - ``parasitics = "rc"`` on gobi_tap and the columns. Node C comes from an AC run
+       of the extracted latch in tracking, compared once with a hand sum.
+     - none yet
+     - gobi_tap and the columns with ``parasitics = "rc"`` are not built, and node C
+       for the RC bound has not been run (pending ``plan:cell:gobi_tap``,
+       ``plan:study:tracking_c``).
+   * - R6
+     - The kit gives each npn13G2 instance its own area spread, so one pair gives a
+       3-sigma offset of about 9.8 mV against the 7.75 mV row (LSB/4).
+     - high
+     - Four npn13G2 a side in common centroid. The row stays at 7.75 mV.
+     - Bench ``cs_offset`` on the extracted gobi_cs_1, 30 mismatch samples. Row
+       ``cs_offset``.
+     - Met at tt and ss (``signoff run signoff/gobi.toml``, spec row ``cs_offset``).
+       The 3-sigma figures and the hand figure are in cells/gobi_cs_1/datasheet.md.
+   * - R7
+     - A cut feedback net leaves a floating base, and a clock/data swap drives the
+       clock pair at data levels. Either can stop ngspice's operating point, and a
+       crash is no catch.
+     - medium
+     - feedback_cut and clk_data_swap are planted in both latches, each with an
+       ``lvs``, a ``logic`` and a ``spec:*latch_fmax`` entry (12 entries). The latch
+       benches first check the hold over a 2 ns latching phase (R-latch) or the
+       operating point (TIS-latch) and print 0 GHz, never an error.
+     - signoff's ``faults`` check.
+     - 11 of 12 caught (``signoff run signoff/gobi.toml``, check ``faults``). The
+       logic entry of the TIS-latch's clk_data_swap is not, because ngspice stops at
+       the first time step. It is pending as
+       ``gobi:faults:tislatch_clk_data_swap_logic``, and the fault's lvs and fmax
+       entries catch it.
+   * - R8
+     - One ``column`` bench with the ramp, power and VCE rows would run 5 to 6 times
+       at 4 to 8 minutes each once the 2.625 V points are added.
+     - high
+     - The ramp runs only at each corner's own supply. Power and VCE run on a short
+       ``column_run`` bench that carries the 2.625 V point, and CI starts the column
+       first.
+     - none yet
+     - The column is not built (pending ``plan:cell:gobi_column_tis``).
+   * - R9
+     - 3 x 3 setup and hold tables on both data edges, bisected to 0.5 ps from 50 ps,
+       make about 2,300 transients (31 to 58 CPU-minutes).
+     - high
+     - Constraint tables indexed by clock slew only, each search starting from its
+       neighbour's result, with a stated bracket and step count.
+     - ``gobi_slice.latch_arcs``, setup and hold by bisection, with
+       tests/test_latch_arcs.py. The first clock
+       slew is searched over -32 .. +32 ps in 7 steps, each next slew over its
+       neighbour's result +-8 ps in 5 steps, to 0.5 ps. A bracket without the
+       boundary, or steps run out, is an error.
+     - Met. 122 ngspice runs a latch and corner, every task in characterise's process
+       pool. The run counts and CPU time are printed by ``make`` and tabled in
+       docs/ci-budget.md's runs.
+   * - R10
+     - One kit DRC run per abutment junction (676 junctions at 25 to 32 s) was
+       feared.
+     - checked, not a fault
+     - None needed. signoff's abutment check lays all junctions of one cell height in
+       one array and runs the deck once on it.
+     - ``signoff run --only abutment``, timed in docs/ci-budget.md.
+     - One DRC of the junction array.
+   * - R11
+     - At 5 Ohm taps the ladder alone takes 3.1 mA per branch, leaving about 0.9 mA
+       per slice, and the column comes to about 79 mW against the 50 mW row.
+     - medium
+     - A current budget of 0.8 mA or less per slice, with the ladder at 1.6 to 3.1 mA
+       per branch. The 50 mW row stays binding and stays pending with its measured
+       figure while over.
+     - none yet
+     - ``plan:budget:column_power`` is pending. gobi_cs_1 alone is stated at 335 uA
+       (its datasheet).
+   * - R12
+     - A schematic trial at the paper's split (330 uA, ideal tails, tt) gave 34 ps
+       clock-to-Q. Scaled to 260 uA at equal swing and to ss, a TIS-latch would take
+       about 57 ps against a 25 ps row and reach about 8 GHz.
+     - serious
+     - The ``lp`` latches bind what the column needs, fmax >= 10 GHz and clock-to-Q
+       <= 30 ps. The study runs each latch type at 0.75 to 2 times its current, and a
+       miss at ss stays a pending row with its figures.
+     - none yet. Benches ``rlatch_lp`` and ``tislatch_lp`` on gobi_rlatch_lp1 and
+       gobi_tislatch_lp1 at tt and ss, and the study's current table, will cover it.
+     - Cells and benches are being built, not run yet (pending
+       ``gobi:spec:rlatch_lp_*``,
+       ``gobi:spec:tislatch_lp_*``).
+   * - R13
+     - A clock EF shared by two slices sinks 100 uA into 40 fF and falls 2.5 mV/ps,
+       125 mV in a 50 ps half period, while the ckbuf rows load one slice only.
+     - serious
+     - One clock EF per slice at about 240 uA, with the clock swing cut to 150 mV
+       single-ended (20 fF by 150 mV in 25 ps at 120 uA per sink). The budget is
+       1.08 mA a slice and 49.7 mW a column, with no margin.
+     - none yet. Bench ``ckbuf`` with one slice's clock load and ``column_run`` will
+       cover it.
+     - gobi_ckbuf_1 is not built (pending ``plan:cell:gobi_ckbuf_1``).
+   * - R14
+     - At 160 uA a comparator with 168 mV swing has a time constant of about 26 ps
+       and misses a 25 ps row at ss, and no offset row bound it.
+     - serious
+     - No ``cs_lp`` or ``ef_lp`` rows were added. Their rows (delay, offset over 30
+       samples, VCE, current) come with the cells.
+     - none yet
+     - gobi_cs_lp1 and gobi_ef_lp1 are not built. Their pending rows
+       ``plan:cell:gobi_cs_lp1`` and ``plan:cell:gobi_ef_lp1`` are still to be added.
+   * - R15
+     - gobi_rlatch_1 crosses Q - Q_N = 0 at 21.6 ps at ss, but each output reaches
+       50 % of its own swing at 24.4 to 25.3 ps because the tracking level exceeds the
+       held level. A clock-to-Q taken at the differential crossing passes a 25 ps row
+       that 50 % of swing fails.
+     - serious
+     - The shared latch control block (benches/latch_control.inc) prints
+       ``clk_q_ps`` as the later output at 50 % of its own swing, as the Liberty
+       tables take it, and ``clk_q_diff_ps`` beside it, which binds nothing. A value
+       over 25 ps at ss is a pending row. The fmax threshold on Q - Q_N stays,
+       because a fully switched CML pair swings I R differentially, the same as its
+       single-ended swing.
+     - The latch benches' two figures side by side in each latch datasheet.
+     - Being built, not run yet.
+   * - R16
+     - The CI estimate counted 2.1 ns column runs. Four 14 ns ramps cost about
+       1,870 CPU s a pass without KLU, and benches run two or three times in CI, which
+       comes to 70 to 86 minutes.
+     - serious
+     - KLU in the column decks (2.5 to 4 times faster, same code), a ramp of about
+       4 ns (two clock cycles or more per code), and each column bench once per
+       corner in a CI run.
+     - none yet. The CI budget table with the column runs will cover it.
+     - The column is not built (pending ``plan:cell:gobi_column_tis``).
+   * - Case 1
+     - One VB line cannot give the EF sinks a larger emitter drop. An npn13G2
+       follower with its base at VCC, sunk by gobi_tail_1 on the tails' own VB at
+       2.625 V, leaves the sink a VCE of 1.641 V at tt and 1.667 V at ss (ngspice,
+       2026-12-22), above the 1.6 V row.
+     - not graded
+     - Every row cell carries a second Metal3 bias track, VB_EF, beside VB.
+       gobi_ef_1's sinks are gobi_sink_1 on VB_EF (0.58 V emitter drop at tt).
+     - tests/test_review_cases.py for the failing case. Bench ``ef`` keeps the sinks'
+       VCE under the 1.4 V stretch at 2.625 V (design review R2).
+     - Held. Met for gobi_ef_1 (the figures are in the generated tables of
+       cells/gobi_ef_1/datasheet.md). The clock buffer's sinks and gobi_bias's second
+       output are not built, and the rule is in their pending row
+       (``plan:case1:sink_bias``).
+   * - Case 2
+     - The column bench forces the taps it should measure.
+     - not graded
+     - Bench ``column`` takes ``lsb_mv`` and the bubble count with the tap ports
+       unforced and the ramp on the column's input followers.
+     - none yet
+     - Held, by reading. The column is not built, so nothing was simulated
+       (pending ``plan:case2:column_unforced``).
+   * - Case 3
+     - A column that never switches has zero bubbles.
+     - not graded
+     - The bubble count takes each missing code, backward step or invalid level over
+       a full-scale ramp that must give codes 0 to 15 in order, and is tested with a
+       stuck column.
+     - none yet
+     - Held, by reading. The column is not built (pending ``plan:case3:column_codes``).
+   * - Case 4
+     - The comparator's output level takes away the master latch's clock-pair
+       headroom.
+     - not graded
+     - gobi_cs_1 was built with a cascode in place of a common-mode drop, so its
+       outputs are VCC-referred. The cs bench's extracted runs give a high level of
+       about VCC - 30 mV (the bleed current in the load) and a low level about 170 mV
+       below it.
+     - Row ``cs_out_level`` holds the high level within 50 mV of VCC at tt and ss.
+       Benches ``rlatch`` and ``tislatch`` run every latch row twice, with data at the
+       comparator's levels (VCC - 30 mV and VCC - 200 mV) and at the latch type's own
+       output levels. rlatch prints each figure for both, and tislatch prints the
+       lower fmax of the two and every other figure for both (the decks' headers).
+     - Held for a common-mode-drop comparator. ``cs_out_level`` was 32 to 34 mV in
+       the run of 2026-12-22 (``signoff run signoff/gobi.toml --only spec``). The
+       master-slave rows are pending (``plan:case4:latch_levels``).
+   * - Case 5
+     - gobi_bias is never measured driving the column.
+     - not graded
+     - gobi_bias sits in the column and every column bench runs from its reference
+       input. ``bias_tail`` is taken with the full column's base-current load on VB.
+     - none yet
+     - Held, by reading. gobi_bias is not built (pending ``plan:case5:bias_load``).

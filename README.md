@@ -90,7 +90,8 @@ writes its own CI budget table (`gobi_slice.cibudget`, docs/ci-budget.md).
                               study method, the pages' generators (docgen, datasheet, headroom_page,
                               study_page, cibudget), the block's netlist checks (block)
     tests/                    pytest; inputs in tests/cases/, files from elsewhere in tests/fixtures/
-    docs/                     devices, floorplan, headroom, review table, CI budget, latch study method, block
+    docs/                     devices, floorplan, headroom, CI budget, latch study method, block
+    doc/design_review.rst     the design review table
 
 ## Raw files
 

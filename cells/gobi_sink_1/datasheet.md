@@ -10,7 +10,7 @@ binding rows, which it meets as the two sinks of gobi_ef_1 (`ef_tail`, `ef_vce`)
 Why a variant: the sink's collector is the follower's emitter, and at the high output
 level the sink sees VCE = VCC - VBE(EF) - I RE. With gobi_tail_1's 0.16 V drop on the
 tails' VB, that is 1.64 V at tt and 1.67 V at ss at 2.625 V (second review, case 1;
-docs/review.md). That is above the 1.6 V row. The sink needs I RE >= 0.25 V for 1.6 V and
+doc/design_review.rst). That is above the 1.6 V row. The sink needs I RE >= 0.25 V for 1.6 V and
 >= 0.45 V for the 1.4 V stretch value (design review R2). A larger I RE needs a higher
 base, so the sinks sit on their own track, VB_EF.
 

@@ -12,7 +12,7 @@
 # GDS, deck and configuration give the same figures. A run folder is made again from
 # scratch when its deck, a GDS, the configuration or the bench's post script changes.
 
-DS_BENCHES := tail cs cs_offset ef rlatch tislatch
+DS_BENCHES := tail cs cs_offset ef rlatch tislatch rlatch_lp tislatch_lp
 DS_SIMS    := $(foreach b,$(DS_BENCHES),$(foreach c,$(CORNERS),build/sim/$(b).$(c)/.done))
 DATASHEETS := $(CELLS:%=build/datasheets/%/datasheet.md)
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -25,11 +25,15 @@ datasheets: $(DATASHEETS)
 # (beside the folder: signoff empties the folder when it starts); on a failure it is printed.
 # flock holds the folder while it is made, so two makes that want the same run (make
 # datasheets and make headroom-page, say) take turns instead of writing it at once.
+# signoff sim exits 1 on a missed binding row as on a broken run; the page needs the
+# figures of the first (signoff/pending holds the row), so gobi_slice.simlog takes such a
+# run only when its log shows figures for every run and a verdict for every row.
 define DS_SIM_RULE
-build/sim/$(1).$(2)/.done: benches/$(1).sp $$(GDS) signoff/gobi.toml signoff/gobi.limits.toml gobi_slice/vce.py gobi_slice/raw.py
+build/sim/$(1).$(2)/.done: benches/$(1).sp benches/latch_control.inc $$(GDS) signoff/gobi.toml signoff/gobi.limits.toml gobi_slice/vce.py gobi_slice/raw.py gobi_slice/simlog.py
 	mkdir -p build/sim
 	flock build/sim/$(1).$(2).lock sh -c 'rm -rf build/sim/$(1).$(2) build/sim/$(1).$(2).log && \
 	  { $$(SIGNOFF) sim signoff/gobi.toml $(1) --corner $(2) --out build/sim/$(1).$(2) > build/sim/$(1).$(2).log 2>&1 || \
+	    $$(PYTHON) -m gobi_slice.simlog build/sim/$(1).$(2).log || \
 	    { cat build/sim/$(1).$(2).log; exit 1; }; } && touch $$@'
 endef
 $(foreach b,$(DS_BENCHES),$(foreach c,$(CORNERS),$(eval $(call DS_SIM_RULE,$(b),$(c)))))

@@ -5,8 +5,9 @@
 //
 // Tap i (0..2): an input emitter follower gobi_ef_1 (A on the signal input IN, A_N on
 // the tap net TAPi), the comparator gobi_cs_1 on the follower's outputs, and one latch
-// of each kind (gobi_rlatch_1, gobi_tislatch_1) on the comparator's outputs, both
-// clocked from CK / CK_N; the latches' outputs are block ports.
+// of each kind on the comparator's outputs, both clocked from CK / CK_N; the latches'
+// outputs are block ports. Taps 0 and 1 take gobi_rlatch_1 and gobi_tislatch_1, tap 2
+// the low-power pair gobi_rlatch_lp1 and gobi_tislatch_lp1.
 // Bias: the reference currents enter at the ports VB and VB_EF. A diode-connected
 // gobi_tail_1 (OUT and VB on VB) makes VB and a diode-connected gobi_sink_1 (OUT and
 // VB_EF on VB_EF) makes VB_EF, as the fixtures in signoff/gobi.toml do.
@@ -67,8 +68,8 @@ module gobi_block (
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
   gobi_cs_1 xcs2 (.OUT(C2), .OUT_N(C_N2), .IN(Y2), .IN_N(Y_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_rlatch_1 xr2 (.Q(QR2), .Q_N(QR_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
+  gobi_rlatch_lp1 xr2 (.Q(QR2), .Q_N(QR_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_tislatch_1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
+  gobi_tislatch_lp1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
 endmodule

@@ -65,7 +65,8 @@ covers yet says "none yet" and names its row in signoff/pending.
        costs current (975 uA stated, against gobi_rlatch_1's 335 uA), and the
        tracking pair's base-collector junction is forward-biased beyond the 0.4 V aim
        at ss. Both are pending (``plan:design:tislatch_current``,
-       ``plan:headroom:tislatch_saturation``). The study's drawn pairs are pending too
+       ``plan:headroom:tislatch_saturation``). The study's pairs are drawn
+       (gobi_rlatch_lp1 and gobi_tislatch_lp1, R12), and the study on them is pending
        (``plan:study:pairs``).
    * - R5
      - The default ``"c"`` extraction keeps no wire resistance, so ``tap_r`` and
@@ -152,11 +153,16 @@ covers yet says "none yet" and names its row in signoff/pending.
      - The ``lp`` latches bind what the column needs, fmax >= 10 GHz and clock-to-Q
        <= 30 ps. The study runs each latch type at 0.75 to 2 times its current, and a
        miss at ss stays a pending row with its figures.
-     - none yet. Benches ``rlatch_lp`` and ``tislatch_lp`` on gobi_rlatch_lp1 and
-       gobi_tislatch_lp1 at tt and ss, and the study's current table, will cover it.
-     - Cells and benches are being built, not run yet (pending
-       ``gobi:spec:rlatch_lp_*``,
-       ``gobi:spec:tislatch_lp_*``).
+     - Benches ``rlatch_lp`` and ``tislatch_lp`` on the extracted gobi_rlatch_lp1 and
+       gobi_tislatch_lp1 at tt and ss. The study's current table (0.75 to 2 times) is
+       not run yet (``plan:study:pairs``).
+     - gobi_rlatch_lp1 (250 uA) meets every binding row: clock-to-Q 20.7 ps (tt) and
+       25.9 ps (ss), fmax 17.5 and 15 GHz. gobi_tislatch_lp1 (249 uA) meets swing,
+       current and VCE but not speed: clock-to-Q 41 to 52 ps (tt) and 52 to 66 ps
+       (ss), fmax 10 and 7.5 GHz, as the finding expected. Both misses are pending
+       (``gobi:spec:tislatch_lp_clk_q``, ``gobi:spec:tislatch_lp_fmax``). Runs:
+       ``signoff sim signoff/gobi.toml rlatch_lp`` and ``tislatch_lp``, 2026-12-23,
+       figures in the two datasheets.
    * - R13
      - A clock EF shared by two slices sinks 100 uA into 40 fF and falls 2.5 mV/ps,
        125 mV in a 50 ps half period, while the ckbuf rows load one slice only.
@@ -189,7 +195,11 @@ covers yet says "none yet" and names its row in signoff/pending.
        because a fully switched CML pair swings I R differentially, the same as its
        single-ended swing.
      - The latch benches' two figures side by side in each latch datasheet.
-     - Being built, not run yet.
+     - The shared bench found the case it describes. With its 2.8 um loads,
+       gobi_rlatch_1 gave ``clk_q_ps`` 25.26 to 25.49 ps at ss against 25 ps, while
+       ``clk_q_diff_ps`` gave 21.0 to 21.6 ps (``signoff sim signoff/gobi.toml rlatch
+       --corner ss``, 2026-12-23). The loads were shortened to 2.6 um, and the row is
+       met at 24.0 to 24.1 ps with the swing at 195 mV (its datasheet).
    * - R16
      - The CI estimate counted 2.1 ns column runs. Four 14 ns ramps cost about
        1,870 CPU s a pass without KLU, and benches run two or three times in CI, which

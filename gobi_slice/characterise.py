@@ -467,6 +467,20 @@ def _recipe(cell, root, recipe=None):
     return load_recipe(cell, recipe)
 
 
+def recipe_timing(cell, root=".", recipe=None):
+    """The recipe's own TIMING ({} if it has none): longer settling windows or a wider
+    search bracket for a slow cell. Its keys are DEFAULT_TIMING's and
+    gobi_slice.latch_arcs.LATCH_TIMING's; a caller's `timing` still overrides them."""
+    from gobi_slice.latch_arcs import LATCH_TIMING
+    own = getattr(_recipe(cell, root, recipe), "TIMING", {})
+    if not isinstance(own, dict):
+        raise GobiError(f"{cell}: TIMING in its recipe is a {type(own).__name__}, not a dict")
+    unknown = [k for k in own if k not in DEFAULT_TIMING and k not in LATCH_TIMING]
+    if unknown:
+        raise GobiError(f"{cell}: TIMING in its recipe has unknown keys {unknown}")
+    return dict(own)
+
+
 def cell_pins(cell, root=".", recipe=None):
     """The cell's pins from cells/CELL/layout.py (or the recipe file `recipe`): a dict
     of lists {signal_inputs, pairs, bias, outputs, power, ground, order}, its FUNCTIONS
@@ -676,7 +690,10 @@ class _Bench:
         from_conf = conf["levels"] or conf["bias"]
         self.levels_from = ("defaults" + (f", {conf['path']}" if from_conf else "")
                             + (", the caller" if levels else ""))
-        self.timing = dict(DEFAULT_TIMING, **(timing or {}))
+        self.timing = dict(DEFAULT_TIMING)
+        self.timing.update({k: v for k, v in recipe_timing(cell, root, recipe).items()
+                            if k in DEFAULT_TIMING})
+        self.timing.update(timing or {})
         for k in self.timing:
             if k not in DEFAULT_TIMING:
                 raise GobiError(f"unknown timing {k!r} (known: "

@@ -160,6 +160,25 @@ class Sheet:
     timing: TimingRef | None = None  # and of its timing groups (with liberty)
 
 
+def _latch_figures(stated):
+    """The figures of a bench on benches/latch_control.inc, every latch type the same."""
+    return (
+        Figure("tail_ua", "VEE pin current (op, CK high, D high), pass 1 / pass 2", "uA", 2),
+        Figure("tail_err_pct", f"its error against the stated {stated} uA", "%", 3),
+        Figure("power_mw", "static power, v(VCC) x VCC pin current (op), pass 1 / pass 2", "mW", 4),
+        Figure("vhi", "Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2", "V", 4),
+        Figure("swing_mv", "single-ended held swing, Q / Q_N, pass 1; then pass 2", "mV", 2, 2),
+        Figure("hold1", "Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2", "V", 4),
+        Figure("clk_q_ps", "clock to the later output at 50 % of its own swing, opening with D "
+               "low / D high, pass 1; then pass 2", "ps", 2, 2),
+        Figure("clk_q_diff_ps", "clock to Q - Q_N = 0, opening with D low / D high, pass 1; "
+               "then pass 2", "ps", 2, 2),
+        Figure("fmax_ghz", "highest clock rate of the list (2.5 GHz steps) up to which every "
+               "rate stores the PRBS4 pattern, pass 1 / pass 2", "GHz", 1),
+        Figure("vce_max_v", "largest VCE of any HBT of the cell (post script)", "V", 4),
+    )
+
+
 BENCH_FIGURES = {
     "tail": (
         Figure("tail_ua", "output current where the HBT's VCE is 1.0 V", "uA", 2),
@@ -189,26 +208,10 @@ BENCH_FIGURES = {
         Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, narrow; then wide", "ps", 2, 4),
         Figure("vce_max_v", "largest VCE of any HBT of gobi_ef_1 (post script)", "V", 4),
     ),
-    "rlatch": (
-        Figure("tail_ua", "VEE pin current (op, CK high, D high), pass 1 / pass 2", "uA", 2),
-        Figure("tail_err_pct", "its error against the stated 335 uA", "%", 3),
-        Figure("power_mw", "static power, vdd x VCC pin current (op), pass 1 / pass 2", "mW", 4),
-        Figure("vhi", "Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2", "V", 4),
-        Figure("swing_mv", "single-ended held swing, Q / Q_N, pass 1; then pass 2", "mV", 2, 2),
-        Figure("hold1", "Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2", "V", 4),
-        Figure("clk_q_ps", "clock to Q, 50 % of swing: Q falling, Q rising, pass 1; then pass 2", "ps", 2, 2),
-        Figure("fmax_ghz", "highest clock rate of the list that stores, pass 1 / pass 2", "GHz", 1),
-        Figure("vce_max_v", "largest VCE of any HBT of the cell (post script)", "V", 4),
-    ),
-    "tislatch": (
-        Figure("tail_ua", "VEE pin current (op, transparent, D high)", "uA", 2),
-        Figure("tail_err_pct", "its error against the stated 975 uA", "%", 3),
-        Figure("power_mw", "static power, v(VCC) x VCC pin current (op)", "mW", 4),
-        Figure("swing_mv", "single-ended held swing, Q / Q_N, comparator levels; then own levels", "mV", 2, 2),
-        Figure("clk_q_ps", "clock to Q, 50 % of swing: Q fall, Q_N rise, Q rise, Q_N fall, comparator levels; then own levels", "ps", 2, 4),
-        Figure("fmax_ghz", "highest clock rate of the list that stores, the lower of the two level sets", "GHz", 1),
-        Figure("vce_max_v", "largest VCE of any HBT of the cell (post script)", "V", 4),
-    ),
+    "rlatch": _latch_figures(335),
+    "tislatch": _latch_figures(975),
+    "rlatch_lp": _latch_figures(250),
+    "tislatch_lp": _latch_figures(250),
 }
 # Printed in a group of four by the deck (`vhi`, `vlo`, `vhin`, `vlon`; `hold1`, `hold0`):
 # one table row shows them together, in this order.
@@ -230,11 +233,11 @@ SHEETS = {
             HeadroomTable("rlatch", "As XT1 in gobi_rlatch_1 (bench rlatch, from 1 ns on)",
                           (("xdut", "gobi_rlatch_1"),), (Group("XT1", ("xdut.xt1_xq1",)),),
                           rest="gobi_rlatch_1's datasheet", t_from=1e-9),
-            HeadroomTable("tislatch", "As the three I_2 tails of gobi_tislatch_1 (bench tislatch)",
-                          (("xdut", "gobi_tislatch_1"),),
+            HeadroomTable("tislatch", "As the three I_2 tails of gobi_tislatch_1 (bench tislatch, "
+                          "from 1 ns on)", (("xdut", "gobi_tislatch_1"),),
                           (Group("I_2 tails (x10, x16, x19 in the extracted netlist)",
                                  ("xdut.x10", "xdut.x16", "xdut.x19")),),
-                          rest="gobi_tislatch_1's datasheet"),
+                          rest="gobi_tislatch_1's datasheet", t_from=1e-9),
         )),
     "gobi_cs_1": Sheet(
         cell="gobi_cs_1", liberty=True, benches=("cs",), figures={}, power="vee", offset="cs_offset",
@@ -301,14 +304,16 @@ SHEETS = {
         )),
     "gobi_rlatch_1": Sheet(
         cell="gobi_rlatch_1", liberty=True, benches=("rlatch",), figures={}, power="printed",
+        search="rlatch",
         delay=("rlatch", "clk_q_ps", "CK to Q, 50 % of swing"),
         kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
              KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
         timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
                          "CK_N falling)", constrained="D"),
         headroom=(
-            HeadroomTable("rlatch", "Bench rlatch, both passes, transients from 1 ns on (after "
-                          "the bench's power-up)", (("xdut", "gobi_rlatch_1"),),
+            HeadroomTable("rlatch", "Bench rlatch, both passes: operating points, and every "
+                          "transient from 1 ns on (after the power-up of the hold test)",
+                          (("xdut", "gobi_rlatch_1"),),
                           (Group("XQ3 (tracking, D)", ("xdut.xq3",)),
                            Group("XQ4 (tracking, D_N)", ("xdut.xq4",)),
                            Group("XQ5 (latching, base Q)", ("xdut.xq5",)),
@@ -333,8 +338,8 @@ SHEETS = {
         timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
                          "CK_N falling)", constrained="D"),
         headroom=(
-            HeadroomTable("tislatch", "Bench tislatch, every plot (op, latching runs, every "
-                          "rate of the search, both level sets)",
+            HeadroomTable("tislatch", "Bench tislatch, both passes: operating points, and every "
+                          "transient from 1 ns on (after the power-up of the hold test)",
                           (("xdut", "gobi_tislatch_1"),),
                           (Group("XD1 / XD2 (tracking)", ("xdut.xd1", "xdut.xd2")),
                            Group("XL1 / XL2 (latching)", ("xdut.xl1", "xdut.xl2")),
@@ -342,10 +347,61 @@ SHEETS = {
                            Group("XTA / XTB (TIS)", ("xdut.xta", "xdut.xtb")),
                            Group("XQ1 (I_1 tail)", ("xdut.xq1",)),
                            Group("I_2 tails (gobi_tail_1: x10, x16, x19)",
-                                 ("xdut.x10", "xdut.x16", "xdut.x19")))),
+                                 ("xdut.x10", "xdut.x16", "xdut.x19"))), t_from=1e-9),
         ),
         levels=(
-            LevelTable("tislatch", "transparent, D high at the comparator's levels",
+            LevelTable("tislatch", "pass 1 / pass 2 (CK high, D high)",
+                       (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
+                        ("xdut.nqn", "nqn (TIS input)"), ("xdut.et", "et (tracking emitters)"),
+                        ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),
+                        ("xdut.et2", "et2 (TIS emitters)"), ("d", "D"), ("dn", "D_N"),
+                        ("ck", "CK"), ("ckn", "CK_N"))),
+        )),
+    "gobi_rlatch_lp1": Sheet(
+        cell="gobi_rlatch_lp1", liberty=True, benches=("rlatch_lp",), figures={}, power="printed",
+        search="rlatch_lp",
+        delay=("rlatch_lp", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
+        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
+             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
+        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
+                         "CK_N falling)", constrained="D"),
+        headroom=(
+            HeadroomTable("rlatch_lp", "Bench rlatch_lp, both passes: operating points, and every "
+                          "transient from 1 ns on (after the power-up of the hold test)",
+                          (("xdut", "gobi_rlatch_lp1"),),
+                          (Group("XQ3 / XQ4 (tracking)", ("xdut.xq3", "xdut.xq4")),
+                           Group("XQ5 / XQ6 (latching)", ("xdut.xq5", "xdut.xq6")),
+                           Group("XQ1 / XQ2 (clock)", ("xdut.xq1", "xdut.xq2")),
+                           Group("XQT (tail)", ("xdut.xqt",))), t_from=1e-9),
+        ),
+        levels=(
+            LevelTable("rlatch_lp", "pass 1 / pass 2 (CK high, D high)",
+                       (("q", "Q"), ("qn", "Q_N"), ("d", "D"), ("xdut.td", "td (tracking emitters)"),
+                        ("xdut.tl", "tl (latching emitters)"), ("ck", "CK"),
+                        ("xdut.tail", "tail (clock emitters)"), ("vb", "VB"),
+                        ("xdut.et", "XQT emitter"))),
+        )),
+    "gobi_tislatch_lp1": Sheet(
+        cell="gobi_tislatch_lp1", liberty=True, benches=("tislatch_lp",), figures={}, power="printed",
+        search="tislatch_lp",
+        delay=("tislatch_lp", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
+        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
+             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
+        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
+                         "CK_N falling)", constrained="D"),
+        headroom=(
+            HeadroomTable("tislatch_lp", "Bench tislatch_lp, both passes: operating points, and "
+                          "every transient from 1 ns on (after the power-up of the hold test)",
+                          (("xdut", "gobi_tislatch_lp1"),),
+                          (Group("XD1 / XD2 (tracking)", ("xdut.xd1", "xdut.xd2")),
+                           Group("XL1 / XL2 (latching)", ("xdut.xl1", "xdut.xl2")),
+                           Group("XC1 / XC2 (clock)", ("xdut.xc1", "xdut.xc2")),
+                           Group("XTA / XTB (TIS)", ("xdut.xta", "xdut.xtb")),
+                           Group("XQ1 (I_1 tail)", ("xdut.xq1",)),
+                           Group("XQ2 (I_2 tail)", ("xdut.xq2",))), t_from=1e-9),
+        ),
+        levels=(
+            LevelTable("tislatch_lp", "pass 1 / pass 2 (CK high, D high)",
                        (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
                         ("xdut.nqn", "nqn (TIS input)"), ("xdut.et", "et (tracking emitters)"),
                         ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),

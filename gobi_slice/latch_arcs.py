@@ -117,7 +117,7 @@ __all__ = ["SLEWS", "LOADS", "LATCH_TIMING", "tasks", "run_task", "collect", "se
            "read_waves", "crossing", "latch_bench", "characterise_latches", "main"]
 
 MODULE = "gobi_slice.latch_arcs"
-LATCHES = ("gobi_rlatch_1", "gobi_tislatch_1")
+LATCHES = ("gobi_rlatch_1", "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1")
 # Index points (fixed by the lead, char_common): 20-80 % transition (s) and load (F).
 # The index points are the library's (gobi_slice.arcs), the thresholds its Liberty header's.
 SLEW_LOW, SLEW_HIGH, DELAY_AT = (THRESHOLDS["slew_lower"] / 100, THRESHOLDS["slew_upper"] / 100,
@@ -163,7 +163,8 @@ class LatchBench:
 
     def __init__(self, cell, corner, root=".", levels=None, timing=None, char_dir=None,
                  config=None, netlist=None, recipe=None, extracted=None):
-        self.t, rest = _split_timing(timing)
+        from gobi_slice.characterise import recipe_timing
+        self.t, rest = _split_timing({**recipe_timing(cell, root, recipe), **(timing or {})})
         self.b = _Bench(cell, corner, root, levels, rest or None, netlist, char_dir,
                         config, recipe, extracted)
         b = self.b

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 TWO = CASES / "two_cells.lef"
 CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1", "gobi_rlatch_1",
-         "gobi_tislatch_1"]
+         "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1"]
 CELL_LEFS = [ROOT / "cells" / c / f"{c}.lef" for c in CELLS]
 
 
@@ -33,9 +33,14 @@ def test_block_netlist_passes_and_uses_every_row_cell():
     load = block.check(mod, CELL_LEFS)
     assert mod.name == "gobi_block"
     assert {i.cell for i in mod.instances} == set(CELLS)
-    # three taps: an EF, a comparator and one latch of each kind each
-    for cell in ("gobi_ef_1", "gobi_cs_1", "gobi_rlatch_1", "gobi_tislatch_1"):
+    # three taps: an EF, a comparator and one latch of each kind each; tap 2's latches
+    # are the low-power pair
+    for cell in ("gobi_ef_1", "gobi_cs_1"):
         assert sum(i.cell == cell for i in mod.instances) == 3
+    for cell in ("gobi_rlatch_1", "gobi_tislatch_1"):
+        assert sum(i.cell == cell for i in mod.instances) == 2
+    kinds = {i.name: i.cell for i in mod.instances}
+    assert kinds["xr2"] == "gobi_rlatch_lp1" and kinds["xt2"] == "gobi_tislatch_lp1"
     # the diode-connected references make VB and VB_EF
     ref = {i.name: i for i in mod.instances}
     assert ref["xref"].pins["OUT"] == "VB" and ref["xref"].pins["VB"] == "VB"

@@ -448,6 +448,11 @@ def test_rate_search_lines(tmp_path):
                    "* fmax search: 5e9 Hz, least signed |Q - Q_N| at the sample points 0.136 V\n"
                    "* fmax search: 2.5e9 Hz, least signed |Q - Q_N| at the sample points 0.169 V\n")
     assert ds.read_search(log) == [[(2.5, 0.163), (5.0, 0.136)], [(2.5, 0.169)]]
+    # as benches/latch_control.inc echoes them (ngspice's $& of a vector)
+    log.write_text("* fmax search: 2.5E+09 Hz, least signed |Q - Q_N| at the sample points 0.163169 V\n"
+                   "* fmax search: 1.25E+10 Hz, least signed |Q - Q_N| at the sample points 0.141507 V\n"
+                   "* fmax search: 2.5E+09 Hz, least signed |Q - Q_N| at the sample points 0.168141 V\n")
+    assert ds.read_search(log) == [[(2.5, 0.163169), (12.5, 0.141507)], [(2.5, 0.168141)]]
     log.write_text("* fmax search: 2.5e9 Hz, least signed |Q - Q_N| at the sample points x V\n")
     with pytest.raises(ds.DatasheetError, match="search line that does not parse"):
         ds.read_search(log)
@@ -482,8 +487,10 @@ def test_each_page_has_the_marks_of_its_tables():
               "gobi_cs_1": ["measured", "offset", "headroom", "liberty", "kit"],
               "gobi_sink_1": ["measured", "headroom", "levels"],
               "gobi_ef_1": ["measured", "edges", "levels", "headroom", "liberty", "kit"],
-              "gobi_rlatch_1": ["measured", "headroom", "levels", "liberty", "kit"],
-              "gobi_tislatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"]}
+              "gobi_rlatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
+              "gobi_tislatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
+              "gobi_rlatch_lp1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
+              "gobi_tislatch_lp1": ["measured", "search", "headroom", "levels", "liberty", "kit"]}
     assert sorted(expect) == sorted(ds.SHEETS)
     for cell, keys in expect.items():
         page = (REPO / "cells" / cell / "datasheet.md").read_text()
@@ -508,6 +515,19 @@ def test_kit_flip_flop_row_against_a_hand_read_of_the_liberty():
     assert k.fall_ps == pytest.approx(154.252)
     assert (k.voltage, k.temperature) == (1.2, 25.0)
     assert ds.lef_size(lef, "sg13g2_dfrbpq_1") == (12.96, 3.78)
+
+
+def test_every_latch_bench_shows_the_same_figures():
+    # one control block measures every latch type; only the stated current differs
+    figures = {b: ds.BENCH_FIGURES[b] for b in ("rlatch", "tislatch")}
+    assert [f.name for f in figures["rlatch"]] == [f.name for f in figures["tislatch"]]
+    differ = [(a.name, a.label, b.label) for a, b in zip(*figures.values()) if a != b]
+    assert differ == [("tail_err_pct", "its error against the stated 335 uA",
+                       "its error against the stated 975 uA")]
+    tables = [t for s in ("gobi_rlatch_1", "gobi_tislatch_1") for t in ds.SHEETS[s].headroom]
+    assert {t.t_from for t in tables} == {1e-9}
+    assert {t.ops for s in ("gobi_rlatch_1", "gobi_tislatch_1") for t in ds.SHEETS[s].levels} \
+        == {"pass 1 / pass 2 (CK high, D high)"}
 
 
 def test_latch_pages_name_both_kit_cells():

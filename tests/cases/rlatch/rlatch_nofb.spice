@@ -1,4 +1,4 @@
-* Test stand-in (tests/test_rlatch_bench.py): gobi_rlatch_1's schematic with one
+* Test stand-in (tests/test_latch_bench.py): gobi_rlatch_1's schematic with one
 * cross-coupled feedback net cut: XQ5's base on its own emitter (tl) instead of Q, so
 * XQ5 never conducts and the latch cannot hold a stored 1. The bench must print
 * fmax_ghz = 0 and holdok = 0, with no ngspice error.

@@ -1,4 +1,4 @@
-* Test stand-in (tests/test_rlatch_bench.py): gobi_rlatch_1's schematic with its
+* Test stand-in (tests/test_latch_bench.py): gobi_rlatch_1's schematic with its
 * loads shortened to l = 2.0u, so that the held |Q - Q_N| at tt sits just under the
 * bench's 150 mV threshold (values in the test).
 .subckt gobi_rlatch_1 Q Q_N D D_N CK CK_N VB VB_EF VCC VEE

@@ -10,12 +10,16 @@ low power consumption*, Ritter and Möller, Sections II and III).
 Built so far: `gobi_tail_1` (tail current source), `gobi_cs_1` (current-switch
 comparator), `gobi_sink_1` (emitter-follower sink on VB_EF), `gobi_ef_1` (differential
 emitter follower), `gobi_rlatch_1` (CML latch with load resistors) and `gobi_tislatch_1`
-(CML latch with a transimpedance-stage load). `gobi_slice.study` holds the latch
-study's method (the RC bound of the paper's eq. 16 and the rectangular-pattern
-correlation of its Section III.C); no extracted latch has been run through it yet. The
-six cells are placed and routed in a block (`block/`), and the four with logic carry
-timing tables in Liberty and `specify` delays in Verilog. Every other cell of the plan,
-and every figure not met yet, is a row of `signoff/pending`.
+(CML latch with a transimpedance-stage load), and the two latches of the slice's
+low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`. Every
+latch bench (`benches/rlatch*.sp`, `benches/tislatch*.sp`) includes one shared control
+block, `benches/latch_control.inc`, so every latch type is measured the same way.
+`gobi_slice.study` holds the latch study's method (the RC bound of the paper's eq. 16
+and the rectangular-pattern correlation of its Section III.C); no extracted latch has
+been run through it yet. The eight cells are placed and routed in a block (`block/`),
+and the six with logic carry timing tables in Liberty and `specify` delays in Verilog.
+Every other cell of the plan, and every figure not met yet, is a row of
+`signoff/pending`.
 
 ## Two commands
 
@@ -39,6 +43,8 @@ closing clock edge by a bounded bisection), all in one process pool, one ngspice
 run; delays and transitions are taken at 50 % and 20-80 % of each output's settled swing
 on the edge, as signoff's arcs check measures them, and the stated levels must be crossed.
 `python3 -m gobi_slice.latch_arcs CORNER [CELL ...]` runs the latches' tables alone.
+A slow cell widens its own settling windows and search bracket with a `TIMING` table in
+its recipe (gobi_tislatch_lp1 does).
 
 Rebuilding the Verilog models' delays (`make` does these in this order):
 
@@ -50,7 +56,9 @@ Rebuilding the Verilog models' delays (`make` does these in this order):
 table's entry at 15 ps input slew and 15 fF load (setup and hold: 15 ps clock slew); the
 model's comment names the table entry of every value. It also writes the pages whose tables of measured figures are
 generated (`make pages`): every bench at tt and ss through `signoff sim` into
-`build/sim/BENCH.CORNER/`, then the tables of each cell's datasheet
+`build/sim/BENCH.CORNER/` (`signoff sim` exits 1 on a missed binding row as on a broken
+run, so a run that exited 1 is kept only when `gobi_slice.simlog` finds figures for every
+run and a verdict for every row in its log), then the tables of each cell's datasheet
 (`gobi_slice.datasheet`), of `docs/headroom.md` (`gobi_slice.headroom_page`) and of
 `docs/study.md` (`gobi_slice.study_page`). A page keeps its hand-written text; each table
 sits between two marks (`gobi_slice.docgen`) that name its generator and its run, and
@@ -88,7 +96,7 @@ writes its own CI budget table (`gobi_slice.cibudget`, docs/ci-budget.md).
     signoff/pending           every unmet row, unbuilt cell and fault of the brief
     gobi_slice/               the tool: schematic reader, device paths, drawing, views, VCE, headroom,
                               study method, the pages' generators (docgen, datasheet, headroom_page,
-                              study_page, cibudget), the block's netlist checks (block)
+                              study_page, cibudget, simlog), the block's netlist checks (block)
     tests/                    pytest; inputs in tests/cases/, files from elsewhere in tests/fixtures/
     docs/                     devices, floorplan, headroom, CI budget, latch study method, block
     doc/design_review.rst     the design review table

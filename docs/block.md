@@ -12,9 +12,10 @@ For each of three taps i = 0..2:
 - `xef<i>`, a `gobi_ef_1` input emitter follower: A on the signal input `IN`, A_N on the
   tap net `TAP<i>`;
 - `xcs<i>`, a `gobi_cs_1` comparator on the follower's outputs Y / Y_N;
-- `xr<i>` (`gobi_rlatch_1`) and `xt<i>` (`gobi_tislatch_1`), both on the comparator's
-  outputs, clocked from the block ports `CK` / `CK_N`; their Q / Q_N are the block ports
-  `QR<i>`, `QR_N<i>`, `QT<i>`, `QT_N<i>`.
+- `xr<i>`, an R-latch, and `xt<i>`, a TIS-latch, both on the comparator's outputs,
+  clocked from the block ports `CK` / `CK_N`; their Q / Q_N are the block ports
+  `QR<i>`, `QR_N<i>`, `QT<i>`, `QT_N<i>`. Taps 0 and 1 take `gobi_rlatch_1` and
+  `gobi_tislatch_1`, tap 2 the low-power pair `gobi_rlatch_lp1` and `gobi_tislatch_lp1`.
 
 Bias: the reference currents enter at the ports `VB` and `VB_EF`. A diode-connected
 `gobi_tail_1` (`xref`, OUT and VB on VB) makes VB and a diode-connected `gobi_sink_1`
@@ -109,26 +110,23 @@ gave byte-equal DEF files (2026-12-22, 22:50 and 22:58 UTC), so the figures repe
 | rows (six, of SITE gobi_slice) | 20901.9 um2 | `row_area_um2` |
 | rows less the strap columns | 18898.8 um2 | `placeable_area_um2` |
 | cells placed | 14 | `instances` |
-| their area | 13528.2 um2 | `cell_area_um2` |
-| utilisation of the rows | 64.7 % | `utilisation_rows_pct` |
-| utilisation of the rows less the strap columns | 71.6 % | `utilisation_placeable_pct` |
+| their area | 12983.8 um2 | `cell_area_um2` |
+| utilisation of the rows | 62.1 % | `utilisation_rows_pct` |
+| utilisation of the rows less the strap columns | 68.7 % | `utilisation_placeable_pct` |
 | routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 30 | `routed_nets` |
-| wirelength (`report_wire_length -detailed_route`, summed) | 2833.7 um | `wirelength_um` |
+| wirelength (`report_wire_length -detailed_route`, summed) | 2720.2 um | `wirelength_um` |
 | DRT violations | 0 | `drt_violations` |
 <!-- end generated: figures -->
 
-Per layer, the router's own sum in `build/block/flow.log` (2,831 um) splits as Metal2
-987 um, Metal3 1,206 um and Metal4 637 um, with 117 vias (the run of 22:58 UTC; not in
-the generated table). The flow's wall time is not a figure that repeats, so it is not in
-the table: `make block` with the cells' GDS and LEF built took 42.0 s under `taskset -c
-0,1` (2 cores) and 55.5 s on 8 cores shared with other jobs (`/usr/bin/time`, 22:58 UTC;
-42.5 to 45.0 s at 22:50), the flow running 2 threads either way. Every CI run prints
+Per layer, the router's own sum in `build/block/flow.log` (2,719 um) splits as Metal2
+707 um, Metal3 1,331 um and Metal4 680 um, with 129 vias (the run of `make` on
+2026-12-23 with tap 2's latches the low-power pair; not in the generated table). The
+flow's wall time is not a figure that repeats, so it is not in the table: that run took
+84 s on 8 cores shared with other jobs, the flow running 2 threads. Every CI run prints
 the flow's time (`block: the flow took N s`), and docs/ci-budget.md tables it.
 
-The picture, `docs/gobi_block.png` (131 kB), is `make block-png` after those runs (byte
-for byte the one made after the 22:50 run): the strap
-columns at the left and right, rows 0 (bottom) to 5, `xref` and `xrefef` at the bottom
-left.
+The picture, `docs/gobi_block.png`, is `make block-png` after that run: the strap columns
+at the left and right, rows 0 (bottom) to 5.
 
 ![gobi_block, routed](gobi_block.png)
 
@@ -141,10 +139,11 @@ A scratch configuration, `signoff/gobi.toml` with
     gds = "build/block/gobi_block.gds"
 
 run as `signoff run build/h_block/h_block.toml --only routed,drc,lvs,lef,abutment,pex`
-on 2026-12-22 at 22:59 UTC, passed all six: `routed` 8 of 8 (every row cell used as now
+on 2026-12-22 at 22:59 UTC, with the six cells of the library then, passed all six: `routed` 8 of 8 (every row cell used as now
 drawn; LVS "169 devices match"; the kit's KLayout deck: no violation), lef 18 of 18,
 lvs 12 of 12, drc 6 of 6, pex 6 of 6, abutment. signoff notes that the block's timing,
-antennas and density are not checked.
+antennas and density are not checked. With the eight cells of the library now, the
+`routed` check of `signoff run signoff/gobi.toml` (2026-12-23) passed 10 of 10 items.
 
 Before the LEF change of `docs/floorplan.md` ("LEF changes for the routed block"),
 the same check found M2.e errors in the routed GDS of two trial runs (five, then four),

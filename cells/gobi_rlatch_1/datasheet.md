@@ -8,9 +8,13 @@ power consumption* (Ritter and Möller), Section III.A, Fig. 6, for IHP SG13G2 n
   base Q_N, collector Q.
 - **Clock current switch** XQ1/XQ2, one VBE down, bases on CK / CK_N. It steers the tail
   into the tracking pair while CK is high, and into the latching pair while CK is low.
-- **Loads** XR1 (Q) and XR2 (Q_N): rppd w = 1 um, l = 2.8 um to VCC, about 787 Ohm at tt
+- **Loads** XR1 (Q) and XR2 (Q_N): rppd w = 1 um, l = 2.6 um to VCC, about 736 Ohm at tt
   (260 Ohm/sq; the kit's formula as in tests/test_bench_figures.py). The output high
-  level is VCC.
+  level is VCC. The loads were 2.8 um long until the shared latch bench timed each output
+  at 50 % of its own swing (design review R15): with them, clock-to-Q at ss was 25.26 to
+  25.49 ps against the 25 ps row (`signoff sim signoff/gobi.toml rlatch --corner ss`,
+  2026-12-23). At 2.6 um the held swing is about 7 % smaller and the row is met
+  (Measured).
 - **Bleeds** XB1 (td, the tracking pair's emitters) and XB2 (tl, the latching pair's):
   rhigh w = 0.5 um, l = 5.7 um, b = 1 to VEE, about 40 uA each, the same resistor as
   gobi_cs_1's bleeds. This is not in Fig. 6, and the brief did not ask for it. Without
@@ -23,7 +27,7 @@ power consumption* (Ritter and Möller), Section III.A, Fig. 6, for IHP SG13G2 n
   the drawn cell's clock-to-Q is in the measured table below. While the
   latch holds, the td bleed flows through the tracking pair and follows D.
   - When D is opposite to the stored value, the td bleed lowers the high output by
-    I_bleed R, about 33 mV by hand (40 uA x 787 Ohm).
+    I_bleed R, about 29 mV by hand (40 uA x 736 Ohm).
   - The low output carries the tail plus the tl bleed.
   - So the held swing is about I_tail R. The bench's `swing_mv` is read in this case:
     it samples with D opposite to the stored value.
@@ -58,47 +62,71 @@ build/gds/*.gds with Magic for each run and runs the bench in ngspice with one t
 the tables are the same on every rebuild of the same GDS; signoff's `rebuilt` check
 compares this page with the one just built.
 
-The bench is benches/rlatch.sp. Its load is the next latch's data pair: two npn13G2
-(Nx = 1) on Q / Q_N into an ideal 250 uA sink. It runs two passes. Pass 1 drives data at
-the comparator's levels. Pass 2 drives data at the latch's own levels (high VCC, low the
-Q low level measured in pass 1). Every figure is printed once per pass.
+The bench is benches/rlatch.sp on the shared latch control block,
+benches/latch_control.inc, which every latch bench includes. Its load is the next latch's
+data pair: two npn13G2 (Nx = 1) on Q / Q_N into an ideal 250 uA sink. It runs two passes.
+Pass 1 drives data at the comparator's levels, pass 2 at the Q high and low levels that
+the latch held in pass 1. Every figure is printed once per pass, clock-to-Q once per
+opening edge. `clk_q_ps` is the later of Q and Q_N to reach 50 % of its own swing;
+`clk_q_diff_ps`, the crossing of Q - Q_N, is printed beside it and binds nothing (design
+review R15).
 
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_rlatch_1` from `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`, build/gds/gobi_rlatch_1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml rlatch --corner tt` and `signoff sim signoff/gobi.toml rlatch --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
 
 | figure | name | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V | rows |
 |---|---|---|---|---|---|---|---|
-| VEE pin current (op, CK high, D high), pass 1 / pass 2 (uA) | `tail_ua` | 334.84 / 335.60 | 341.54 / 342.30 | 323.60 / 324.33 | 329.72 / 330.45 | 335.85 / 336.57 | none |
-| its error against the stated 335 uA (%) | `tail_err_pct` | 0.048 / 0.181 | 1.951 / 2.180 | 3.402 / 3.187 | 1.575 / 1.359 | 0.254 / 0.470 | `rlatch_tail` <= 10 % |
-| static power, vdd x VCC pin current (op), pass 1 / pass 2 (mW) | `power_mw` | 0.8354 / 0.8373 | 0.8947 / 0.8967 | 0.7645 / 0.7662 | 0.8200 / 0.8218 | 0.8770 / 0.8789 | none |
-| Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2 (V) | `vhi` `vlo` `vhin` `vlon` | 2.4652 / 2.2712 / 2.4652 / 2.2712; 2.4646 / 2.2713 / 2.4646 / 2.2712 | 2.5878 / 2.3937 / 2.5877 / 2.3936; 2.5871 / 2.3937 / 2.5871 / 2.3937 | 2.3402 / 2.1306 / 2.3402 / 2.1305; 2.3394 / 2.1308 / 2.3394 / 2.1307 | 2.4627 / 2.2530 / 2.4627 / 2.2530; 2.4620 / 2.2532 / 2.4620 / 2.2532 | 2.5853 / 2.3754 / 2.5853 / 2.3754; 2.5845 / 2.3756 / 2.5845 / 2.3756 | none |
-| single-ended held swing, Q / Q_N, pass 1; then pass 2 (mV) | `swing_mv` | 193.98 / 194.03; 193.26 / 193.31 | 194.09 / 194.10; 193.36 / 193.38 | 209.59 / 209.67; 208.66 / 208.73 | 209.72 / 209.75; 208.76 / 208.79 | 209.85 / 209.84; 208.85 / 208.84 | `rlatch_swing` >= 150 mV |
-| Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2 (V) | `hold1` `hold0` | 0.1940 / -0.1940; 0.1933 / -0.1933 | 0.1941 / -0.1941; 0.1934 / -0.1934 | 0.2097 / -0.2096; 0.2087 / -0.2086 | 0.2098 / -0.2097; 0.2088 / -0.2088 | 0.2098 / -0.2098; 0.2089 / -0.2088 | none |
-| clock to Q, 50 % of swing: Q falling, Q rising, pass 1; then pass 2 (ps) | `clk_q_ps` | 16.70 / 16.45; 16.55 / 16.31 | 16.53 / 16.30; 16.39 / 16.16 | 21.61 / 21.33; 21.32 / 21.04 | 21.41 / 21.14; 21.12 / 20.84 | 21.22 / 20.95; 20.93 / 20.65 | `rlatch_clk_q` <= 25 ps |
-| highest clock rate of the list that stores, pass 1 / pass 2 (GHz) | `fmax_ghz` | 20.0 / 20.0 | 20.0 / 20.0 | 17.5 / 17.5 | 17.5 / 17.5 | 17.5 / 17.5 | `rlatch_fmax` >= 10 GHz; `rlatch_fmax_stretch` >= 20 GHz (stretch) |
-| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 0.9908 | 0.9889 | 0.9972 | 0.9951 | 0.9930 | `rlatch_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `rlatch_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
+| VEE pin current (op, CK high, D high), pass 1 / pass 2 (uA) | `tail_ua` | 334.84 / 334.78 | 341.54 / 341.42 | 323.61 / 323.56 | 329.73 / 329.63 | 335.86 / 335.70 | none |
+| its error against the stated 335 uA (%) | `tail_err_pct` | 0.047 / 0.066 | 1.952 / 1.916 | 3.400 / 3.415 | 1.573 / 1.603 | 0.255 / 0.209 | `rlatch_tail` <= 10 % |
+| static power, v(VCC) x VCC pin current (op), pass 1 / pass 2 (mW) | `power_mw` | 0.8354 / 0.8352 | 0.8947 / 0.8944 | 0.7645 / 0.7644 | 0.8200 / 0.8198 | 0.8770 / 0.8766 | none |
+| Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2 (V) | `vhi` `vlo` `vhin` `vlon` | 2.4673 / 2.2862 / 2.4673 / 2.2862; 2.4674 / 2.2862 / 2.4674 / 2.2862 | 2.5900 / 2.4088 / 2.5900 / 2.4088; 2.5901 / 2.4088 / 2.5901 / 2.4088 | 2.3422 / 2.1470 / 2.3422 / 2.1469; 2.3422 / 2.1470 / 2.3422 / 2.1470 | 2.4649 / 2.2695 / 2.4649 / 2.2695; 2.4649 / 2.2696 / 2.4649 / 2.2696 | 2.5876 / 2.3921 / 2.5876 / 2.3921; 2.5877 / 2.3922 / 2.5876 / 2.3922 | none |
+| single-ended held swing, Q / Q_N, pass 1; then pass 2 (mV) | `swing_mv` | 181.13 / 181.18; 181.14 / 181.19 | 181.24 / 181.25; 181.29 / 181.30 | 195.27 / 195.34; 195.15 / 195.22 | 195.39 / 195.42; 195.29 / 195.32 | 195.50 / 195.49; 195.44 / 195.43 | `rlatch_swing` >= 150 mV |
+| Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2 (V) | `hold1` `hold0` | 0.1812 / -0.1811; 0.1812 / -0.1811 | 0.1813 / -0.1812; 0.1813 / -0.1813 | 0.1954 / -0.1953; 0.1952 / -0.1951 | 0.1954 / -0.1954; 0.1953 / -0.1953 | 0.1955 / -0.1955; 0.1954 / -0.1954 | none |
+| clock to the later output at 50 % of its own swing, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_ps` | 19.31 / 19.36; 19.30 / 19.34 | 19.32 / 19.37; 19.30 / 19.35 | 24.07 / 24.11; 24.03 / 24.07 | 24.07 / 24.11; 24.03 / 24.07 | 24.10 / 24.12; 24.09 / 24.08 | `rlatch_clk_q` <= 25 ps |
+| clock to Q - Q_N = 0, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_diff_ps` | 15.85 / 15.61; 15.82 / 15.59 | 15.69 / 15.46; 15.67 / 15.44 | 20.55 / 20.28; 20.45 / 20.18 | 20.36 / 20.09; 20.25 / 19.99 | 20.17 / 19.91; 20.07 / 19.81 | none |
+| highest clock rate of the list (2.5 GHz steps) up to which every rate stores the PRBS4 pattern, pass 1 / pass 2 (GHz) | `fmax_ghz` | 22.5 / 22.5 | 22.5 / 22.5 | 17.5 / 17.5 | 17.5 / 17.5 | 17.5 / 17.5 | `rlatch_fmax` >= 10 GHz; `rlatch_fmax_stretch` >= 20 GHz (stretch) |
+| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 0.9892 | 0.9873 | 0.9964 | 0.9941 | 0.9920 | `rlatch_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `rlatch_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
 
-Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `holdok`, `tck1`, `tq1`, `tck2`, `tq2`, `dqs`.
+Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `fmax_step_ghz`, `holdok`, `tck`, `qa`, `qb`, `qna`, `qnb`, `tq`, `tqn`, `tdq`, `dk`, `qk`.
 
 signoff's verdict on each row (spec/table.md of each run folder): worst value, where, status.
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `rlatch_swing` | >= 150 mV | 193.26 mV at tt: met | 208.66 mV at ss: met |
-| `rlatch_tail` | <= 10 % | 0.18056 % at tt: met | 3.4019 % at ss: met |
-| `rlatch_clk_q` | <= 25 ps | 16.697 ps at tt: met | 21.615 ps at ss: met |
-| `rlatch_fmax` | >= 10 GHz | 20 GHz at tt: met | 17.5 GHz at ss: met |
-| `rlatch_fmax_stretch` | >= 20 GHz (stretch) | 20 GHz at tt: met (stretch) | 17.5 GHz at ss: missed (stretch) |
-| `rlatch_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 0.9908 V at tt vdd=2.5: met | 0.9951 V at ss vdd=2.5: met |
-| `rlatch_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 0.9908 V at tt vdd=2.5: met (stretch) | 0.9951 V at ss vdd=2.5: met (stretch) |
+| `rlatch_swing` | >= 150 mV | 181.13 mV at tt: met | 195.15 mV at ss: met |
+| `rlatch_tail` | <= 10 % | 0.066184 % at tt: met | 3.4148 % at ss: met |
+| `rlatch_clk_q` | <= 25 ps | 19.358 ps at tt: met | 24.105 ps at ss: met |
+| `rlatch_fmax` | >= 10 GHz | 22.5 GHz at tt: met | 17.5 GHz at ss: met |
+| `rlatch_fmax_stretch` | >= 20 GHz (stretch) | 22.5 GHz at tt: met (stretch) | 17.5 GHz at ss: missed (stretch) |
+| `rlatch_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 0.9892 V at tt vdd=2.5: met | 0.9941 V at ss vdd=2.5: met |
+| `rlatch_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 0.9892 V at tt vdd=2.5: met (stretch) | 0.9941 V at ss vdd=2.5: met (stretch) |
 
 Area: the bounding box of build/gds/gobi_rlatch_1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_rlatch_1`), 62.88 x 15.12 um = 950.75 um2, 131 sites of 0.48 um.
 <!-- end generated: measured -->
 
+The rate search: the least signed Q - Q_N at the sample points, for each rate.
+
+<!-- generated: search by `python3 -m gobi_slice.datasheet gobi_rlatch_1` from `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`; do not edit down to the end mark -->
+The rate search of bench rlatch (run.log, lines `* fmax search`): the least signed Q - Q_N at the sample points, in mV, comparator levels / own levels; "not run" where the search had stopped. Run: `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`.
+
+| rate (GHz) | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
+|---|---|---|---|---|---|
+| 2.5 | 181 / 181 | 181 / 181 | 195 / 195 | 195 / 195 | 196 / 196 |
+| 5 | 183 / 183 | 184 / 184 | 201 / 201 | 202 / 202 | 202 / 203 |
+| 7.5 | 191 / 191 | 192 / 192 | 213 / 213 | 214 / 214 | 215 / 215 |
+| 10 | 200 / 200 | 201 / 201 | 219 / 221 | 221 / 222 | 223 / 224 |
+| 12.5 | 206 / 206 | 207 / 208 | 216 / 218 | 218 / 220 | 221 / 223 |
+| 15 | 204 / 205 | 207 / 207 | 199 / 202 | 202 / 205 | 205 / 208 |
+| 17.5 | 195 / 196 | 198 / 199 | 171 / 174 | 175 / 178 | 178 / 181 |
+| 20 | 178 / 179 | 181 / 182 | 134 / 138 | 138 / 142 | 141 / 145 |
+| 22.5 | 155 / 156 | 158 / 159 | not run / not run | not run / not run | not run / not run |
+| 25 | 126 / 127 | 130 / 131 | not run / not run | not run / not run | not run / not run |
+<!-- end generated: search -->
+
 Notes:
-- The bench's VCE figure (`vce_max_v`) also covers its power-up, the first 1 ns of each
-  transient, in which every source ramps up from 0. The headroom table below leaves the
-  power-up out.
+- The bench leaves the power-up of its hold test (the first 1 ns, in which every source
+  ramps up from 0) out of the raw file, so neither `vce_max_v` nor the headroom table
+  covers it.
 - While tracking (operating point, CK high, D high) the tracking pair carries the tail
   plus the td bleed, so the low level sits lower than while holding (Levels below).
 - The threshold of the bench's fmax and hold checks is |Q - Q_N| >= 150 mV. A CML pair's
@@ -115,33 +143,33 @@ points and the transients of both passes (from 1 ns on, after the bench's power-
 read by `gobi_slice.headroom` from the runs' raw files:
 
 <!-- generated: headroom by `python3 -m gobi_slice.datasheet gobi_rlatch_1` from `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`; do not edit down to the end mark -->
-Bench rlatch, both passes, transients from 1 ns on (after the bench's power-up). Run: `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
+Bench rlatch, both passes: operating points, and every transient from 1 ns on (after the power-up of the hold test). Run: `signoff sim signoff/gobi.toml rlatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| XQ3 (tracking, D) | largest VCE | 0.8782 | 0.8792 | 0.8315 | 0.8322 | 0.8331 |
-|  | smallest VCE | 0.4949 | 0.4916 | 0.4251 | 0.4224 | 0.4193 |
-|  | largest VBC | +0.276 | +0.281 | +0.289 | +0.294 | +0.299 |
-| XQ4 (tracking, D_N) | largest VCE | 0.8566 | 0.8570 | 0.8128 | 0.8132 | 0.8136 |
-|  | smallest VCE | 0.4911 | 0.4882 | 0.4177 | 0.4152 | 0.4126 |
-|  | largest VBC | +0.276 | +0.281 | +0.290 | +0.295 | +0.300 |
-| XQ5 (latching, base Q) | largest VCE | 0.8404 | 0.8412 | 0.7991 | 0.8000 | 0.8008 |
-|  | smallest VCE | 0.4973 | 0.4944 | 0.4240 | 0.4215 | 0.4188 |
-|  | largest VBC | +0.285 | +0.290 | +0.305 | +0.309 | +0.314 |
-| XQ6 (latching, base Q_N) | largest VCE | 0.8402 | 0.8410 | 0.7988 | 0.7997 | 0.8006 |
-|  | smallest VCE | 0.4887 | 0.4853 | 0.4189 | 0.4158 | 0.4125 |
-|  | largest VBC | +0.286 | +0.291 | +0.305 | +0.309 | +0.314 |
-| XQ1 (clock, CK) | largest VCE | 0.9839 | 0.9819 | 0.9918 | 0.9895 | 0.9872 |
-|  | smallest VCE | 0.8060 | 0.8053 | 0.8082 | 0.8075 | 0.8068 |
-|  | largest VBC | +0.021 | +0.022 | -0.027 | -0.026 | -0.025 |
-| XQ2 (clock, CK_N) | largest VCE | 0.9908 | 0.9889 | 0.9972 | 0.9951 | 0.9930 |
-|  | smallest VCE | 0.7550 | 0.7523 | 0.7491 | 0.7461 | 0.7432 |
-|  | largest VBC | +0.068 | +0.071 | +0.031 | +0.035 | +0.038 |
-| XT1 (tail) | largest VCE | 0.6685 | 0.7932 | 0.5710 | 0.6957 | 0.8203 |
-|  | smallest VCE | 0.5993 | 0.7240 | 0.5094 | 0.6338 | 0.7584 |
-|  | largest VBC | +0.221 | +0.096 | +0.268 | +0.144 | +0.019 |
+| XQ3 (tracking, D) | largest VCE | 0.8797 | 0.8827 | 0.8338 | 0.8371 | 0.8403 |
+|  | smallest VCE | 0.5340 | 0.5308 | 0.4649 | 0.4619 | 0.4588 |
+|  | largest VBC | +0.227 | +0.232 | +0.239 | +0.244 | +0.249 |
+| XQ4 (tracking, D_N) | largest VCE | 0.8820 | 0.8852 | 0.8363 | 0.8396 | 0.8427 |
+|  | smallest VCE | 0.5321 | 0.5289 | 0.4632 | 0.4602 | 0.4571 |
+|  | largest VBC | +0.229 | +0.234 | +0.240 | +0.245 | +0.250 |
+| XQ5 (latching, base Q) | largest VCE | 0.8412 | 0.8421 | 0.7969 | 0.7975 | 0.7982 |
+|  | smallest VCE | 0.5034 | 0.5002 | 0.4352 | 0.4322 | 0.4290 |
+|  | largest VBC | +0.262 | +0.266 | +0.277 | +0.282 | +0.286 |
+| XQ6 (latching, base Q_N) | largest VCE | 0.8407 | 0.8416 | 0.7969 | 0.7977 | 0.7985 |
+|  | smallest VCE | 0.5044 | 0.5011 | 0.4361 | 0.4332 | 0.4300 |
+|  | largest VBC | +0.263 | +0.268 | +0.278 | +0.282 | +0.286 |
+| XQ1 (clock, CK) | largest VCE | 0.9547 | 0.9528 | 0.9633 | 0.9611 | 0.9589 |
+|  | smallest VCE | 0.8003 | 0.7976 | 0.8032 | 0.8001 | 0.7972 |
+|  | largest VBC | +0.024 | +0.027 | -0.023 | -0.020 | -0.017 |
+| XQ2 (clock, CK_N) | largest VCE | 0.9892 | 0.9873 | 0.9964 | 0.9941 | 0.9920 |
+|  | smallest VCE | 0.7578 | 0.7554 | 0.7551 | 0.7526 | 0.7501 |
+|  | largest VBC | +0.064 | +0.066 | +0.024 | +0.027 | +0.030 |
+| XT1 (tail) | largest VCE | 0.6687 | 0.7936 | 0.5709 | 0.6956 | 0.8202 |
+|  | smallest VCE | 0.5996 | 0.7242 | 0.5097 | 0.6341 | 0.7587 |
+|  | largest VBC | +0.220 | +0.096 | +0.268 | +0.144 | +0.019 |
 
-Worst of the table: largest VCE 0.9972 V (XQ2 (clock, CK_N), ss 2.375 V; xdut.xq2 at 1.074e-09 s (plot 15, transient analysis)); smallest VCE 0.4125 V (XQ6 (latching, base Q_N), ss 2.625 V; xdut.xq6 at 1.03229e-09 s (plot 19, transient analysis)); largest VBC +0.314 V (XQ6 (latching, base Q_N), ss 2.625 V; xdut.xq6 at 1.105e-09 s (plot 15, transient analysis)).
+Worst of the table: largest VCE 0.9964 V (XQ2 (clock, CK_N), ss 2.375 V; xdut.xq2 at 1.407e-09 s (plot 12, transient analysis)); smallest VCE 0.4290 V (XQ5 (latching, base Q), ss 2.625 V; xdut.xq5 at 1.726e-09 s (plot 20, transient analysis)); largest VBC +0.286 V (XQ6 (latching, base Q_N), ss 2.625 V; xdut.xq6 at 1.771e-09 s (plot 15, transient analysis)).
 <!-- end generated: headroom -->
 
 The stack is VCC-referred down to the clock pair, so the pairs' VCE moves by a few mV
@@ -157,13 +185,13 @@ Levels at the operating point(s) of bench rlatch (pass 1 / pass 2 (CK high, D hi
 
 | node | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| Q (`q`) | 2.4992 / 2.4996 | 2.6242 / 2.6246 | 2.3725 / 2.3740 | 2.4975 / 2.4990 | 2.6224 / 2.6240 |
-| Q_N (`qn`) | 2.2371 / 2.2360 | 2.3568 / 2.3557 | 2.0986 / 2.0965 | 2.2184 / 2.2162 | 2.3381 / 2.3359 |
-| D (`d`) | 2.4700 / 2.5000 | 2.5950 / 2.6250 | 2.3450 / 2.3750 | 2.4700 / 2.5000 | 2.5950 / 2.6250 |
-| td (tracking emitters) (`xdut.td`) | 1.6453 / 1.6750 | 1.7698 / 1.7996 | 1.5625 / 1.5920 | 1.6870 / 1.7165 | 1.8114 / 1.8410 |
-| tl (latching emitters) (`xdut.tl`) | 1.7322 / 1.7327 | 1.8553 / 1.8558 | 1.6629 / 1.6643 | 1.7854 / 1.7870 | 1.9082 / 1.9097 |
+| Q (`q`) | 2.4992 / 2.4994 | 2.6242 / 2.6244 | 2.3727 / 2.3735 | 2.4976 / 2.4985 | 2.6226 / 2.6235 |
+| Q_N (`qn`) | 2.2542 / 2.2540 | 2.3742 / 2.3742 | 2.1169 / 2.1160 | 2.2369 / 2.2362 | 2.3570 / 2.3563 |
+| D (`d`) | 2.4700 / 2.4674 | 2.5950 / 2.5900 | 2.3450 / 2.3422 | 2.4700 / 2.4649 | 2.5950 / 2.5876 |
+| td (tracking emitters) (`xdut.td`) | 1.6453 / 1.6427 | 1.7699 / 1.7649 | 1.5625 / 1.5596 | 1.6870 / 1.6818 | 1.8115 / 1.8040 |
+| tl (latching emitters) (`xdut.tl`) | 1.7323 / 1.7325 | 1.8554 / 1.8555 | 1.6630 / 1.6639 | 1.7856 / 1.7865 | 1.9083 / 1.9092 |
 | CK (`ck`) | 1.6500 / 1.6500 | 1.7750 / 1.7750 | 1.5250 / 1.5250 | 1.6500 / 1.6500 | 1.7750 / 1.7750 |
-| tail (clock emitters) (`xdut.tail`) | 0.8312 / 0.8313 | 0.9561 / 0.9562 | 0.7486 / 0.7487 | 0.8735 / 0.8736 | 0.9985 / 0.9986 |
+| tail (clock emitters) (`xdut.tail`) | 0.8312 / 0.8312 | 0.9561 / 0.9561 | 0.7486 / 0.7486 | 0.8735 / 0.8735 | 0.9985 / 0.9985 |
 | VB (`vb`) | 0.9820 / 0.9820 | 0.9820 / 0.9820 | 0.9549 / 0.9549 | 0.9549 / 0.9549 | 0.9549 / 0.9549 |
 | XT1 emitter (`xdut.xt1_e1`) | 0.1628 / 0.1628 | 0.1630 / 0.1630 | 0.1777 / 0.1777 | 0.1780 / 0.1780 | 0.1782 / 0.1782 |
 <!-- end generated: levels -->
@@ -172,26 +200,26 @@ Levels at the operating point(s) of bench rlatch (pass 1 / pass 2 (CK high, D hi
 
 RC < (T_clk/2) / ln(V_K/(V_LSB/2) + 1), for the worst case in which the tracking pair
 sees only V_LSB/2 after a full-scale latch.
-- **R.** At tt, 260 x 2.8/1.012 x 0.99684 + 70 = 787 Ohm, the kit's formula. At ss,
-  rsh 286 Ohm/sq (res_wcs) and tc1 170e-6 at 85 C give about 868 Ohm (estimate: the
+- **R.** At tt, 260 x 2.6/1.012 x 0.99684 + 70 = 736 Ohm, the kit's formula. At ss,
+  rsh 286 Ohm/sq (res_wcs) and tc1 170e-6 at 85 C give about 812 Ohm (estimate: the
   contact part is scaled as the sheet).
 - **C.** Not measured by a committed run: it waits for the study's committed AC deck
   (plan:study:tracking_c). A scratch AC run of 2026-12-22 (tracking, D balanced, a
   differential AC current into Q / Q_N, C = Im(Y)/omega per side) gave 28.5 fF at tt and
-  31.0 fF at ss per output, wiring and the load pair included; that deck is not kept and
-  the figures cannot be repeated from the repository.
-- **RC with those figures.** 22.4 ps at tt, about 26.9 ps at ss.
+  31.0 fF at ss per output, wiring and the load pair included, on the cell with 2.8 um
+  loads; that deck is not kept and the figures cannot be repeated from the repository.
+- **RC with those figures.** 21.0 ps at tt, about 25.2 ps at ss.
 - **Bound at 10 GHz.** T_clk/2 = 50 ps and V_LSB = 31 mV.
   - With V_K = 2 kT/q (an ideal bipolar pair), V_K = 51.7 mV at 27 C and the bound is
     34.1 ps; V_K = 61.5 mV at 85 C and the bound is 31.2 ps.
   - With the paper's V_K = 70 mV, the bound is 29.3 ps.
-  - With the scratch C, the cell would meet the bound by 2.4 ps (70 mV) to 4.3 ps
-    (2 kT/q) at ss, and by 6.9 to 11.7 ps at tt. This V_K was not measured on this
+  - With the scratch C, the cell would meet the bound by 4.1 ps (70 mV) to 6.0 ps
+    (2 kT/q) at ss, and by 8.3 to 13.1 ps at tt. This V_K was not measured on this
     cell's pair.
 - **Effective clock period.** The paper takes the time in which the clock pair carries
   more than I/2 (78 ps for its 10 GHz clock, in place of 100 ps). With that, the bound
   at 10 GHz becomes 22.8 ps (70 mV) or 24.3 ps (2 kT/q at 85 C), below the ss RC of
-  about 26.9 ps from the scratch C. This cell's effective period at 10 GHz with 10 ps
+  about 25.2 ps from the scratch C. This cell's effective period at 10 GHz with 10 ps
   edges was not measured.
 - **fmax is not this case.** The bench's fmax drives full-swing data, not the paper's
   V_LSB/2 worst case, so fmax is not a check of eq. 16.
@@ -256,8 +284,8 @@ The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.l
 | figure | tt 2.5 V | ss 2.375 V |
 |---|---|---|
 | `cell_leakage_power` (static power from VCC, mW) | 0.8344 | 0.7633 |
-| input pin capacitance, D (fF) | 8.77 | 10.04 |
-| input pin capacitance, D_N (fF) | 8.79 | 10.06 |
+| input pin capacitance, D (fF) | 8.57 | 9.80 |
+| input pin capacitance, D_N (fF) | 8.60 | 9.82 |
 | input pin capacitance, CK (fF) | 6.11 | 6.96 |
 | input pin capacitance, CK_N (fF) | 6.13 | 6.98 |
 | input pin capacitance, VB (fF) | 13.38 | 13.94 |
@@ -268,35 +296,35 @@ Timing at tt 2.5 V (gobi_slice_tt.lib): CK to Q at the opening edge (CK rising, 
 
 | input transition | load 5 fF | load 15 fF | load 40 fF |
 |---|---|---|---|
-| 5 ps | 19.35 / 21.87; 32.14 / 28.25 | 25.31 / 28.54; 42.42 / 39.44 | 40.69 / 44.71; 69.76 / 67.73 |
-| 15 ps | 18.73 / 17.42; 34.59 / 23.66 | 24.00 / 24.58; 43.81 / 35.87 | 38.86 / 41.55; 69.85 / 66.41 |
-| 30 ps | 18.78 / 19.48; 36.27 / 18.59 | 24.59 / 24.49; 44.84 / 31.53 | 39.08 / 39.69; 70.49 / 62.57 |
+| 5 ps | 18.39 / 20.64; 30.38 / 26.42 | 23.96 / 26.91; 39.93 / 36.97 | 38.39 / 42.10; 65.63 / 63.59 |
+| 15 ps | 17.85 / 16.45; 32.95 / 21.58 | 22.72 / 22.86; 41.49 / 33.16 | 36.60 / 38.88; 65.83 / 61.98 |
+| 30 ps | 17.81 / 18.65; 34.92 / 17.07 | 23.25 / 23.35; 42.62 / 28.71 | 36.89 / 36.98; 66.52 / 58.12 |
 
 Setup and hold at tt of D against CK falling (the closing edge; `setup_falling`, `hold_falling`), in ps, by the clock's transition:
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 11.00 | 11.00 | 10.00 |
-| setup, D falling (`fall_constraint`) | 11.00 | 11.00 | 10.00 |
-| hold, D rising (`rise_constraint`) | -2.00 | -0.50 | 0.00 |
-| hold, D falling (`fall_constraint`) | -1.50 | -0.50 | 0.00 |
+| setup, D rising (`rise_constraint`) | 10.00 | 10.00 | 9.00 |
+| setup, D falling (`fall_constraint`) | 9.50 | 9.50 | 9.00 |
+| hold, D rising (`rise_constraint`) | -1.50 | 0.00 | 0.50 |
+| hold, D falling (`fall_constraint`) | -1.50 | 0.00 | 0.50 |
 
 Timing at ss 2.375 V (gobi_slice_ss.lib): CK to Q at the opening edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
 
 | input transition | load 5 fF | load 15 fF | load 40 fF |
 |---|---|---|---|
-| 5 ps | 23.55 / 26.96; 38.34 / 33.66 | 30.09 / 34.20; 49.62 / 46.08 | 46.71 / 51.71; 78.99 / 76.94 |
-| 15 ps | 22.75 / 22.54; 40.68 / 29.92 | 28.68 / 30.43; 51.01 / 43.32 | 44.82 / 48.56; 79.03 / 75.94 |
-| 30 ps | 22.98 / 23.39; 42.91 / 24.21 | 29.26 / 28.82; 52.46 / 38.51 | 44.80 / 46.48; 79.80 / 71.98 |
+| 5 ps | 22.40 / 25.53; 36.20 / 31.44 | 28.51 / 32.32; 46.71 / 43.14 | 44.13 / 48.77; 74.42 / 72.26 |
+| 15 ps | 21.70 / 21.16; 38.65 / 27.45 | 27.16 / 28.47; 48.26 / 40.11 | 42.28 / 45.58; 74.57 / 71.07 |
+| 30 ps | 21.78 / 22.44; 41.19 / 21.58 | 27.72 / 27.44; 49.84 / 35.23 | 42.34 / 43.46; 75.48 / 67.00 |
 
 Setup and hold at ss of D against CK falling (the closing edge; `setup_falling`, `hold_falling`), in ps, by the clock's transition:
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 13.00 | 13.50 | 12.00 |
-| setup, D falling (`fall_constraint`) | 13.00 | 13.00 | 12.00 |
-| hold, D rising (`rise_constraint`) | -2.00 | -0.50 | 0.50 |
-| hold, D falling (`fall_constraint`) | -1.50 | -0.50 | 0.50 |
+| setup, D rising (`rise_constraint`) | 12.00 | 12.00 | 11.00 |
+| setup, D falling (`fall_constraint`) | 11.50 | 12.00 | 10.50 |
+| hold, D rising (`rise_constraint`) | -1.50 | 0.00 | 1.00 |
+| hold, D falling (`fall_constraint`) | -1.00 | 0.00 | 1.00 |
 <!-- end generated: liberty -->
 
 ## Against kit cells
@@ -312,7 +340,7 @@ The kit's cells from its own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, under $P
 |---|---|---|---|---|
 | sg13g2_dlhq_1: latch | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 30.8448 um2 (8.16 x 3.78 um) | GATE to Q: rise 150.5 ps, fall 160.6 ps, at 18.6 ps input slew and 1.0 fF | 368.537 pW (leakage) |
 | sg13g2_dfrbpq_1: flip-flop (rising CLK, RESET_B) | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 48.9888 um2 (12.96 x 3.78 um) | CLK to Q: rise 156.3 ps, fall 154.3 ps, at 18.6 ps input slew and 1.0 fF | 510.517 pW (leakage) |
-| gobi_rlatch_1 | tt 2.5 V, ss 2.375 V | 950.75 um2 (62.88 x 15.12 um) | CK to Q, 50 % of swing: 16.3 .. 16.7 ps (tt), 21.0 .. 21.6 ps (ss) | 0.837 mW (tt; the largest printed), 0.766 mW (ss; the largest printed) |
+| gobi_rlatch_1 | tt 2.5 V, ss 2.375 V | 950.75 um2 (62.88 x 15.12 um) | CK to Q, 50 % of swing: 19.3 .. 19.4 ps (tt), 24.0 .. 24.1 ps (ss) | 0.835 mW (tt; the largest printed), 0.765 mW (ss; the largest printed) |
 
 gobi_rlatch_1 / sg13g2_dlhq_1: area 30.8 x; gobi_rlatch_1 / sg13g2_dfrbpq_1: area 19.4 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cells' switching energy is not in this table.
 <!-- end generated: kit -->

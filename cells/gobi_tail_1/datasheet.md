@@ -103,21 +103,21 @@ As XT1 in gobi_rlatch_1 (bench rlatch, from 1 ns on). Run: `signoff sim signoff/
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| XT1 | largest VCE | 0.6685 | 0.7932 | 0.5710 | 0.6957 | 0.8203 |
-|  | smallest VCE | 0.5993 | 0.7240 | 0.5094 | 0.6338 | 0.7584 |
-|  | largest VBC | +0.221 | +0.096 | +0.268 | +0.144 | +0.019 |
+| XT1 | largest VCE | 0.6687 | 0.7936 | 0.5709 | 0.6956 | 0.8202 |
+|  | smallest VCE | 0.5996 | 0.7242 | 0.5097 | 0.6341 | 0.7587 |
+|  | largest VBC | +0.220 | +0.096 | +0.268 | +0.144 | +0.019 |
 
-Worst of the table: largest VCE 0.8203 V (XT1, ss 2.625 V; xdut.xt1_xq1 at op (plot 11, operating point)); smallest VCE 0.5094 V (XT1, ss 2.375 V; xdut.xt1_xq1 at 1.0575e-09 s (plot 6, transient analysis)); largest VBC +0.268 V (XT1, ss 2.375 V; xdut.xt1_xq1 at 1.0575e-09 s (plot 6, transient analysis)). The cell's other HBTs are in gobi_rlatch_1's datasheet.
+Worst of the table: largest VCE 0.8202 V (XT1, ss 2.625 V; xdut.xt1_xq1 at 1.195e-09 s (plot 3, transient analysis)); smallest VCE 0.5097 V (XT1, ss 2.375 V; xdut.xt1_xq1 at 1.408e-09 s (plot 12, transient analysis)); largest VBC +0.268 V (XT1, ss 2.375 V; xdut.xt1_xq1 at 1.4075e-09 s (plot 2, transient analysis)). The cell's other HBTs are in gobi_rlatch_1's datasheet.
 
-As the three I_2 tails of gobi_tislatch_1 (bench tislatch). Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
+As the three I_2 tails of gobi_tislatch_1 (bench tislatch, from 1 ns on). Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| I_2 tails (x10, x16, x19 in the extracted netlist) | largest VCE | 1.2089 | 1.3331 | 1.0841 | 1.2083 | 1.3325 |
-|  | smallest VCE | 1.1630 | 1.2871 | 1.0374 | 1.1616 | 1.2856 |
-|  | largest VBC | -0.345 | -0.470 | -0.262 | -0.386 | -0.511 |
+| I_2 tails (x10, x16, x19 in the extracted netlist) | largest VCE | 1.2031 | 1.3272 | 1.0804 | 1.2046 | 1.3287 |
+|  | smallest VCE | 1.1621 | 1.2862 | 1.0366 | 1.1607 | 1.2847 |
+|  | largest VBC | -0.345 | -0.469 | -0.261 | -0.386 | -0.510 |
 
-Worst of the table: largest VCE 1.3331 V (I_2 tails (x10, x16, x19 in the extracted netlist), tt 2.625 V; xdut.x16 at 4.72571e-11 s (plot 9, transient analysis)); smallest VCE 1.0374 V (I_2 tails (x10, x16, x19 in the extracted netlist), ss 2.375 V; xdut.x19 at 4.22857e-10 s (plot 16, transient analysis)); largest VBC -0.262 V (I_2 tails (x10, x16, x19 in the extracted netlist), ss 2.375 V; xdut.x10 at 4.22857e-10 s (plot 16, transient analysis)). The cell's other HBTs are in gobi_tislatch_1's datasheet.
+Worst of the table: largest VCE 1.3287 V (I_2 tails (x10, x16, x19 in the extracted netlist), ss 2.625 V; xdut.x16 at 1.05067e-09 s (plot 11, transient analysis)); smallest VCE 1.0366 V (I_2 tails (x10, x16, x19 in the extracted netlist), ss 2.375 V; xdut.x19 at 1.50667e-09 s (plot 11, transient analysis)); largest VBC -0.261 V (I_2 tails (x10, x16, x19 in the extracted netlist), ss 2.375 V; xdut.x10 at 1.50667e-09 s (plot 11, transient analysis)). The cell's other HBTs are in gobi_tislatch_1's datasheet.
 <!-- end generated: headroom -->
 
 **Low end.** At ss 2.375 V, gobi_cs_1 takes its tail's VCE below 0.5 V at the

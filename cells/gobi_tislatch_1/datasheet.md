@@ -28,7 +28,7 @@ Legal inputs: (CK ^ CK_N) & (D ^ D_N).
 | port | direction | level |
 |---|---|---|
 | Q, Q_N | output | VCC-referred CML: high about VCC - 0.11 V, low about VCC - 0.28 V (Levels, and the held swing in the measured table) |
-| D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20) or this latch's own (bench: high vdd - 0.12, low vdd - 0.29) |
+| D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20) or this latch's own (the bench's pass 2 takes the Q levels held in pass 1) |
 | CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 |
 | VB_EF | bias | second bias track, reserved in every row cell; not connected to any device here |
@@ -94,114 +94,123 @@ extracts build/gds/*.gds with Magic for each run and runs the bench in ngspice w
 thread, so the tables are the same on every rebuild of the same GDS; signoff's `rebuilt`
 check compares this page with the one just built.
 
-Bench benches/tislatch.sp. Load: the next latch's data pair (two npn13G2, 250 uA ideal
-sink). "Comparator levels": data at the comparator's levels; "own levels": at this
-latch's own levels.
+Bench benches/tislatch.sp on the shared latch control block, benches/latch_control.inc,
+which every latch bench includes. Load: the next latch's data pair (two npn13G2, 250 uA
+ideal sink). Pass 1 drives data at the comparator's levels, pass 2 at the Q levels that
+the latch held in pass 1. `clk_q_ps` is the later of Q and Q_N to reach 50 % of its own
+swing, once per opening edge; `clk_q_diff_ps`, the crossing of Q - Q_N, is printed beside
+it and binds nothing (design review R15). Before that bench, this cell was measured by a
+deck of its own whose fmax sample fell inside its 10 ps opening clock edge at high rates
+and gave 15 GHz (tt) and 12.5 GHz (ss); the shared bench gives the figures below.
 
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_tislatch_1` from `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`, build/gds/gobi_tislatch_1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml tislatch --corner tt` and `signoff sim signoff/gobi.toml tislatch --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
 
 | figure | name | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V | rows |
 |---|---|---|---|---|---|---|---|
-| VEE pin current (op, transparent, D high) (uA) | `tail_ua` | 974.40 | 976.13 | 965.92 | 967.36 | 968.95 | none |
-| its error against the stated 975 uA (%) | `tail_err_pct` | 0.061 | 0.116 | 0.931 | 0.783 | 0.620 | `tislatch_tail` <= 10 % |
-| static power, v(VCC) x VCC pin current (op) (mW) | `power_mw` | 2.4323 | 2.5585 | 2.2852 | 2.4091 | 2.5338 | none |
-| single-ended held swing, Q / Q_N, comparator levels; then own levels (mV) | `swing_mv` | 167.82 / 167.79; 173.10 / 173.07 | 168.19 / 168.16; 173.47 / 173.45 | 171.20 / 171.17; 176.72 / 176.69 | 171.53 / 171.51; 177.06 / 177.03 | 171.90 / 171.88; 177.43 / 177.40 | `tislatch_swing` >= 150 mV |
-| clock to Q, 50 % of swing: Q fall, Q_N rise, Q rise, Q_N fall, comparator levels; then own levels (ps) | `clk_q_ps` | 15.07 / 15.09 / 15.00 / 15.06; 16.15 / 16.12 / 15.98 / 16.09 | 15.04 / 15.06 / 14.97 / 15.03; 16.11 / 16.10 / 15.96 / 16.05 | 19.89 / 19.88 / 19.79 / 19.89; 21.09 / 21.01 / 20.88 / 21.05 | 19.85 / 19.85 / 19.76 / 19.85; 21.05 / 20.98 / 20.85 / 21.01 | 19.81 / 19.82 / 19.73 / 19.81; 21.01 / 20.95 / 20.82 / 20.97 | `tislatch_clk_q` <= 25 ps |
-| highest clock rate of the list that stores, the lower of the two level sets (GHz) | `fmax_ghz` | 15.0 | 15.0 | 12.5 | 12.5 | 12.5 | `tislatch_fmax` >= 10 GHz; `tislatch_fmax_stretch` >= 20 GHz (stretch) |
-| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 1.2089 | 1.3331 | 1.0841 | 1.2083 | 1.3325 | `tislatch_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `tislatch_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
+| VEE pin current (op, CK high, D high), pass 1 / pass 2 (uA) | `tail_ua` | 974.40 / 974.40 | 976.13 / 976.13 | 965.92 / 965.92 | 967.36 / 967.36 | 968.95 / 968.95 | none |
+| its error against the stated 975 uA (%) | `tail_err_pct` | 0.061 / 0.062 | 0.116 / 0.116 | 0.931 / 0.931 | 0.783 / 0.783 | 0.620 / 0.620 | `tislatch_tail` <= 10 % |
+| static power, v(VCC) x VCC pin current (op), pass 1 / pass 2 (mW) | `power_mw` | 2.4323 / 2.4323 | 2.5585 / 2.5585 | 2.2852 / 2.2853 | 2.4091 / 2.4091 | 2.5338 / 2.5339 | none |
+| Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2 (V) | `vhi` `vlo` `vhin` `vlon` | 2.3881 / 2.2200 / 2.3876 / 2.2196; 2.3905 / 2.2176 / 2.3900 / 2.2172 | 2.5131 / 2.3447 / 2.5125 / 2.3444; 2.5155 / 2.3423 / 2.5149 / 2.3420 | 2.2506 / 2.0789 / 2.2501 / 2.0785; 2.2535 / 2.0761 / 2.2530 / 2.0756 | 2.3756 / 2.2037 / 2.3750 / 2.2033; 2.3784 / 2.2008 / 2.3779 / 2.2005 | 2.5005 / 2.3285 / 2.5000 / 2.3281; 2.5034 / 2.3256 / 2.5028 / 2.3253 | none |
+| single-ended held swing, Q / Q_N, pass 1; then pass 2 (mV) | `swing_mv` | 168.15 / 167.99; 172.95 / 172.79 | 168.34 / 168.10; 173.14 / 172.90 | 171.72 / 171.63; 177.41 / 177.32 | 171.89 / 171.72; 177.58 / 177.41 | 172.09 / 171.83; 177.79 / 177.53 | `tislatch_swing` >= 150 mV |
+| Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2 (V) | `hold1` `hold0` | 0.1686 / -0.1676; 0.1734 / -0.1724 | 0.1687 / -0.1677; 0.1735 / -0.1726 | 0.1722 / -0.1712; 0.1778 / -0.1769 | 0.1723 / -0.1713; 0.1779 / -0.1770 | 0.1724 / -0.1715; 0.1781 / -0.1772 | none |
+| clock to the later output at 50 % of its own swing, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_ps` | 15.32 / 15.36; 16.15 / 16.19 | 15.31 / 15.34; 16.13 / 16.17 | 20.27 / 20.31; 21.35 / 21.39 | 20.24 / 20.28; 21.32 / 21.35 | 20.21 / 20.25; 21.29 / 21.32 | `tislatch_clk_q` <= 25 ps |
+| clock to Q - Q_N = 0, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_diff_ps` | 15.10 / 15.10; 16.02 / 16.01 | 15.09 / 15.08; 16.00 / 15.99 | 19.91 / 19.90; 21.11 / 21.09 | 19.88 / 19.87; 21.08 / 21.06 | 19.86 / 19.84; 21.06 / 21.03 | none |
+| highest clock rate of the list (2.5 GHz steps) up to which every rate stores the PRBS4 pattern, pass 1 / pass 2 (GHz) | `fmax_ghz` | 25.0 / 25.0 | 25.0 / 25.0 | 20.0 / 20.0 | 20.0 / 20.0 | 20.0 / 20.0 | `tislatch_fmax` >= 10 GHz; `tislatch_fmax_stretch` >= 20 GHz (stretch) |
+| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 1.2031 | 1.3272 | 1.0804 | 1.2046 | 1.3287 | `tislatch_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `tislatch_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
 
-Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `vqh`, `vql`, `vqnh`, `vqnl`, `hold1`, `hold0`, `tqf`, `tqnr`, `tqr`, `tqnf`, `vs`.
+Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `fmax_step_ghz`, `holdok`, `tck`, `qa`, `qb`, `qna`, `qnb`, `tq`, `tqn`, `tdq`, `dk`, `qk`.
 
 signoff's verdict on each row (spec/table.md of each run folder): worst value, where, status.
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `tislatch_swing` | >= 150 mV | 167.79 mV at tt: met | 171.17 mV at ss: met |
-| `tislatch_tail` | <= 10 % | 0.06147 % at tt: met | 0.93122 % at ss: met |
-| `tislatch_clk_q` | <= 25 ps | 16.149 ps at tt: met | 21.091 ps at ss: met |
-| `tislatch_fmax` | >= 10 GHz | 15 GHz at tt: met | 12.5 GHz at ss: met |
-| `tislatch_fmax_stretch` | >= 20 GHz (stretch) | 15 GHz at tt: missed (stretch) | 12.5 GHz at ss: missed (stretch) |
-| `tislatch_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.3331 V at tt vdd=2.625: met | 1.3325 V at ss vdd=2.625: met |
-| `tislatch_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.3331 V at tt vdd=2.625: met (stretch) | 1.3325 V at ss vdd=2.625: met (stretch) |
+| `tislatch_swing` | >= 150 mV | 167.99 mV at tt: met | 171.63 mV at ss: met |
+| `tislatch_tail` | <= 10 % | 0.061542 % at tt: met | 0.93122 % at ss: met |
+| `tislatch_clk_q` | <= 25 ps | 16.189 ps at tt: met | 21.387 ps at ss: met |
+| `tislatch_fmax` | >= 10 GHz | 25 GHz at tt: met | 20 GHz at ss: met |
+| `tislatch_fmax_stretch` | >= 20 GHz (stretch) | 25 GHz at tt: met (stretch) | 20 GHz at ss: met (stretch) |
+| `tislatch_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.3272 V at tt vdd=2.625: met | 1.3287 V at ss vdd=2.625: met |
+| `tislatch_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.3272 V at tt vdd=2.625: met (stretch) | 1.3287 V at ss vdd=2.625: met (stretch) |
 
 Area: the bounding box of build/gds/gobi_tislatch_1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_tislatch_1`), 105.12 x 15.12 um = 1589.41 um2, 219 sites of 0.48 um.
 <!-- end generated: measured -->
 
-The rate search: the bench walks the rates upwards for each level set and stops at the
-first that fails; fmax_ghz is the lower of the two sets.
+The rate search: the bench walks the rates upwards in each pass and stops at the first
+that fails.
 
 <!-- generated: search by `python3 -m gobi_slice.datasheet gobi_tislatch_1` from `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; do not edit down to the end mark -->
 The rate search of bench tislatch (run.log, lines `* fmax search`): the least signed Q - Q_N at the sample points, in mV, comparator levels / own levels; "not run" where the search had stopped. Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`.
 
 | rate (GHz) | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| 2.5 | 163 / 169 | 163 / 169 | 166 / 172 | 166 / 172 | 167 / 172 |
-| 5 | 161 / 168 | 162 / 168 | 169 / 174 | 169 / 175 | 170 / 175 |
-| 7.5 | 169 / 174 | 170 / 174 | 178 / 181 | 178 / 181 | 178 / 182 |
-| 10 | 173 / 176 | 174 / 177 | 174 / 182 | 174 / 182 | 175 / 182 |
-| 12.5 | 169 / 176 | 170 / 176 | 156 / 171 | 157 / 171 | 157 / 171 |
-| 15 | 153 / 168 | 154 / 169 | 140 / 158 | 141 / 158 | 141 / 158 |
-| 17.5 | 136 / 156 | 136 / 156 | not run / 149 | not run / 149 | not run / 149 |
-| 20 | not run / 144 | not run / 145 | not run / not run | not run / not run | not run / not run |
+| 2.5 | 163 / 168 | 164 / 169 | 166 / 172 | 166 / 172 | 167 / 173 |
+| 5 | 162 / 167 | 162 / 168 | 169 / 175 | 169 / 175 | 170 / 175 |
+| 7.5 | 170 / 174 | 170 / 174 | 179 / 182 | 179 / 182 | 179 / 183 |
+| 10 | 175 / 177 | 175 / 177 | 181 / 184 | 182 / 184 | 182 / 185 |
+| 12.5 | 176 / 178 | 176 / 178 | 180 / 183 | 181 / 183 | 181 / 184 |
+| 15 | 175 / 177 | 175 / 177 | 179 / 180 | 179 / 181 | 179 / 181 |
+| 17.5 | 174 / 175 | 175 / 176 | 170 / 171 | 170 / 171 | 171 / 172 |
+| 20 | 170 / 171 | 170 / 171 | 158 / 158 | 158 / 158 | 159 / 158 |
+| 22.5 | 162 / 163 | 163 / 163 | 143 / 141 | 143 / 141 | 144 / 142 |
+| 25 | 153 / 152 | 153 / 153 | not run / not run | not run / not run | not run / not run |
+| 27.5 | 142 / 140 | 142 / 141 | not run / not run | not run / not run | not run / not run |
 <!-- end generated: search -->
-
-The comparator's levels are the slower set for the rate, the own levels for clock-to-Q.
 
 ## Headroom
 
-Each HBT's largest VCE, smallest VCE and largest VBC = v(b) - v(c) over every plot of the
-run (operating point, both long latching runs and every rate of the search, at both data
-level sets), read by `gobi_slice.headroom` from the runs' raw files; a pair gives the
+Each HBT's largest VCE, smallest VCE and largest VBC = v(b) - v(c) over the operating
+points and every transient of both passes from 1 ns on (after the hold test's power-up),
+read by `gobi_slice.headroom` from the runs' raw files; a pair gives the
 worse of its two devices. The I_2 tails are the three gobi_tail_1 transistors (x10, x16,
 x19 in the extracted netlist).
 
 <!-- generated: headroom by `python3 -m gobi_slice.datasheet gobi_tislatch_1` from `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; do not edit down to the end mark -->
-Bench tislatch, every plot (op, latching runs, every rate of the search, both level sets). Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
+Bench tislatch, both passes: operating points, and every transient from 1 ns on (after the power-up of the hold test). Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| XD1 / XD2 (tracking) | largest VCE | 0.6512 | 0.6507 | 0.5868 | 0.5864 | 0.5859 |
-|  | smallest VCE | 0.3588 | 0.3582 | 0.2654 | 0.2648 | 0.2642 |
-|  | largest VBC | +0.373 | +0.373 | +0.405 | +0.406 | +0.406 |
-| XL1 / XL2 (latching) | largest VCE | 0.6768 | 0.6765 | 0.6223 | 0.6221 | 0.6218 |
-|  | smallest VCE | 0.4053 | 0.4048 | 0.3174 | 0.3170 | 0.3165 |
-|  | largest VBC | +0.308 | +0.309 | +0.330 | +0.331 | +0.331 |
-| XC1 / XC2 (clock) | largest VCE | 0.9990 | 0.9993 | 1.0064 | 1.0067 | 1.0070 |
-|  | smallest VCE | 0.7161 | 0.7159 | 0.7061 | 0.7059 | 0.7057 |
-|  | largest VBC | +0.104 | +0.104 | +0.070 | +0.070 | +0.070 |
-| XTA / XTB (TIS) | largest VCE | 1.0610 | 1.0615 | 1.0348 | 1.0352 | 1.0357 |
-|  | smallest VCE | 0.8412 | 0.8413 | 0.8085 | 0.8086 | 0.8086 |
-|  | largest VBC | +0.022 | +0.022 | +0.021 | +0.021 | +0.021 |
-| XQ1 (I_1 tail) | largest VCE | 0.6708 | 0.7955 | 0.5747 | 0.6995 | 0.8241 |
-|  | smallest VCE | 0.5960 | 0.7203 | 0.5082 | 0.6323 | 0.7566 |
-|  | largest VBC | +0.220 | +0.095 | +0.265 | +0.140 | +0.016 |
-| I_2 tails (gobi_tail_1: x10, x16, x19) | largest VCE | 1.2089 | 1.3331 | 1.0841 | 1.2083 | 1.3325 |
-|  | smallest VCE | 1.1630 | 1.2871 | 1.0374 | 1.1616 | 1.2856 |
-|  | largest VBC | -0.345 | -0.470 | -0.262 | -0.386 | -0.511 |
+| XD1 / XD2 (tracking) | largest VCE | 0.6535 | 0.6531 | 0.5999 | 0.5995 | 0.5991 |
+|  | smallest VCE | 0.3560 | 0.3554 | 0.2656 | 0.2651 | 0.2645 |
+|  | largest VBC | +0.378 | +0.379 | +0.411 | +0.412 | +0.412 |
+| XL1 / XL2 (latching) | largest VCE | 0.6806 | 0.6804 | 0.6284 | 0.6283 | 0.6281 |
+|  | smallest VCE | 0.3934 | 0.3929 | 0.3080 | 0.3076 | 0.3072 |
+|  | largest VBC | +0.308 | +0.309 | +0.330 | +0.330 | +0.331 |
+| XC1 / XC2 (clock) | largest VCE | 0.9983 | 0.9986 | 1.0056 | 1.0059 | 1.0061 |
+|  | smallest VCE | 0.7112 | 0.7110 | 0.6983 | 0.6981 | 0.6979 |
+|  | largest VBC | +0.106 | +0.106 | +0.076 | +0.076 | +0.076 |
+| XTA / XTB (TIS) | largest VCE | 1.0605 | 1.0611 | 1.0347 | 1.0352 | 1.0358 |
+|  | smallest VCE | 0.8396 | 0.8396 | 0.8089 | 0.8089 | 0.8090 |
+|  | largest VBC | +0.023 | +0.023 | +0.020 | +0.020 | +0.020 |
+| XQ1 (I_1 tail) | largest VCE | 0.6716 | 0.7963 | 0.5755 | 0.7001 | 0.8248 |
+|  | smallest VCE | 0.5957 | 0.7203 | 0.5075 | 0.6320 | 0.7566 |
+|  | largest VBC | +0.221 | +0.097 | +0.266 | +0.142 | +0.017 |
+| I_2 tails (gobi_tail_1: x10, x16, x19) | largest VCE | 1.2031 | 1.3272 | 1.0804 | 1.2046 | 1.3287 |
+|  | smallest VCE | 1.1621 | 1.2862 | 1.0366 | 1.1607 | 1.2847 |
+|  | largest VBC | -0.345 | -0.469 | -0.261 | -0.386 | -0.510 |
 
-Worst of the table: largest VCE 1.3331 V (I_2 tails (gobi_tail_1: x10, x16, x19), tt 2.625 V; xdut.x16 at 4.72571e-11 s (plot 9, transient analysis)); smallest VCE 0.2642 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd2 at 4.41e-09 s (plot 2, transient analysis)); largest VBC +0.406 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 4.67827e-10 s (plot 5, transient analysis)).
+Worst of the table: largest VCE 1.3287 V (I_2 tails (gobi_tail_1: x10, x16, x19), ss 2.625 V; xdut.x16 at 1.05067e-09 s (plot 11, transient analysis)); smallest VCE 0.2645 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 2.2e-09 s (plot 6, transient analysis)); largest VBC +0.412 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 1.624e-09 s (plot 10, transient analysis)).
 <!-- end generated: headroom -->
 
-Levels at the bench's operating point (transparent, D high at the comparator's levels):
+Levels at the bench's operating points (pass 1 and pass 2; CK high, D high):
 
 <!-- generated: levels by `python3 -m gobi_slice.datasheet gobi_tislatch_1` from `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`; do not edit down to the end mark -->
-Levels at the operating point(s) of bench tislatch (transparent, D high at the comparator's levels), in V. Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`.
+Levels at the operating point(s) of bench tislatch (pass 1 / pass 2 (CK high, D high)), in V. Run: `signoff sim signoff/gobi.toml tislatch --corner tt` and `... --corner ss`.
 
 | node | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| Q (`q`) | 2.3942 | 2.5190 | 2.2578 | 2.3826 | 2.5075 |
-| Q_N (`qn`) | 2.2128 | 2.3372 | 2.0711 | 2.1956 | 2.3201 |
-| nq (TIS input) (`xdut.nq`) | 2.1137 | 2.2381 | 1.9562 | 2.0807 | 2.2050 |
-| nqn (TIS input) (`xdut.nqn`) | 2.2109 | 2.3353 | 2.0657 | 2.1902 | 2.3146 |
-| et (tracking emitters) (`xdut.et`) | 1.6544 | 1.7793 | 1.5730 | 1.6979 | 1.8229 |
-| el (latching emitters) (`xdut.el`) | 1.7013 | 1.8262 | 1.6293 | 1.7542 | 1.8790 |
-| ec (clock emitters) (`xdut.ec`) | 0.8347 | 0.9597 | 0.7531 | 0.8780 | 1.0030 |
-| et2 (TIS emitters) (`xdut.et2`) | 1.3507 | 1.4751 | 1.2399 | 1.3644 | 1.4887 |
-| D (`d`) | 2.4700 | 2.5950 | 2.3450 | 2.4700 | 2.5950 |
-| D_N (`dn`) | 2.3000 | 2.4250 | 2.1750 | 2.3000 | 2.4250 |
-| CK (`ck`) | 1.6500 | 1.7750 | 1.5250 | 1.6500 | 1.7750 |
-| CK_N (`ckn`) | 1.4000 | 1.5250 | 1.2750 | 1.4000 | 1.5250 |
+| Q (`q`) | 2.3942 / 2.3942 | 2.5190 / 2.5190 | 2.2578 / 2.2578 | 2.3826 / 2.3827 | 2.5075 / 2.5075 |
+| Q_N (`qn`) | 2.2128 / 2.2128 | 2.3372 / 2.3372 | 2.0711 / 2.0710 | 2.1956 / 2.1955 | 2.3201 / 2.3200 |
+| nq (TIS input) (`xdut.nq`) | 2.1137 / 2.1137 | 2.2381 / 2.2381 | 1.9562 / 1.9561 | 2.0807 / 2.0806 | 2.2050 / 2.2049 |
+| nqn (TIS input) (`xdut.nqn`) | 2.2109 / 2.2108 | 2.3353 / 2.3353 | 2.0657 / 2.0657 | 2.1902 / 2.1902 | 2.3146 / 2.3147 |
+| et (tracking emitters) (`xdut.et`) | 1.6544 / 1.5733 | 1.7793 / 1.6982 | 1.5730 / 1.4796 | 1.6979 / 1.6045 | 1.8229 / 1.7293 |
+| el (latching emitters) (`xdut.el`) | 1.7013 / 1.6796 | 1.8262 / 1.8045 | 1.6293 / 1.6044 | 1.7542 / 1.7292 | 1.8790 / 1.8541 |
+| ec (clock emitters) (`xdut.ec`) | 0.8347 / 0.8345 | 0.9597 / 0.9595 | 0.7531 / 0.7529 | 0.8780 / 0.8778 | 1.0030 / 1.0028 |
+| et2 (TIS emitters) (`xdut.et2`) | 1.3507 / 1.3507 | 1.4751 / 1.4750 | 1.2399 / 1.2400 | 1.3644 / 1.3644 | 1.4887 / 1.4888 |
+| D (`d`) | 2.4700 / 2.3881 | 2.5950 / 2.5131 | 2.3450 / 2.2507 | 2.4700 / 2.3756 | 2.5950 / 2.5005 |
+| D_N (`dn`) | 2.3000 / 2.2200 | 2.4250 / 2.3448 | 2.1750 / 2.0789 | 2.3000 / 2.2037 | 2.4250 / 2.3285 |
+| CK (`ck`) | 1.6500 / 1.6500 | 1.7750 / 1.7750 | 1.5250 / 1.5250 | 1.6500 / 1.6500 | 1.7750 / 1.7750 |
+| CK_N (`ckn`) | 1.4000 / 1.4000 | 1.5250 / 1.5250 | 1.2750 / 1.2750 | 1.4000 / 1.4000 | 1.5250 / 1.5250 |
 <!-- end generated: levels -->
 
 Against the brief's aim for the top pairs (VCE >= about 0.4 V, VBC <= 0.4 V at both data
@@ -299,7 +308,7 @@ The kit's cells from its own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, under $P
 |---|---|---|---|---|
 | sg13g2_dlhq_1: latch | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 30.8448 um2 (8.16 x 3.78 um) | GATE to Q: rise 150.5 ps, fall 160.6 ps, at 18.6 ps input slew and 1.0 fF | 368.537 pW (leakage) |
 | sg13g2_dfrbpq_1: flip-flop (rising CLK, RESET_B) | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 48.9888 um2 (12.96 x 3.78 um) | CLK to Q: rise 156.3 ps, fall 154.3 ps, at 18.6 ps input slew and 1.0 fF | 510.517 pW (leakage) |
-| gobi_tislatch_1 | tt 2.5 V, ss 2.375 V | 1589.41 um2 (105.12 x 15.12 um) | CK to Q, 50 % of swing: 15.0 .. 16.1 ps (tt), 19.8 .. 21.1 ps (ss) | 2.432 mW (tt; the largest printed), 2.285 mW (ss; the largest printed) |
+| gobi_tislatch_1 | tt 2.5 V, ss 2.375 V | 1589.41 um2 (105.12 x 15.12 um) | CK to Q, 50 % of swing: 15.3 .. 16.2 ps (tt), 20.3 .. 21.4 ps (ss) | 2.432 mW (tt; the largest printed), 2.285 mW (ss; the largest printed) |
 
 gobi_tislatch_1 / sg13g2_dlhq_1: area 51.5 x; gobi_tislatch_1 / sg13g2_dfrbpq_1: area 32.4 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cells' switching energy is not in this table.
 <!-- end generated: kit -->

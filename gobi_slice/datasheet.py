@@ -218,6 +218,11 @@ BENCH_FIGURES = {
 JOINED = {"vhi": ("vhi", "vlo", "vhin", "vlon"), "hold1": ("hold1", "hold0")}
 
 _TAIL_IN = "gobi_tail_1's datasheet"
+# The kit cells and the timing arc that every latch's page compares and shows.
+_LATCH_KIT = (KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
+              KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)"))
+_LATCH_TIMING = TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
+                          "CK_N falling)", constrained="D")
 
 SHEETS = {
     "gobi_tail_1": Sheet(
@@ -306,10 +311,8 @@ SHEETS = {
         cell="gobi_rlatch_1", liberty=True, benches=("rlatch",), figures={}, power="printed",
         search="rlatch",
         delay=("rlatch", "clk_q_ps", "CK to Q, 50 % of swing"),
-        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
-             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
-        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
-                         "CK_N falling)", constrained="D"),
+        kit=_LATCH_KIT,
+        timing=_LATCH_TIMING,
         headroom=(
             HeadroomTable("rlatch", "Bench rlatch, both passes: operating points, and every "
                           "transient from 1 ns on (after the power-up of the hold test)",
@@ -333,10 +336,8 @@ SHEETS = {
         cell="gobi_tislatch_1", liberty=True, benches=("tislatch",), figures={}, power="printed",
         search="tislatch",
         delay=("tislatch", "clk_q_ps", "CK to Q, 50 % of swing"),
-        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
-             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
-        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
-                         "CK_N falling)", constrained="D"),
+        kit=_LATCH_KIT,
+        timing=_LATCH_TIMING,
         headroom=(
             HeadroomTable("tislatch", "Bench tislatch, both passes: operating points, and every "
                           "transient from 1 ns on (after the power-up of the hold test)",
@@ -361,10 +362,8 @@ SHEETS = {
         cell="gobi_rlatch_lp1", liberty=True, benches=("rlatch_lp",), figures={}, power="printed",
         search="rlatch_lp",
         delay=("rlatch_lp", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
-        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
-             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
-        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
-                         "CK_N falling)", constrained="D"),
+        kit=_LATCH_KIT,
+        timing=_LATCH_TIMING,
         headroom=(
             HeadroomTable("rlatch_lp", "Bench rlatch_lp, both passes: operating points, and every "
                           "transient from 1 ns on (after the power-up of the hold test)",
@@ -385,10 +384,8 @@ SHEETS = {
         cell="gobi_tislatch_lp1", liberty=True, benches=("tislatch_lp",), figures={}, power="printed",
         search="tislatch_lp",
         delay=("tislatch_lp", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
-        kit=(KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
-             KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)")),
-        timing=TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
-                         "CK_N falling)", constrained="D"),
+        kit=_LATCH_KIT,
+        timing=_LATCH_TIMING,
         headroom=(
             HeadroomTable("tislatch_lp", "Bench tislatch_lp, both passes: operating points, and "
                           "every transient from 1 ns on (after the power-up of the hold test)",
@@ -1297,7 +1294,7 @@ def _timing_sections(cell, lib_dir, corners, ref, where) -> list:
         out.append(f"Timing: the Liberty file{'s' if len(missing) > 1 else ''} of "
                    f"{' and '.join(missing)} {'have' if len(missing) > 1 else 'has'} no timing "
                    f"group for {cell} yet (the characteriser's delay, transition, setup and "
-                   "hold tables, plan step 4): nothing to show.")
+                   "hold tables): nothing to show.")
     for c, tim in got.items():
         if not tim.entries:
             continue

@@ -16,27 +16,29 @@ names the commit that ran.
 
 ## 8 cores
 
-<!-- generated: cores_8 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 8 cores at commit 32239f9; do not edit down to the end mark -->
+<!-- generated: cores_8 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 8 cores at commit 278d20f; do not edit down to the end mark -->
 | what | wall |
 |---|---|
-| `bash .ci/run` (venv, pip install, `make check`) | 461 s |
-| of which `make check` | 429 s |
-| of which the block's flow (`make block`, cells built) | 127 s |
-| pytest's summary | 547 passed, 1 xfailed in 167.24s (0:02:47) |
-| signoff's checks as it printed them (they overlap) | spec 63 s (OPEN), faults 61 s (OPEN), arcs 44 s (PASS), abutment 35 s (PASS), logic 25 s (PASS), routed 17 s (PASS), drc 10 s (PASS), liberty 2 s (PASS), lvs 2 s (PASS), lef 1 s (PASS), pex 1 s (PASS), rebuilt 1 s (PASS), original 0 s (PASS), goals (N/A), lock (N/A) |
+| `bash .ci/run` (venv, pip install, `make check`) | 446 s |
+| of which `make check` | 421 s |
+| of which the block's flow (`make block`, cells built) | 124 s |
+| pytest's summary | 561 passed, 1 xfailed in 162.34s (0:02:42) |
+| signoff's checks as it printed them (they overlap) | spec 88 s (OPEN), arcs 70 s (PASS), faults 57 s (OPEN), logic 48 s (PASS), abutment 47 s (PASS), drc 10 s (PASS), routed 10 s (PASS), liberty 2 s (PASS), rebuilt 2 s (PASS), lef 1 s (PASS), lvs 1 s (PASS), original 1 s (PASS), pex 1 s (PASS), goals (N/A), lock (N/A) |
 | signoff's last line | SIGNOFF OPEN |
 
 The characteriser's ngspice runs and their CPU time, as `make` printed them:
 
 | cell | tt | ss |
 |---|---|---|
-| gobi_tail_1 | 4 runs, 1.3 s CPU | 4 runs, 1.4 s CPU |
-| gobi_cs_1 | 14 runs, 20.1 s CPU | 14 runs, 29.3 s CPU |
-| gobi_sink_1 | 4 runs, 1.1 s CPU | 4 runs, 1.3 s CPU |
-| gobi_ef_1 | 15 runs, 10.0 s CPU | 15 runs, 12.3 s CPU |
-| gobi_rlatch_1 | 122 runs, 98.2 s CPU | 122 runs, 72.1 s CPU |
-| gobi_tislatch_1 | 122 runs, 84.2 s CPU | 122 runs, 129.3 s CPU |
-| all | 562 runs, 460.5 s CPU (both corners) | |
+| gobi_tail_1 | 4 runs, 0.7 s CPU | 4 runs, 0.7 s CPU |
+| gobi_cs_1 | 14 runs, 14.1 s CPU | 14 runs, 22.0 s CPU |
+| gobi_sink_1 | 4 runs, 0.8 s CPU | 4 runs, 0.8 s CPU |
+| gobi_ef_1 | 15 runs, 8.2 s CPU | 15 runs, 8.4 s CPU |
+| gobi_rlatch_1 | 122 runs, 55.6 s CPU | 122 runs, 48.8 s CPU |
+| gobi_tislatch_1 | 122 runs, 53.3 s CPU | 122 runs, 90.4 s CPU |
+| gobi_rlatch_lp1 | 122 runs, 54.6 s CPU | 122 runs, 55.4 s CPU |
+| gobi_tislatch_lp1 | 126 runs, 78.9 s CPU | 126 runs, 103.2 s CPU |
+| all | 1058 runs, 595.8 s CPU (both corners) | |
 <!-- end generated: cores_8 -->
 
 Both tables are the runs' own output of `gobi_slice.cibudget`. An earlier version of it
@@ -81,4 +83,4 @@ generated pages' simulations (`make datasheets`: every bench once more through `
 sim`) and the routed block (`make block`).
 
 Earlier runs, before the block and the generated pages (not kept; their logs were not
-committed): 11 to 15 minutes on 2 cores at the commits of plan step 2.
+committed): 11 to 15 minutes on 2 cores at the commits that added the latches and the EF.

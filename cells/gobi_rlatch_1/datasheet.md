@@ -17,7 +17,7 @@ power consumption* (Ritter and Möller), Section III.A, Fig. 6, for IHP SG13G2 n
   (Measured).
 - **Bleeds** XB1 (td, the tracking pair's emitters) and XB2 (tl, the latching pair's):
   rhigh w = 0.5 um, l = 5.7 um, b = 1 to VEE, about 40 uA each, the same resistor as
-  gobi_cs_1's bleeds. This is not in Fig. 6, and the brief did not ask for it. Without
+  gobi_cs_1's bleeds. This is not in Fig. 6. Without
   the bleeds, the emitter node of the pair that is switched off floats up towards its
   bases. When its clock transistor turns on, that transistor must first pull the node
   down before the pair switches. In an extracted draft (l = 2.5 um loads, no bleeds)

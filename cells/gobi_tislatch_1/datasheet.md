@@ -213,7 +213,7 @@ Levels at the operating point(s) of bench tislatch (pass 1 / pass 2 (CK high, D 
 | CK_N (`ckn`) | 1.4000 / 1.4000 | 1.5250 / 1.5250 | 1.2750 / 1.2750 | 1.4000 / 1.4000 | 1.5250 / 1.5250 |
 <!-- end generated: levels -->
 
-Against the brief's aim for the top pairs (VCE >= about 0.4 V, VBC <= 0.4 V at both data
+Against the headroom table's aim for the top pairs (VCE >= about 0.4 V, VBC <= 0.4 V at both data
 level ends): the tracking pair's VBC reaches about 0.4 V at ss, with the comparator's high
 data on the transistor that is on and its collector on nq. The tracking pair's smallest
 VCE is below 0.4 V at both corners, and the latching pair's at ss: at 85 C the VBE is

@@ -332,3 +332,30 @@ def test_ef_bias_that_is_no_voltage_fails(ef, tmp_path):
     with pytest.raises(GobiError, match=r"bias VB_EF = 'half' is neither a voltage") as e:
         static_power("hand_ef", "tt", char_dir=CHAR / "ef_bad", **dict(ef, config=path))
     assert e.value.path == str(path) and e.value.line == 3
+
+
+# --- a recipe's own TIMING --------------------------------------------------------------
+
+def test_recipe_timing_reaches_both_benches():
+    from gobi_slice.characterise import _Bench, DEFAULT_TIMING
+    from gobi_slice.latch_arcs import LatchBench, LATCH_TIMING
+    need_tools()
+    timed = dict(LATCH, recipe=CASES / "timed_layout.py")
+    b = _Bench("hand_rlatch", "tt", **timed)
+    assert b.timing["settle"] == 300e-12 and b.timing["ramp"] == DEFAULT_TIMING["ramp"]
+    lb = LatchBench("hand_rlatch", "tt", **timed)
+    assert lb.t["bracket"] == (-40e-12, 80e-12) and lb.t["settle"] == 300e-12
+    assert lb.t["first_steps"] == LATCH_TIMING["first_steps"]
+    # the caller's timing goes over the recipe's
+    lb = LatchBench("hand_rlatch", "tt", timing={"bracket": (-8e-12, 8e-12)}, **timed)
+    assert lb.t["bracket"] == (-8e-12, 8e-12)
+    # a recipe without TIMING keeps the tables' own
+    assert _Bench("hand_rlatch", "tt", **LATCH).timing["settle"] == DEFAULT_TIMING["settle"]
+
+
+@pytest.mark.parametrize("case, words", [("unknown_timing", r"unknown keys \['setle'\]"),
+                                         ("list_timing", "is a list, not a dict")])
+def test_garbled_recipe_timing_fails(case, words):
+    from gobi_slice.characterise import recipe_timing
+    with pytest.raises(GobiError, match=words):
+        recipe_timing("hand_rlatch", ROOT, CASES / f"{case}_layout.py")

@@ -1,0 +1,22 @@
+"""hand_rlatch whose TIMING has a key that no table of the characteriser knows."""
+
+NAME = "hand_rlatch"
+
+PINS = {
+    "Q": {"direction": "OUTPUT", "use": "SIGNAL"},
+    "Q_N": {"direction": "OUTPUT", "use": "SIGNAL"},
+    "D": {"direction": "INPUT", "use": "SIGNAL"},
+    "D_N": {"direction": "INPUT", "use": "SIGNAL"},
+    "CK": {"direction": "INPUT", "use": "CLOCK"},
+    "CK_N": {"direction": "INPUT", "use": "CLOCK"},
+    "VB": {"direction": "INPUT", "use": "BIAS"},
+    "VB_EF": {"direction": "INPUT", "use": "BIAS"},
+    "VCC": {"direction": "INOUT", "use": "POWER"},
+    "VEE": {"direction": "INOUT", "use": "GROUND"},
+}
+
+FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
+
+LATCH = {"enable": "CK", "data_in": "D", "state": ["IQ", "IQN"]}
+
+TIMING = {"bracket": (-40e-12, 80e-12), "setle": 300e-12}

@@ -33,8 +33,8 @@ import klayout.db as db
 from gobi_slice import GobiError
 from gobi_slice import devices, docgen
 
-# (kind, sizes in SI units, note).  The sizes the cells use; rhigh is not used by the
-# cells and is here so that PATHS['rhigh'] rests on a run too.
+# (kind, sizes in SI units, note).  Sizes the cells use; the rhigh size is none of the
+# bleeds' (they are bent), and is here so that PATHS['rhigh'] rests on a run too.
 SIZES = [
     ("npn13G2", {"Nx": 1}, ""),
     ("npn13G2", {"Nx": 2}, ""),

@@ -48,27 +48,29 @@ build/signoff.out (tests/test_cibudget.py has the case).
 
 ## 2 cores
 
-<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit 5f2993f; do not edit down to the end mark -->
+<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit ab7e398; do not edit down to the end mark -->
 | what | wall |
 |---|---|
-| `bash .ci/run` (venv, pip install, `make check`) | 1187 s |
-| of which `make check` | 1158 s |
-| of which the block's flow (`make block`, cells built) | 84 s |
-| pytest's summary | 547 passed, 1 xfailed in 287.60s (0:04:47) |
-| signoff's checks as it printed them (they overlap) | spec 350 s (OPEN), arcs 263 s (PASS), logic 199 s (PASS), abutment 159 s (PASS), drc 123 s (PASS), routed 115 s (PASS), faults 100 s (OPEN), lvs 100 s (PASS), pex 100 s (PASS), liberty 4 s (PASS), lef 2 s (PASS), original 2 s (PASS), rebuilt 1 s (PASS), goals (N/A), lock (N/A) |
+| `bash .ci/run` (venv, pip install, `make check`) | 1362 s |
+| of which `make check` | 1335 s |
+| of which the block's flow (`make block`, cells built) | 93 s |
+| pytest's summary | 561 passed, 1 xfailed in 314.14s (0:05:14) |
+| signoff's checks as it printed them (they overlap) | spec 439 s (OPEN), arcs 344 s (PASS), logic 201 s (PASS), abutment 177 s (PASS), drc 160 s (PASS), lvs 160 s (PASS), pex 160 s (PASS), routed 160 s (PASS), faults 91 s (OPEN), liberty 3 s (PASS), lef 2 s (PASS), original 2 s (PASS), rebuilt 2 s (PASS), goals (N/A), lock (N/A) |
 | signoff's last line | SIGNOFF OPEN |
 
 The characteriser's ngspice runs and their CPU time, as `make` printed them:
 
 | cell | tt | ss |
 |---|---|---|
-| gobi_tail_1 | 4 runs, 0.9 s CPU | 4 runs, 0.8 s CPU |
-| gobi_cs_1 | 14 runs, 18.0 s CPU | 14 runs, 23.8 s CPU |
-| gobi_sink_1 | 4 runs, 0.9 s CPU | 4 runs, 0.9 s CPU |
-| gobi_ef_1 | 15 runs, 8.4 s CPU | 15 runs, 9.6 s CPU |
-| gobi_rlatch_1 | 122 runs, 79.8 s CPU | 122 runs, 58.1 s CPU |
-| gobi_tislatch_1 | 122 runs, 65.2 s CPU | 122 runs, 113.2 s CPU |
-| all | 562 runs, 379.6 s CPU (both corners) | |
+| gobi_tail_1 | 4 runs, 0.7 s CPU | 4 runs, 0.7 s CPU |
+| gobi_cs_1 | 14 runs, 12.4 s CPU | 14 runs, 20.9 s CPU |
+| gobi_sink_1 | 4 runs, 0.6 s CPU | 4 runs, 0.8 s CPU |
+| gobi_ef_1 | 15 runs, 6.3 s CPU | 15 runs, 9.2 s CPU |
+| gobi_rlatch_1 | 122 runs, 55.4 s CPU | 122 runs, 52.7 s CPU |
+| gobi_tislatch_1 | 122 runs, 57.9 s CPU | 122 runs, 93.1 s CPU |
+| gobi_rlatch_lp1 | 122 runs, 59.7 s CPU | 122 runs, 54.1 s CPU |
+| gobi_tislatch_lp1 | 126 runs, 80.6 s CPU | 126 runs, 94.5 s CPU |
+| all | 1058 runs, 599.8 s CPU (both corners) | |
 <!-- end generated: cores_2 -->
 
 ## Where the time goes

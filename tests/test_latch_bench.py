@@ -204,9 +204,10 @@ def test_sound_latch_stores(runs, name):
 
 @pytest.mark.parametrize("name", ["rlatch", "tislatch", "slow_q", "slow_qn"])
 def test_clk_q_from_the_raw_file(runs, name):
-    # Both delays of each edge recomputed in numpy. At tt the schematic R-latch gave
-    # 15.44 ps to the later output and 11.90 ps to Q - Q_N = 0, so a factor of 2, the
-    # earlier output or the other edge (2.4 ns off) fails the 0.05 ps tolerance.
+    # Both delays of each edge recomputed in numpy. At tt the schematic R-latch (with its
+    # former 2.8 um loads) gave 15.44 ps to the later output and 11.90 ps to Q - Q_N = 0,
+    # so a factor of 2, the earlier output or the other edge (2.4 ns off) fails the
+    # 0.05 ps tolerance.
     r = runs[name]
     assert not r.errors, r.errors[:3]
     printed, diff = r.values["clk_q_ps"], r.values["clk_q_diff_ps"]

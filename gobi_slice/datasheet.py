@@ -223,6 +223,24 @@ _LATCH_KIT = (KitRef("sg13g2_dlhq_1", "Q", "GATE", "latch"),
               KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)"))
 _LATCH_TIMING = TimingRef("CK", "Q", "rising_edge", "CK to Q at the opening edge (CK rising, "
                           "CK_N falling)", constrained="D")
+# What the latch benches' headroom and level tables read, and the nodes that every R-latch
+# and every TIS-latch page shows.
+_LATCH_RUNS = ("both passes: operating points, and every transient from 1 ns on (after the "
+               "power-up of the hold test)")
+_LATCH_OPS = "pass 1 / pass 2 (CK high, D high)"
+_R_LEVELS = (("q", "Q"), ("qn", "Q_N"), ("d", "D"), ("xdut.td", "td (tracking emitters)"),
+             ("xdut.tl", "tl (latching emitters)"), ("ck", "CK"),
+             ("xdut.tail", "tail (clock emitters)"), ("vb", "VB"))
+_TIS_CORE = (Group("XD1 / XD2 (tracking)", ("xdut.xd1", "xdut.xd2")),
+             Group("XL1 / XL2 (latching)", ("xdut.xl1", "xdut.xl2")),
+             Group("XC1 / XC2 (clock)", ("xdut.xc1", "xdut.xc2")),
+             Group("XTA / XTB (TIS)", ("xdut.xta", "xdut.xtb")),
+             Group("XQ1 (I_1 tail)", ("xdut.xq1",)))
+_TIS_LEVELS = (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
+               ("xdut.nqn", "nqn (TIS input)"), ("xdut.et", "et (tracking emitters)"),
+               ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),
+               ("xdut.et2", "et2 (TIS emitters)"), ("d", "D"), ("dn", "D_N"),
+               ("ck", "CK"), ("ckn", "CK_N"))
 
 SHEETS = {
     "gobi_tail_1": Sheet(
@@ -314,8 +332,7 @@ SHEETS = {
         kit=_LATCH_KIT,
         timing=_LATCH_TIMING,
         headroom=(
-            HeadroomTable("rlatch", "Bench rlatch, both passes: operating points, and every "
-                          "transient from 1 ns on (after the power-up of the hold test)",
+            HeadroomTable("rlatch", f"Bench rlatch, {_LATCH_RUNS}",
                           (("xdut", "gobi_rlatch_1"),),
                           (Group("XQ3 (tracking, D)", ("xdut.xq3",)),
                            Group("XQ4 (tracking, D_N)", ("xdut.xq4",)),
@@ -326,11 +343,8 @@ SHEETS = {
                            Group("XT1 (tail)", ("xdut.xt1_xq1",))), t_from=1e-9),
         ),
         levels=(
-            LevelTable("rlatch", "pass 1 / pass 2 (CK high, D high)",
-                       (("q", "Q"), ("qn", "Q_N"), ("d", "D"), ("xdut.td", "td (tracking emitters)"),
-                        ("xdut.tl", "tl (latching emitters)"), ("ck", "CK"),
-                        ("xdut.tail", "tail (clock emitters)"), ("vb", "VB"),
-                        ("xdut.xt1_e1", "XT1 emitter"))),
+            LevelTable("rlatch", _LATCH_OPS,
+                       _R_LEVELS + (("xdut.xt1_e1", "XT1 emitter"),)),
         )),
     "gobi_tislatch_1": Sheet(
         cell="gobi_tislatch_1", liberty=True, benches=("tislatch",), figures={}, power="printed",
@@ -339,24 +353,14 @@ SHEETS = {
         kit=_LATCH_KIT,
         timing=_LATCH_TIMING,
         headroom=(
-            HeadroomTable("tislatch", "Bench tislatch, both passes: operating points, and every "
-                          "transient from 1 ns on (after the power-up of the hold test)",
+            HeadroomTable("tislatch", f"Bench tislatch, {_LATCH_RUNS}",
                           (("xdut", "gobi_tislatch_1"),),
-                          (Group("XD1 / XD2 (tracking)", ("xdut.xd1", "xdut.xd2")),
-                           Group("XL1 / XL2 (latching)", ("xdut.xl1", "xdut.xl2")),
-                           Group("XC1 / XC2 (clock)", ("xdut.xc1", "xdut.xc2")),
-                           Group("XTA / XTB (TIS)", ("xdut.xta", "xdut.xtb")),
-                           Group("XQ1 (I_1 tail)", ("xdut.xq1",)),
-                           Group("I_2 tails (gobi_tail_1: x10, x16, x19)",
-                                 ("xdut.x10", "xdut.x16", "xdut.x19"))), t_from=1e-9),
+                          _TIS_CORE + (Group("I_2 tails (gobi_tail_1: x10, x16, x19)",
+                                             ("xdut.x10", "xdut.x16", "xdut.x19")),),
+                          t_from=1e-9),
         ),
         levels=(
-            LevelTable("tislatch", "pass 1 / pass 2 (CK high, D high)",
-                       (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
-                        ("xdut.nqn", "nqn (TIS input)"), ("xdut.et", "et (tracking emitters)"),
-                        ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),
-                        ("xdut.et2", "et2 (TIS emitters)"), ("d", "D"), ("dn", "D_N"),
-                        ("ck", "CK"), ("ckn", "CK_N"))),
+            LevelTable("tislatch", _LATCH_OPS, _TIS_LEVELS),
         )),
     "gobi_rlatch_lp1": Sheet(
         cell="gobi_rlatch_lp1", liberty=True, benches=("rlatch_lp",), figures={}, power="printed",
@@ -365,8 +369,7 @@ SHEETS = {
         kit=_LATCH_KIT,
         timing=_LATCH_TIMING,
         headroom=(
-            HeadroomTable("rlatch_lp", "Bench rlatch_lp, both passes: operating points, and every "
-                          "transient from 1 ns on (after the power-up of the hold test)",
+            HeadroomTable("rlatch_lp", f"Bench rlatch_lp, {_LATCH_RUNS}",
                           (("xdut", "gobi_rlatch_lp1"),),
                           (Group("XQ3 / XQ4 (tracking)", ("xdut.xq3", "xdut.xq4")),
                            Group("XQ5 / XQ6 (latching)", ("xdut.xq5", "xdut.xq6")),
@@ -374,11 +377,8 @@ SHEETS = {
                            Group("XQT (tail)", ("xdut.xqt",))), t_from=1e-9),
         ),
         levels=(
-            LevelTable("rlatch_lp", "pass 1 / pass 2 (CK high, D high)",
-                       (("q", "Q"), ("qn", "Q_N"), ("d", "D"), ("xdut.td", "td (tracking emitters)"),
-                        ("xdut.tl", "tl (latching emitters)"), ("ck", "CK"),
-                        ("xdut.tail", "tail (clock emitters)"), ("vb", "VB"),
-                        ("xdut.et", "XQT emitter"))),
+            LevelTable("rlatch_lp", _LATCH_OPS,
+                       _R_LEVELS + (("xdut.et", "XQT emitter"),)),
         )),
     "gobi_tislatch_lp1": Sheet(
         cell="gobi_tislatch_lp1", liberty=True, benches=("tislatch_lp",), figures={}, power="printed",
@@ -387,23 +387,12 @@ SHEETS = {
         kit=_LATCH_KIT,
         timing=_LATCH_TIMING,
         headroom=(
-            HeadroomTable("tislatch_lp", "Bench tislatch_lp, both passes: operating points, and "
-                          "every transient from 1 ns on (after the power-up of the hold test)",
+            HeadroomTable("tislatch_lp", f"Bench tislatch_lp, {_LATCH_RUNS}",
                           (("xdut", "gobi_tislatch_lp1"),),
-                          (Group("XD1 / XD2 (tracking)", ("xdut.xd1", "xdut.xd2")),
-                           Group("XL1 / XL2 (latching)", ("xdut.xl1", "xdut.xl2")),
-                           Group("XC1 / XC2 (clock)", ("xdut.xc1", "xdut.xc2")),
-                           Group("XTA / XTB (TIS)", ("xdut.xta", "xdut.xtb")),
-                           Group("XQ1 (I_1 tail)", ("xdut.xq1",)),
-                           Group("XQ2 (I_2 tail)", ("xdut.xq2",))), t_from=1e-9),
+                          _TIS_CORE + (Group("XQ2 (I_2 tail)", ("xdut.xq2",)),), t_from=1e-9),
         ),
         levels=(
-            LevelTable("tislatch_lp", "pass 1 / pass 2 (CK high, D high)",
-                       (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
-                        ("xdut.nqn", "nqn (TIS input)"), ("xdut.et", "et (tracking emitters)"),
-                        ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),
-                        ("xdut.et2", "et2 (TIS emitters)"), ("d", "D"), ("dn", "D_N"),
-                        ("ck", "CK"), ("ckn", "CK_N"))),
+            LevelTable("tislatch_lp", _LATCH_OPS, _TIS_LEVELS),
         )),
 }
 

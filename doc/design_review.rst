@@ -4,7 +4,9 @@ Design review
 This table keeps the faults that the design review showed in the architecture (R1 to
 R16) and the cases of the second review (1 to 5), each with its fix and the test or run
 that covers it now. R12 to R16 come from the review of the low-power (``lp``) latches and
-the shared latch bench. The second review graded no severities. A row that nothing
+the shared latch bench, and R17 to R22 from the review of the change after them (the
+measured ``lp`` latches, the locked rows of gobi_cs_lp1, gobi_ef_lp1, the ladder and
+gobi_column_r). The second review graded no severities. A row that nothing
 covers yet says "none yet" and names its row in signoff/pending.
 
 .. list-table::
@@ -177,11 +179,12 @@ covers yet says "none yet" and names its row in signoff/pending.
      - At 160 uA a comparator with 168 mV swing has a time constant of about 26 ps
        and misses a 25 ps row at ss, and no offset row bound it.
      - serious
-     - No ``cs_lp`` or ``ef_lp`` rows were added. Their rows (delay, offset over 30
-       samples, VCE, current) come with the cells.
-     - none yet
-     - gobi_cs_lp1 and gobi_ef_lp1 are not built. Their pending rows
-       ``plan:cell:gobi_cs_lp1`` and ``plan:cell:gobi_ef_lp1`` are still to be added.
+     - No ``cs_lp`` or ``ef_lp`` rows were added with the latches. Their rows (delay,
+       offset over 30 samples, VCE, current) were locked at the next review, with the
+       currents raised to about 200 uA (R18, R19).
+     - none yet. Benches ``cs_lp``, ``cs_lp_offset`` and ``ef_lp`` will cover it.
+     - gobi_cs_lp1 and gobi_ef_lp1 are not built (pending ``plan:cell:gobi_cs_lp1``,
+       ``plan:cell:gobi_ef_lp1`` and their ``cs_lp_*`` and ``ef_lp_*`` rows).
    * - R15
      - gobi_rlatch_1 crosses Q - Q_N = 0 at 21.6 ps at ss, but each output reaches
        50 % of its own swing at 24.4 to 25.3 ps because the tracking level exceeds the
@@ -210,6 +213,67 @@ covers yet says "none yet" and names its row in signoff/pending.
        corner in a CI run.
      - none yet. The CI budget table with the column runs will cover it.
      - The column is not built (pending ``plan:cell:gobi_column_tis``).
+   * - R17
+     - gobi_tislatch_lp1 gives 41 / 52 ps clock-to-Q and 10 / 7.5 GHz (tt / ss) at
+       250 uA, with its tracking pair at VBC 0.59 V at ss. A schematic sweep at 250 uA
+       found nothing under about 42 ps, and about 64 ps with every VBC <= 0.4 V.
+     - serious
+     - The study compares only latches whose every HBT keeps VBC <= 0.4 V at ss and
+       still runs the paper's figure of merit. gobi_column_r gets the same column rows
+       as gobi_column_tis (``column_r_*``, locked).
+     - none yet. The study's pairs in docs/study.md will cover it.
+     - The saturation is pending (``plan:headroom:tislatch_lp_saturation``, VBC
+       +0.602 V at ss 2.625 V in its datasheet). The ``column_r_*`` rows are pending
+       with gobi_column_r.
+   * - R18
+     - gobi_cs_lp1 at 160 uA (120 uA tail, 20 uA bleeds, 1.33 kOhm) gives 30.1 ps on
+       the schematic at ss and about 37 ps drawn, against the 30 ps row.
+     - serious
+     - ``cs_lp_current`` <= 210 uA (about 200 uA), the delay row kept.
+     - none yet. Bench ``cs_lp`` will cover it.
+     - gobi_cs_lp1 is not built (pending ``plan:cell:gobi_cs_lp1`` and its
+       ``cs_lp_*`` rows).
+   * - R19
+     - gobi_ef_lp1 with two sinks of 80 uA falls in 23 ps for a 170 mV input and
+       33 ps for 250 mV on the schematic at ss (25 to 36 ps drawn), against 25 ps into
+       20 fF. With R18 a slice draws about 1.15 mA and the column about 52 mW.
+     - serious
+     - ``ef_lp_current`` <= 210 uA (two sinks of about 100 uA), the delay row kept.
+       The latches come down to about 220 uA each, or the column power row stays a
+       listed miss with its figures.
+     - none yet. Benches ``ef_lp`` and ``column_run`` will cover it.
+     - gobi_ef_lp1 is not built (pending ``plan:cell:gobi_ef_lp1``, its ``ef_lp_*``
+       rows and ``plan:budget:column_power``).
+   * - R20
+     - A resistor reference from VCC (VB 0.982 V at tt, 0.955 V at ss, rppd 1.108 times
+       higher at ss) gives I_ss / I_tt = 0.844, outside ``bias_tail``'s 10 %.
+     - serious
+     - gobi_bias takes its current from a reference that moves less between the corners
+       (a delta-VBE cell moves about +7.5 %), with start-up shown from a supply ramp.
+     - none yet. Bench ``bias`` at tt and ss will cover it.
+     - gobi_bias is not built (pending ``plan:cell:gobi_bias``).
+   * - R21
+     - rsil is 1.32 times higher at ss, so a fixed ladder current moves V_LSB = 2 R I
+       from 31 to 40.9 mV, outside 28 to 34 mV.
+     - serious
+     - The end cells' sinks take their current from a reference built on rsil
+       (I = V / R_rsil, 29.0 mV at ss by hand). ``tap_r`` is stated at the kit's figure
+       of each corner.
+     - none yet. Bench ``ladder`` at tt and ss will cover it.
+     - The end cells and gobi_tap are not built (pending ``plan:cell:gobi_end_top``,
+       ``plan:cell:gobi_end_bot``, ``plan:cell:gobi_tap`` and the ``ladder_*`` rows).
+   * - R22
+     - gobi_cs_1's IN pin is 35 fF (tt) and 38 fF (ss) in its Liberty, so R C is 350 to
+       506 fs against the 100 fs stretch row. A slice's tap pair delay varies by
+       24.5 R C along the column, 8.6 ps (tt) and 12.4 ps (ss).
+     - medium
+     - ``tap_rc`` stays a listed stretch miss with its figures. The ENOB cost is
+       restated at the measured C, and the ENOB model (a later release) carries it.
+     - The comparator's input capacitance in the generated Liberty table of
+       cells/gobi_cs_1/datasheet.md (35.06 fF at tt, 38.36 fF at ss). Bench ``tap``
+       is not built.
+     - Pending as ``plan:stretch:tap_rc`` with the hand figures, and
+       ``plan:release:enob_model``.
    * - Case 1
      - One VB line cannot give the EF sinks a larger emitter drop. An npn13G2
        follower with its base at VCC, sunk by gobi_tail_1 on the tails' own VB at

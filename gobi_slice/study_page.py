@@ -23,7 +23,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import docgen, study
+from . import docgen, study, study_rc
 from . import GobiError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,7 +85,9 @@ def ideal_latch_table(run_dir: Path) -> str:
 def build(page: Path, out: Path, run_dir: Path) -> None:
     text = page.read_text(encoding="utf-8")
     regions = {"rc_paper": rc_table(), "ideal_latch": ideal_latch_table(run_dir)}
-    filled = docgen.fill(text, regions, generator=GENERATOR, run=RUN, where=str(page))
+    regions |= study_rc.regions(study_rc.SIM, docgen.keys(text, str(page)))
+    filled = docgen.fill(text, regions, generator=GENERATOR, run=RUN | study_rc.RUNS,
+                         where=str(page))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(filled, encoding="utf-8")
 

@@ -699,7 +699,7 @@ def bench(cell: str, tail: Path, out=print) -> None:
     if right:
         figs += [("right_factor_max", right[0]), ("right_r_max_ohm", right[1])]
     stored = largest_right((f, r, s.v_stored) for f, r, s in points)
-    figs.append(("stored_right_count", float(sum(s.v_stored < 0.0 for _, _, s in points))))
+    figs.append(("stored_count", float(sum(s.v_stored < 0.0 for _, _, s in points))))
     if stored:
         figs += [("stored_factor_max", stored[0]), ("stored_r_max_ohm", stored[1])]
     for name, value in figs:
@@ -805,35 +805,38 @@ def table_bound(runs: dict) -> str:
         f = runs[(bench_name, corner)]
         w = f"{bench_name}.{corner}"
         g = lambda n: _need(f, n, w)  # noqa: E731
-        if g("right_count") > 0:
-            right = f"{g('right_r_max_ohm'):.0f} ({g('right_factor_max'):g} x)"
-        else:
-            right = "none"
+        right = _largest(f, "right", w)
+        stored = _largest(f, "stored", w)
         rows.append([cell, corner, f"{g('i1_track_ua'):.1f}", f"{g('v_k_mv'):.2f}",
                      f"{g('v_k_hand_mv'):.2f}", f"{g('t_clk_ps'):.2f}", f"{g('t_clk_hand_ps'):.0f}",
                      f"{g('c_track_ff'):.2f}", f"{g('rc_max_ps'):.2f}", f"{g('r_max_ohm'):.0f}",
-                     f"{g('r_load_ohm'):.0f}", f"{g('g_track_ms'):.3f}", right])
+                     f"{g('r_load_ohm'):.0f}", f"{g('g_track_ms'):.3f}", right, stored])
     return _table(["latch", "corner", "I_1 (uA)", "V_K (mV)", "V_K by hand (mV)", "T_clk (ps)",
                    "T_clk by hand (ps)", "C (fF)", "RC bound (ps)", "r_max (Ohm)",
-                   "drawn R (Ohm)", "G per node (mS)", "largest R with v_out < 0 (Ohm)"], rows)
+                   "drawn R (Ohm)", "G per node (mS)", "largest R, right sign at the end of "
+                   "tracking (Ohm)", "largest R, right sign stored (Ohm)"], rows)
+
+
+def _largest(f: dict, kind: str, where: str) -> str:
+    if _need(f, f"{kind}_count", where) > 0:
+        return (f"{_need(f, f'{kind}_r_max_ohm', where):.0f} "
+                f"({_need(f, f'{kind}_factor_max', where):g} x)")
+    return "none"
 
 
 def table_sweep(runs: dict) -> str:
-    head = ["load factor"]
-    cols = []
-    for (bench_name, cell), corner in ((b, k) for b in R_BENCHES for k in CORNERS):
-        head += [f"{cell} {corner}: R (Ohm)", "v_out end of tracking (mV)", "stored (mV)"]
-        cols.append((bench_name, corner))
+    head = ["latch", "corner", "figure"] + [f"{f:g} x" for f in FACTORS]
+    figures = (("R (Ohm)", "r_{}_ohm", "{:.0f}"),
+               ("v_out, start of tracking (mV)", "vout0_{}_mv", "{:+.1f}"),
+               ("v_out, end of tracking (mV)", "vout_{}_mv", "{:+.1f}"),
+               ("v_out, stored (mV)", "vstored_{}_mv", "{:+.1f}"))
     rows = []
-    for factor in FACTORS:
-        tag = _tag(factor)
-        row = [f"{factor:g}"]
-        for bench_name, corner in cols:
-            f = runs[(bench_name, corner)]
-            w = f"{bench_name}.{corner}"
-            row += [f"{_need(f, f'r_{tag}_ohm', w):.0f}", f"{_need(f, f'vout_{tag}_mv', w):+.1f}",
-                    f"{_need(f, f'vstored_{tag}_mv', w):+.1f}"]
-        rows.append(row)
+    for (bench_name, cell), corner in ((b, k) for b in R_BENCHES for k in CORNERS):
+        f = runs[(bench_name, corner)]
+        w = f"{bench_name}.{corner}"
+        for label, name, form in figures:
+            rows.append([cell, corner, label] +
+                        [form.format(_need(f, name.format(_tag(x)), w)) for x in FACTORS])
     return _table(head, rows)
 
 

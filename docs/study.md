@@ -6,7 +6,8 @@ Flash ADC frontend in SiGe technology with very low power consumption (Ritter an
 Möller): Section III.A for the RC bound of the R-latch, Section III.C for the output
 signal quality assessment.
 
-**No latch has been run through this method yet.** The R-latch and TIS-latch cells,
+**No latch has been run through the assessment of Section III.C yet.** The RC bound has,
+on the extracted R-latches (Section 1, "The bound on the drawn R-latches"). The R-latch and TIS-latch cells,
 their extraction and the signoff `[[bench]]` entries whose `post` script calls this
 method come with plan step 5. The only waveforms that have gone through it are
 synthetic ones (arrays made in the tests, three hand-written raw files) and one ngspice run
@@ -48,6 +49,117 @@ table is written by `make`, which runs `python3 -m gobi_slice.study_page`):
 | v_out(T_clk/2) at R = 1.123 kOhm (eq. (12) worst case) | -0.1312 mV (negative: stores right) |
 | v_out(T_clk/2) at R = 1.125 kOhm (eq. (12) worst case) | +0.0917 mV (not negative: stores wrong) |
 <!-- end generated: rc_paper -->
+
+### The bound on the drawn R-latches
+
+We put the extracted gobi_rlatch_1 and gobi_rlatch_lp1 through eq. (16) with inputs
+measured on the cells themselves, and then check the bound against a load sweep of the
+same extracted netlists. Both runs are signoff `command =` benches (`study_rc` and
+`study_rc_lp`, code in `gobi_slice/study_rc.py`), so signoff supplies the extracted cell,
+the models and the corner. The bias reference and the load (the next latch's data pair at
+250 uA) are those of `benches/latch_control.inc`, and the clock and data levels are the
+shared bench's.
+
+**Node capacitance.** The latch is held in tracking (CK high, D = D_N at the middle of
+the data levels, vdd - 115 mV) and an AC current of +1 A is driven into Q and -1 A out of
+Q_N. C is the differential-mode capacitance per output node, Im(Y)/omega at 1 GHz with
+Y = 2 / (v(Q) - v(Q_N)), which is the C of eq. (11). The 10 GHz figure is printed beside
+it to show that C is flat over the band that matters. Below about 400 MHz the figure
+rises because of the model's self-heating network, so 1 GHz is the lowest clean point.
+
+The hand sum adds the same node's parts. The extracted capacitor cards are reduced to
+the node in differential mode, with Q at +1 V, Q_N at -1 V, every other net of the cell at
+AC ground, and Magic's floating metal islands solved for zero charge. A card between Q
+and Q_N counts twice. Every HBT of the cell and of the load pair adds its operating-point
+capacitances from ngspice's op of the same deck: B-E (cbe, cbex and the model's cbeo),
+B-C (cbc, cbcx, cbep and cbco) and collector-substrate (cbcp). The load rppd adds its
+body capacitance at the Q end (ca a + cp p from the model card and the instance's a2, p2).
+The substrate resistor of npn13G2 is left out, which is well under 1 % at 1 GHz. Note that
+the extracted cards are only a fifth to a quarter of C. The rest is junction and
+diffusion capacitance, so an RC bound from the cards alone would be 4 to 5 times too
+high (design review R5).
+
+<!-- generated: rc_drawn_c by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_rc` and `study_rc_lp` at tt and ss (study_rc.mk); do not edit down to the end mark -->
+| latch | corner | C, AC at 1 GHz (fF) | C, AC at 10 GHz (fF) | wiring cards (fF) | cell HBTs (fF) | load pair (fF) | load rppd body (fF) | hand sum (fF) | hand - AC |
+|---|---|---|---|---|---|---|---|---|---|
+| gobi_rlatch_1 | tt | 28.50 | 28.46 | 7.71 | 14.33 | 5.72 | 0.27 | 28.02 | -1.7 % |
+| gobi_rlatch_1 | ss | 30.98 | 30.92 | 7.71 | 16.06 | 6.42 | 0.27 | 30.45 | -1.7 % |
+| gobi_rlatch_lp1 | tt | 25.70 | 25.67 | 5.25 | 14.21 | 5.72 | 0.30 | 25.47 | -0.9 % |
+| gobi_rlatch_lp1 | ss | 28.17 | 28.11 | 5.25 | 15.93 | 6.42 | 0.30 | 27.89 | -1.0 % |
+<!-- end generated: rc_drawn_c -->
+
+**The other inputs of eq. (16).** V_K is I_1 over the slope of the tracking pair's
+differential collector current at v_in = 0, from a DC sweep of the input in steps of
+1 mV (central difference). I_1 is the tracking pair's own current, which includes the
+td bleed, so it is larger than the tail. By hand, eq. (1) gives V_K = 2 nf VT + I_1 RE(T)
+with nf, RE and XRE from the model card. The base resistance over beta is left out
+(about 0.3 Ohm). T_clk is the paper's effective period: twice the time in which the
+clock pair's tracking-side collector current exceeds half the tail's DC current, taken on
+the drawn-load run of the sweep. The hand figure is the clock period, 100 ps, which an
+ideal switch on this bench's symmetric clock would give. The measured period is about
+10 % shorter because the tail node's capacitance is charged through the clock pair at
+every clock edge (the pair's summed current swings between about 40 and 540 uA there),
+which delays the rising crossing and advances the falling one. V_LSB is 31 mV.
+
+The drawn R is the load rppd's DC resistance at the tracking operating point (ngspice's
+r_dc of the instance). We use r_dc because the instance's r_ac output of r3_cmc is not its
+small-signal resistance. An AC run of one rppd alone gave the r_dc value. G is the
+differential-mode conductance per node from the same AC run. It is well below 1/R
+because the td and tl bleeds keep the latching pair conducting in tracking, and its
+cross-coupling subtracts its gm.
+
+<!-- generated: rc_drawn_bound by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_rc` and `study_rc_lp` at tt and ss (study_rc.mk); do not edit down to the end mark -->
+| latch | corner | I_1 (uA) | V_K (mV) | V_K by hand (mV) | T_clk (ps) | T_clk by hand (ps) | C (fF) | RC bound (ps) | r_max (Ohm) | drawn R (Ohm) | G per node (mS) | largest R, right sign at the end of tracking (Ohm) | largest R, right sign stored (Ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gobi_rlatch_1 | tt | 288.3 | 62.54 | 60.88 | 90.03 | 100 | 28.50 | 27.85 | 977 | 738 | 0.604 | 738 (1 x) | 905 (1.25 x) |
+| gobi_rlatch_1 | ss | 281.0 | 75.29 | 72.29 | 90.20 | 100 | 30.98 | 25.51 | 824 | 809 | 0.694 | 623 (0.75 x) | 623 (0.75 x) |
+| gobi_rlatch_lp1 | tt | 226.2 | 60.19 | 59.11 | 89.28 | 100 | 25.70 | 28.15 | 1095 | 841 | 0.811 | 841 (1 x) | 1033 (1.25 x) |
+| gobi_rlatch_lp1 | ss | 222.1 | 72.70 | 70.31 | 89.50 | 100 | 28.17 | 25.74 | 914 | 923 | 0.813 | 495 (0.5 x) | 709 (0.75 x) |
+<!-- end generated: rc_drawn_bound -->
+
+**Load sweep.** The body length l of the two load rppd cards (VCC to Q and VCC to Q_N)
+is scaled in a copy of the extracted netlist, and every other card is kept, so the
+extracted parasitics stay as drawn. The rppd's own body capacitance grows with l, which is
+below 1 % of C at every point. Each point runs the worst case of Section III.A at 10 GHz
+with the shared bench's 10 ps clock edges. D is held at the full data levels for three
+clock periods, so the output is latched at positive full scale. At the CK rise that
+starts the next tracking phase, D - D_N steps to -V_LSB/2 = -15.5 mV around the middle of
+the data levels and is held for a clock period. The table gives v(Q) - v(Q_N) at the start
+and the end of the effective tracking phase (the clock pair's current rising and falling
+through half the tail's). The end is the instant of eq. (15). The last figure is taken in
+the middle of the following latching phase, which is what the latch stores. R is the load's r_dc at the tracking operating
+point of each point. The list stops at 2.5 times, because at 3 times the output swing
+saturates the latching pair and ngspice found no first time step at ss.
+
+<!-- generated: rc_drawn_sweep by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_rc` and `study_rc_lp` at tt and ss (study_rc.mk); do not edit down to the end mark -->
+| latch | corner | figure | 0.5 x | 0.75 x | 1 x | 1.25 x | 1.5 x | 1.75 x | 2 x | 2.5 x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gobi_rlatch_1 | tt | R (Ohm) | 404 | 571 | 738 | 905 | 1072 | 1239 | 1406 | 1740 |
+| gobi_rlatch_1 | tt | v_out, start of tracking (mV) | +124.8 | +182.9 | +239.7 | +296.1 | +352.2 | +408.1 | +463.9 | +575.5 |
+| gobi_rlatch_1 | tt | v_out, end of tracking (mV) | -23.0 | -17.9 | -4.5 | +14.3 | +38.2 | +67.0 | +100.2 | +177.0 |
+| gobi_rlatch_1 | tt | v_out, stored (mV) | -83.8 | -115.3 | -111.5 | -41.1 | +90.6 | +155.3 | +190.6 | +242.2 |
+| gobi_rlatch_1 | ss | R (Ohm) | 438 | 623 | 809 | 995 | 1181 | 1366 | 1552 | 1924 |
+| gobi_rlatch_1 | ss | v_out, start of tracking (mV) | +133.5 | +197.8 | +258.9 | +318.9 | +378.4 | +437.7 | +496.9 | +611.8 |
+| gobi_rlatch_1 | ss | v_out, end of tracking (mV) | -13.4 | -0.4 | +20.9 | +48.9 | +82.9 | +122.0 | +165.3 | +260.1 |
+| gobi_rlatch_1 | ss | v_out, stored (mV) | -43.9 | -41.5 | +3.6 | +70.1 | +124.5 | +163.9 | +196.6 | +261.2 |
+| gobi_rlatch_lp1 | tt | R (Ohm) | 455 | 648 | 841 | 1033 | 1226 | 1419 | 1612 | 1997 |
+| gobi_rlatch_lp1 | tt | v_out, start of tracking (mV) | +105.9 | +158.2 | +208.1 | +257.0 | +305.4 | +353.6 | +401.5 | +497.2 |
+| gobi_rlatch_lp1 | tt | v_out, end of tracking (mV) | -19.9 | -15.4 | -3.4 | +14.4 | +37.2 | +64.2 | +94.8 | +164.2 |
+| gobi_rlatch_lp1 | tt | v_out, stored (mV) | -55.9 | -78.2 | -69.2 | -21.4 | +49.4 | +101.7 | +135.2 | +183.5 |
+| gobi_rlatch_lp1 | ss | R (Ohm) | 495 | 709 | 923 | 1138 | 1352 | 1566 | 1781 | 2209 |
+| gobi_rlatch_lp1 | ss | v_out, start of tracking (mV) | +114.7 | +173.7 | +227.9 | +280.4 | +332.1 | +383.5 | +434.9 | +537.2 |
+| gobi_rlatch_lp1 | ss | v_out, end of tracking (mV) | -11.8 | +0.9 | +21.7 | +48.7 | +80.7 | +116.9 | +156.4 | +242.8 |
+| gobi_rlatch_lp1 | ss | v_out, stored (mV) | -28.6 | -24.9 | +4.4 | +46.3 | +86.0 | +119.2 | +148.7 | +208.4 |
+<!-- end generated: rc_drawn_sweep -->
+
+The bound is a guide, not a pass mark, and it comes out optimistic. At tt both latches
+keep the right sign at the end of tracking at their drawn loads and lose it at 1.25
+times, below the bound. The stored sign holds one step further, and the bound falls
+between that point and the next. At ss both drawn latches store the wrong sign in this
+worst case, and the largest load that keeps it is 0.75 times the drawn one. The
+latching pair is the main reason. The bleeds keep it conducting in tracking, and its
+positive feedback, which eq. (11) leaves out, holds the output on its old side while it
+passes through zero (G in the second table is about half of 1/R).
 
 ## 2. The output signal quality assessment (Section III.C)
 
@@ -203,9 +315,12 @@ stand-in's edge, not a latch result.
 
 ## Runs
 
-The two tables above are written by `make` (rule `build/docs/study.md`, `python3 -m
+The tables are written by `make` (rule `build/docs/study.md`, `python3 -m
 gobi_slice.study_page`): the RC figures are closed forms, and the ideal latch is one
-ngspice run with one thread, so the page is the same on every run and signoff's `rebuilt`
+ngspice run with one thread. The three tables of the drawn R-latches are read from the
+runs `signoff sim signoff/gobi.toml study_rc --corner tt --out build/sim/study_rc.tt`
+(and `study_rc_lp`, and ss), which `study_rc.mk` makes; each is ngspice on fixed decks
+with one thread. So the page is the same on every run and signoff's `rebuilt`
 check compares docs/study.md with the page just built. The tests' figures in Section 3
 are the expected values written in `tests/test_study.py`, which `make check` runs. The
 command lines that the page shows by hand:
@@ -222,6 +337,7 @@ command lines that the page shows by hand:
   method; there is no study table or plot (architecture Section 8, plan step 5).
 - The `post` script that signoff benches call, and the figure names it prints, are not
   written (plan step 5).
-- The node capacitance C from an AC run of the extracted latch, its hand sum, and the
-  R-latch load sweep against the bound are not done.
+- The TIS-latches' output node has no capacitance to report in this form: its
+  differential admittance at 1 GHz has a negative imaginary part (the TIS output is
+  inductive), so no C of theirs is printed.
 - The ramp through an ideal ladder into the extracted column (bubble count) is not done.

@@ -364,7 +364,10 @@ def knee_hand(i1: float, temp_c: float, nf: float, re_tnom: float, xre: float,
     t = study._positive("T", temp_c + 273.15)
     tn = study._positive("Tnom", tnom_c + 273.15)
     vt = K_B * t / Q_E
-    re_t = study._positive("RE", re_tnom) * (t / tn) ** study._real("XRE", xre)
+    re_tnom = study._real("RE", re_tnom)
+    if re_tnom < 0.0:
+        raise GobiError(f"RE must not be negative, not {re_tnom!r}")
+    re_t = re_tnom * (t / tn) ** study._real("XRE", xre)
     return 2.0 * study._positive("NF", nf) * vt + i1 * re_t
 
 

@@ -78,10 +78,16 @@ covers yet says "none yet" and names its row in signoff/pending.
      - high
      - ``parasitics = "rc"`` on gobi_tap and the columns. Node C comes from an AC run
        of the extracted latch in tracking, compared once with a hand sum.
-     - none yet
-     - gobi_tap and the columns with ``parasitics = "rc"`` are not built, and node C
-       for the RC bound has not been run (pending ``plan:cell:gobi_tap``,
-       ``plan:study:tracking_c``).
+     - Benches ``study_rc`` and ``study_rc_lp`` (gobi_slice.study_rc) for node C.
+       Bench ``tap`` is not built.
+     - Node C of the extracted R-latches in tracking is 28.5 fF (tt) and 31.0 fF (ss)
+       for gobi_rlatch_1 and 25.7 and 28.2 fF for gobi_rlatch_lp1. The hand sum
+       (wiring cards, the HBTs' operating-point capacitances, the load) is within
+       1.7 %, and the wiring cards alone are a fifth to a quarter of it (docs/study.md,
+       ``signoff sim signoff/gobi.toml study_rc`` and ``study_rc_lp`` at tt and ss).
+       The TIS-latches' C is pending (``plan:study:tracking_c_tis``). gobi_tap and the
+       columns with ``parasitics = "rc"`` are not built (pending
+       ``plan:cell:gobi_tap``).
    * - R6
      - The kit gives each npn13G2 instance its own area spread, so one pair gives a
        3-sigma offset of about 9.8 mV against the 7.75 mV row (LSB/4).

@@ -104,3 +104,4 @@ clean:
 include block/block.mk
 include datasheets.mk
 include headroom.mk
+include study.mk

@@ -52,6 +52,7 @@ from __future__ import annotations
 import argparse
 import math
 import numbers
+import re
 import sys
 from dataclasses import dataclass
 
@@ -374,6 +375,17 @@ def assess(time, v, plan: Plan, t_rise: float, v_s: float, offsets,
 
 def read_waveform(path, node: str, node_n: str | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Time and v(node) - v(node_n) (or v(node)) from the one transient plot of a raw file."""
+    return _waveform(_transient(path), node, node_n)
+
+
+def _waveform(tran, node: str, node_n: str | None) -> tuple[np.ndarray, np.ndarray]:
+    v = tran.node(node)
+    if node_n is not None:
+        v = v - tran.node(node_n)
+    return np.array(tran.scale, dtype=np.float64), np.array(v, dtype=np.float64)
+
+
+def _transient(path):
     plots = [p for p in read_raw(path) if p.name.lower().startswith("transient")]
     if not plots:
         raise GobiError("no transient plot in the raw file", str(path))
@@ -386,10 +398,147 @@ def read_waveform(path, node: str, node_n: str | None = None) -> tuple[np.ndarra
     if tran.scale_name != "time":
         raise GobiError(f"the transient plot's scale is '{tran.scale_name}', not time",
                         str(path))
-    v = tran.node(node)
-    if node_n is not None:
-        v = v - tran.node(node_n)
-    return np.array(tran.scale, dtype=np.float64), np.array(v, dtype=np.float64)
+    return tran
+
+
+# ---------------------------------------------------------------------------------
+# The study runs: clock edges, the input's own lag, the signed figure
+
+
+def _crossings(time: np.ndarray, v: np.ndarray, rising: bool) -> np.ndarray:
+    """Times where v crosses 0 upwards (or downwards), interpolated linearly."""
+    a, b = v[:-1], v[1:]
+    idx = np.flatnonzero((a < 0.0) & (b >= 0.0) if rising else (a >= 0.0) & (b < 0.0))
+    return time[idx] + (0.0 - a[idx]) / (b[idx] - a[idx]) * (time[idx + 1] - time[idx])
+
+
+def clock_edges(time, ck, t_clk: float, n: int, t_from: float) -> tuple[float, np.ndarray]:
+    """The first CK rise at or after t_from and the N closing (falling) edges after it.
+
+    `ck` is CK - CK_N (a single-ended clock less the middle of its range). Each of the N
+    rises t_rise + k T_clk and falls t_rise + (k + 1/2) T_clk must be found within
+    T_clk/20, else GobiError: the bench's clock is not the plan's.
+    """
+    time, ck = _check_waveform(time, ck)
+    t_clk = _positive("T_clk", t_clk)
+    n = _whole("N", n)
+    t_from = _real("t_from", t_from)
+    rises = _crossings(time, ck, True)
+    falls = _crossings(time, ck, False)
+    rises = rises[rises >= t_from]
+    if rises.size == 0:
+        raise GobiError(f"no CK rise at or after {t_from:.6g} s")
+    t_rise = float(rises[0])
+    tol = t_clk / 20.0
+    closes = np.empty(n)
+    for k in range(n):
+        for what, edges, at in (("rise", rises, t_rise + k * t_clk),
+                                ("fall", falls, t_rise + (k + 0.5) * t_clk)):
+            near = edges[np.abs(edges - at) <= tol] if edges.size else edges
+            if near.size != 1:
+                raise GobiError(f"clock cycle {k}: {near.size} CK {what}s within "
+                                f"{tol:.3g} s of {at:.6g} s, not 1 (T_clk {t_clk:g} s)")
+            if what == "fall":
+                closes[k] = near[0]
+    return t_rise, closes
+
+
+def expected_lag(time, d, closes, m: int) -> int:
+    """The lag m (1 .. N) at which the input's own signs at the closing edges, reordered,
+    meet the pattern: where an ideal latch's output peaks.
+
+    `d` is D - D_N. A sign of 0, or signs that are not one rectangle in signal phase order
+    (f_sig not M f_clk / N, or no sine about 0), is refused.
+    """
+    time, d = _check_waveform(time, d)
+    closes = _array("closing edges", closes)
+    if closes[0] < time[0] or closes[-1] > time[-1]:
+        raise GobiError("a closing edge lies outside the input's waveform")
+    signs = np.sign(np.interp(closes, time, d))
+    if np.any(signs == 0.0):
+        k = int(np.flatnonzero(signs == 0.0)[0])
+        raise GobiError(f"the input is 0 at closing edge {k} ({closes[k]:.6g} s)")
+    c = correlate(reorder(signs, m), 1.0)
+    if not math.isclose(c.peak_norm, 1.0, abs_tol=1e-12):
+        raise GobiError(f"the input's signs at the closing edges, in signal phase order, are "
+                        f"not one rectangle (peak {c.peak_norm:.4f}, not 1): f_sig is not "
+                        f"M f_clk / N or the input is no sine about 0")
+    return c.m_peak
+
+
+def lag_window(n: int) -> int:
+    """The half-width in lags of the window about the expected lag: N/8 (8 for N = 64)."""
+    return _whole("N", n) // 8
+
+
+def lag_peak(corr: Correlation, v_s: float, m_expected: int, window: int) -> tuple[float, int]:
+    """c(m) / (V_S N) at the lag within +-window of m_expected where |c(m)| is greatest.
+
+    An output aligned with the input (or late by up to `window` lags) gives its peak, one
+    inverted throughout gives minus its peak. Equal |c| goes to the positive value, then to
+    the lag nearest m_expected, then to the earlier lag. Circular correlation only;
+    window must lie in 0 .. N/4 - 1, so the window never reaches the lags N/4 away where
+    the peak and the inverted peak are equally near.
+    """
+    if not isinstance(corr, Correlation) or corr.mode != "circular":
+        raise GobiError("lag_peak needs a circular Correlation")
+    v_s = _positive("V_S", v_s)
+    n = corr.values.size // 2
+    m_expected = _whole("m_expected", m_expected)
+    if m_expected > n:
+        raise GobiError(f"m_expected = {m_expected} lies outside 1 .. N = {n}")
+    if isinstance(window, bool) or not isinstance(window, numbers.Integral) or \
+            not 0 <= window < n / 4:
+        raise GobiError(f"the lag window must be a whole number in 0 .. N/4 - 1, "
+                        f"not {window!r}")
+    best = None
+    for d in range(-int(window), int(window) + 1):
+        m = (m_expected - 1 + d) % n + 1
+        c = float(corr.values[m - 1])
+        key = (-abs(c), -c, abs(d), m)
+        if best is None or key < best[0]:
+            best = (key, c, m)
+    return best[1] / (v_s * n), best[2]
+
+
+@dataclass(frozen=True)
+class StudyRun:
+    """One transient of a study bench through steps 2 to 4, with the signed figure."""
+
+    tag: str
+    t_rise: float
+    m_expected: int
+    offsets: np.ndarray       # storing phase offsets (s)
+    figure: np.ndarray        # lag_peak per offset
+    m_taken: np.ndarray       # its lag per offset
+    circular: np.ndarray      # the plain circular peak_norm per offset (the paper's)
+    m_peak: np.ndarray        # its lag per offset
+
+
+def study_run(path, tag: str, plan: Plan, lead: int, v_s: float, offsets, window: int,
+              node: str, node_n: str | None, ck: str, ck_n: str | None,
+              d: str, d_n: str | None) -> StudyRun:
+    """A study bench's raw file: the first CK rise counted is the first at or after
+    (lead - 1/2) T_clk; the latch tracks while CK is high."""
+    if not isinstance(plan, Plan):
+        raise GobiError(f"plan must come from coherent(), not {plan!r}")
+    lead = _whole("lead", lead)
+    tran = _transient(path)
+    time, v = _waveform(tran, node, node_n)
+    _, vck = _waveform(tran, ck, ck_n)
+    _, vd = _waveform(tran, d, d_n)
+    if ck_n is None:
+        vck = vck - (np.min(vck) + np.max(vck)) / 2.0
+    t_rise, closes = clock_edges(time, vck, plan.t_clk, plan.n, (lead - 0.5) * plan.t_clk)
+    m_exp = expected_lag(time, vd, closes, plan.m)
+    res = assess(time, v, plan, t_rise, v_s, offsets, "ck_low", "circular")
+    taken = [lag_peak(a.correlation, v_s, m_exp, window) for a in res]
+    return StudyRun(tag=tag, t_rise=t_rise, m_expected=m_exp,
+                    offsets=np.array([a.offset for a in res]),
+                    figure=np.array([f for f, _ in taken]),
+                    m_taken=np.array([m for _, m in taken]),
+                    circular=np.array([a.correlation.peak_norm for a in res]),
+                    m_peak=np.array([a.correlation.m_peak for a in res]))
 
 
 # ---------------------------------------------------------------------------------
@@ -450,6 +599,80 @@ def _cmd_assess(args) -> None:
     print(f"peak_norm_min = {min(a.correlation.peak_norm for a in res):.5f}")
 
 
+def _tagged_raw(text: str) -> tuple[str, str]:
+    tag, sep, path = text.partition("=")
+    if not sep or not re.fullmatch(r"[a-z][a-z0-9]*", tag) or not path:
+        raise argparse.ArgumentTypeError(f"'{text}' is not TAG=RAW (e.g. x100=run_x100.raw)")
+    return tag, path
+
+
+def _cmd_post(args) -> None:
+    # Every run is read before the first line is printed: an error prints no figure.
+    from gobi_slice import headroom as hr
+    from gobi_slice.vce import _instance
+    tags = [t for t, _ in args.raw]
+    if len(set(tags)) != len(tags):
+        raise GobiError(f"a tag is given twice: {' '.join(tags)}")
+    if bool(args.netlist) != bool(args.instance):
+        raise GobiError("--netlist and --instance go together (the HBTs' VCE and VBC)")
+    plan = coherent(args.f_clk, args.n, args.m)
+    if args.offset_count % 2 == 0:
+        raise GobiError(f"--offset-count {args.offset_count} is even: offset 0 is not on "
+                        "the grid")
+    offs = offset_grid(plan.t_clk, args.offset_count)
+    window = lag_window(plan.n) if args.window is None else args.window
+    runs = [study_run(path, tag, plan, args.lead, args.v_s, offs, window, args.node,
+                      args.node_n, args.ck, args.ck_n, args.d, args.d_n)
+            for tag, path in args.raw]
+    heads = {}
+    if args.instance:
+        inst = [_instance(i) for i in args.instance]
+        for tag, path in args.raw:
+            rows = hr.headroom(path, args.netlist, inst)
+            vce = max(rows, key=lambda r: r.vce_max.value)
+            vbc = max(rows, key=lambda r: r.vbc_max.value)
+            heads[tag] = (vce.vce_max.value, vce.hbt.path, vce.vce_max.where(),
+                          vbc.vbc_max.value, vbc.hbt.path, vbc.vbc_max.where())
+    zero = args.offset_count // 2
+    ps = plan.t_clk * 1e12
+    print(f"* study: N = {plan.n}, M = {plan.m}, f_clk = {plan.f_clk * 1e-9:g} GHz, "
+          f"f_sig = {plan.f_sig * 1e-9:.9g} GHz, lead {args.lead} cycles, "
+          f"V_S = {args.v_s * 1e3:g} mV differential")
+    print(f"* figure: c(m) / (V_S N) at the lag within +-{window} of m_expected where |c| is "
+          f"greatest ({window / (plan.n * plan.f_sig) * 1e12:.1f} ps of sampling delay); "
+          "an output inverted throughout scores -1")
+    print(f"v_s_mv = {args.v_s * 1e3:g}")
+    for k, off in enumerate(offs):
+        print(f"offset_ps_o{k} = {off * 1e12:g}")
+    for r in runs:
+        print(f"* {r.tag}: first counted CK rise {r.t_rise * 1e12:.3f} ps "
+              f"({r.t_rise * 1e12 / ps:.3f} T_clk)")
+        print(f"* {r.tag}  offset_ps  figure  m_taken  circular  m_peak")
+        for k in range(offs.size):
+            print(f"* {r.tag}  {r.offsets[k] * 1e12:9.3f}  {r.figure[k]:8.5f}  "
+                  f"{r.m_taken[k]:7d}  {r.circular[k]:8.5f}  {r.m_peak[k]:6d}")
+        for k in range(offs.size):
+            print(f"peak_{r.tag}_o{k} = {r.figure[k]:.5f}")
+        print(f"peak_{r.tag}_off0 = {r.figure[zero]:.5f}")
+        print(f"peak_{r.tag}_min = {float(np.min(r.figure)):.5f}")
+        print(f"m_expected_{r.tag} = {r.m_expected}")
+        print(f"m_peak_{r.tag} = {r.m_peak[zero]}")
+        print(f"m_taken_{r.tag} = {r.m_taken[zero]}")
+        if r.tag in heads:
+            vce, vce_hbt, vce_at, vbc, vbc_hbt, vbc_at = heads[r.tag]
+            print(f"vce_max_v_{r.tag} = {vce:.4f}")
+            print(f"* vce_max_hbt_{r.tag} {vce_hbt} at {vce_at}")
+            print(f"vbc_max_v_{r.tag} = {vbc:.4f}")
+            print(f"* vbc_max_hbt_{r.tag} {vbc_hbt} at {vbc_at}")
+    if heads:
+        tag = max(heads, key=lambda t: heads[t][0])
+        print(f"vce_max_v = {heads[tag][0]:.4f}")
+        print(f"* vce_max_hbt {heads[tag][1]} at {heads[tag][2]} of {tag}")
+        tag = max(heads, key=lambda t: heads[t][3])
+        print(f"vbc_max_v = {heads[tag][3]:.4f}")
+        print(f"* vbc_max_hbt {heads[tag][4]} at {heads[tag][5]} of {tag}")
+
+
 def main(argv=None) -> int:
     ap = _Parser(prog="python3 -m gobi_slice.study",
                  description="The latch study's method: the RC bound of eq. (16) and the "
@@ -489,6 +712,34 @@ def main(argv=None) -> int:
     p.add_argument("--latch-on", choices=LATCH_ON, default="ck_low")
     p.add_argument("--mode", choices=MODES, default="circular")
     p.set_defaults(func=_cmd_assess)
+    p = sub.add_parser("post", help="a study bench's runs: the signed figure per current "
+                                    "scale and storing phase offset, VCE and VBC")
+    p.add_argument("--raw", action="append", required=True, type=_tagged_raw,
+                   help="TAG=RAW, one a transient of the bench (x75=study_rlatch_x75.raw)")
+    p.add_argument("--node", required=True, help="output node (Q)")
+    p.add_argument("--node-n", help="complementary output node (Q_N)")
+    p.add_argument("--ck", required=True, help="clock node (CK)")
+    p.add_argument("--ck-n", help="complementary clock node (CK_N); without it CK is "
+                                  "taken at the middle of its range")
+    p.add_argument("--d", required=True, help="data input node (D)")
+    p.add_argument("--d-n", help="complementary data input node (D_N)")
+    p.add_argument("--f-clk", type=_spice_number, required=True)
+    p.add_argument("--n", type=int, required=True)
+    p.add_argument("--m", type=int, required=True)
+    p.add_argument("--lead", type=int, required=True,
+                   help="settling cycles: the first CK rise counted is the first at or "
+                        "after (lead - 1/2) T_clk")
+    p.add_argument("--v-s", type=_spice_number, required=True,
+                   help="threshold V_S of the next stage, in the output's (differential) V")
+    p.add_argument("--offset-count", type=int, default=9,
+                   help="offsets evenly over -T_clk/4 .. +T_clk/4, odd (default 9)")
+    p.add_argument("--window", type=int, help="half-width in lags about m_expected "
+                                              "(default N/8)")
+    p.add_argument("--netlist", action="append", default=[],
+                   help="SPICE file with the cells and the deck's X card (repeat)")
+    p.add_argument("--instance", action="append", default=[],
+                   help="device under test PATH=SUBCKT, for vce_max_v and vbc_max_v")
+    p.set_defaults(func=_cmd_post)
     args = ap.parse_args(argv)
     try:
         args.func(args)

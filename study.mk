@@ -1,0 +1,21 @@
+# The latch study's runs and docs/study.md's tables (included by the top Makefile).
+#   make study-runs    build/sim/study_LATCH.CORNER, one `signoff sim` run folder each
+# build/docs/study.md (the top Makefile's rule) reads these runs.
+
+STUDY_BENCHES := study_rlatch study_tislatch study_rlatch_lp study_tislatch_lp
+STUDY_SIMS    := $(foreach b,$(STUDY_BENCHES),$(foreach c,$(CORNERS),build/sim/$(b).$(c)/.done))
+
+.PHONY: study-runs
+study-runs: $(STUDY_SIMS)
+
+# As datasheets.mk's runs: flock holds the folder while it is made, and a run that exited
+# 1 is taken only when gobi_slice.simlog finds every figure in its log.
+define STUDY_SIM_RULE
+build/sim/$(1).$(2)/.done: benches/$(1).sp benches/study_control.inc $$(GDS) signoff/gobi.toml signoff/gobi.limits.toml gobi_slice/study.py gobi_slice/headroom.py gobi_slice/vce.py gobi_slice/raw.py gobi_slice/simlog.py
+	mkdir -p build/sim
+	flock build/sim/$(1).$(2).lock sh -c 'rm -rf build/sim/$(1).$(2) build/sim/$(1).$(2).log && \
+	  { $$(SIGNOFF) sim signoff/gobi.toml $(1) --corner $(2) --out build/sim/$(1).$(2) > build/sim/$(1).$(2).log 2>&1 || \
+	    $$(PYTHON) -m gobi_slice.simlog build/sim/$(1).$(2).log || \
+	    { cat build/sim/$(1).$(2).log; exit 1; }; } && touch $$@'
+endef
+$(foreach b,$(STUDY_BENCHES),$(foreach c,$(CORNERS),$(eval $(call STUDY_SIM_RULE,$(b),$(c)))))

@@ -63,8 +63,9 @@ build/lib/gobi_slice_%.lib: build/char/%.done gobi_slice/liberty.py
 # Pages whose tables of measured figures are generated (gobi_slice.docgen regions): each is
 # written to build/docs/ (or build/datasheets/), `make install` copies it back, and signoff's
 # `rebuilt` check compares the committed page with the one just built.
-build/docs/study.md: docs/study.md gobi_slice/study.py gobi_slice/study_page.py gobi_slice/docgen.py tests/cases/study/ideal_latch.sp
-	$(PYTHON) -m gobi_slice.study_page --page docs/study.md --out $@ --run build/docs/study_run
+# docs/study.md also reads the study's runs (study.mk).
+build/docs/study.md: docs/study.md gobi_slice/study.py gobi_slice/study_page.py gobi_slice/docgen.py gobi_slice/datasheet.py tests/cases/study/ideal_latch.sp
+	$(PYTHON) -m gobi_slice.study_page --page docs/study.md --out $@ --run build/docs/study_run --sim build/sim
 	# the RC bound of the paper's eq. 16 on its own inputs, into the build's log (docs/study.md)
 	$(PYTHON) -m gobi_slice.study rc --c 20f --v-lsb 30m --v-k 70m --t-clk 78p
 
@@ -99,8 +100,8 @@ signoff: views pages gallery block
 clean:
 	rm -rf build
 
-# The routed block (block/block.mk), the generated datasheet tables (datasheets.mk) and
-# the generated tables of docs/headroom.md (headroom.mk).
+# The routed block (block/block.mk), the generated datasheet tables (datasheets.mk), the
+# generated tables of docs/headroom.md (headroom.mk) and the latch study's runs (study.mk).
 include block/block.mk
 include datasheets.mk
 include headroom.mk

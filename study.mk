@@ -1,6 +1,6 @@
-# The latch study's runs and docs/study.md's tables (included by the top Makefile).
+# The latch study's runs (included by the top Makefile).
 #   make study-runs    build/sim/study_LATCH.CORNER, one `signoff sim` run folder each
-# build/docs/study.md (the top Makefile's rule) reads these runs.
+# docs/study.md's tables and tests/test_study_post.py read them.
 
 STUDY_BENCHES := study_rlatch study_tislatch study_rlatch_lp study_tislatch_lp
 STUDY_SIMS    := $(foreach b,$(STUDY_BENCHES),$(foreach c,$(CORNERS),build/sim/$(b).$(c)/.done))
@@ -19,3 +19,6 @@ build/sim/$(1).$(2)/.done: benches/$(1).sp benches/study_control.inc $$(GDS) sig
 	    { cat build/sim/$(1).$(2).log; exit 1; }; } && touch $$@'
 endef
 $(foreach b,$(STUDY_BENCHES),$(foreach c,$(CORNERS),$(eval $(call STUDY_SIM_RULE,$(b),$(c)))))
+
+build/docs/study.md: $(STUDY_SIMS)
+test: build/sim/study_rlatch.tt/.done

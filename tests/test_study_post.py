@@ -321,7 +321,7 @@ def test_stored_value_equals_ngspice_meas():
     assert t_rise == pytest.approx(1e-9, abs=0.1e-12)
     stored = store(t, v, 100e-12, 64, t_rise)
     assert abs(meas) > 0.05
-    assert stored[21] == pytest.approx(meas, abs=2e-4)
+    assert stored[21] == pytest.approx(meas, abs=1e-6)
 
 
 def test_study_tail_current_equals_the_latch_bench():

@@ -15,9 +15,11 @@ low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`
 latch bench (`benches/rlatch*.sp`, `benches/tislatch*.sp`) includes one shared control
 block, `benches/latch_control.inc`, so every latch type is measured the same way.
 `gobi_slice.study` holds the latch study's method (the RC bound of the paper's eq. 16
-and the rectangular-pattern correlation of its Section III.C); no extracted latch has
-been run through it yet. The eight cells are placed and routed in a block (`block/`),
-and the six with logic carry timing tables in Liberty and `specify` delays in Verilog.
+and the rectangular-pattern correlation of its Section III.C). The four latches run
+through it after extraction, at tt and ss and at four scales of their bias current
+(`benches/study_*.sp`, `make study-runs`), and `docs/study.md` tabulates the results.
+The eight cells are placed and routed in a block (`block/`), and the six with logic
+carry timing tables in Liberty and `specify` delays in Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 
@@ -98,7 +100,7 @@ writes its own CI budget table (`gobi_slice.cibudget`, docs/ci-budget.md).
                               study method, the pages' generators (docgen, datasheet, headroom_page,
                               study_page, cibudget, simlog), the block's netlist checks (block)
     tests/                    pytest; inputs in tests/cases/, files from elsewhere in tests/fixtures/
-    docs/                     devices, floorplan, headroom, CI budget, latch study method, block
+    docs/                     devices, floorplan, headroom, CI budget, latch study, block
     doc/design_review.rst     the design review table
 
 ## Raw files

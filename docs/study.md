@@ -6,12 +6,13 @@ Flash ADC frontend in SiGe technology with very low power consumption (Ritter an
 Möller): Section III.A for the RC bound of the R-latch, Section III.C for the output
 signal quality assessment.
 
-**No latch has been run through this method yet.** The R-latch and TIS-latch cells,
-their extraction and the signoff `[[bench]]` entries whose `post` script calls this
-method come with plan step 5. The only waveforms that have gone through it are
-synthetic ones (arrays made in the tests, three hand-written raw files) and one ngspice run
-of an ideal behavioural latch made of a switch, a capacitor and B sources (no kit
-models, no transistor). The tables and plots of the study itself are not here yet.
+The four drawn latches (gobi_rlatch_1, gobi_tislatch_1, gobi_rlatch_lp1 and
+gobi_tislatch_lp1) have been run through steps 1 to 4 after extraction, at tt and ss, each
+with its tail currents scaled through its bias reference (Section 4). Those runs are
+signoff `[[bench]]` entries whose `post` script is `python3 -m gobi_slice.study post`, so
+signoff supplies the extracted cells, the models and the corners. The node capacitance of
+the RC bound, the R-latch load sweep and the bubble count are not run yet (Not run yet,
+below).
 
 ## 1. The RC bound (Section III.A, eqs. (11) to (16))
 
@@ -127,9 +128,9 @@ What the two forms see:
 | -V_S p (output inverted throughout) | 1 at m = N/2 = 4 | 0.5 at m = 4 |
 
 The circular form does not tell a latch whose output is inverted throughout from one
-whose rectangle sits half a period later: both give 1, at lags N/2 apart. Where the
-bench fixes the sine's phase at the first sample, the lag of the peak tells which; the
-`post` script of plan step 5 has to read `m_peak` for that (or use the linear form).
+whose rectangle sits half a period later: both give 1, at lags N/2 apart. The study
+benches fix the sine's phase, so the lag of the peak tells which, and the `post` script
+takes its figure near the lag that the input gives (Section 4).
 The linear form's peak instead falls with any rotation, so it would mark an ideal latch
 below 1 for the bench's phase, not for the latch.
 
@@ -142,16 +143,16 @@ reordered values and the `Correlation`. The command line does the same on a raw 
         --n 16 --m 7 --t-rise 100p --v-s 0.3 --offset-count 5
 
 It prints a table of offset, normalised peak and m_peak as `*` comment lines and one
-figure, `peak_norm_min` (the least over the offsets). Which figures the study's benches
-print is for plan step 5 and its `post` script; this command line is not that script.
+figure, `peak_norm_min` (the least over the offsets). The study benches use the `post`
+subcommand instead (Section 4).
 Errors print `study: ERROR ...` on stderr, no figure, and exit 1. `rc` and `coherent`
 subcommands print the figures of Sections 1 and 2, step 1 (`--help` lists them; numbers
 take SPICE suffixes: 20f, 78p, 10g).
 
 ## 3. What the tests show
 
-`tests/test_study.py`, which `make check` runs (93 tests when this page was written). Inputs are in
-`tests/cases/study/` (its README lists them).
+`tests/test_study.py` and `tests/test_study_post.py`, which `make check` runs. Inputs are
+in `tests/cases/study/` (its README lists them).
 
 - RC bound: the paper's case gives 1124.2 Ohm (1.12 kOhm within 1 %); the eq. (12)
   worst case at T_clk/2 is negative at 0.999 x the bound, positive at 1.001 x, 0 to
@@ -185,6 +186,18 @@ take SPICE suffixes: 20f, 78p, 10g).
   `peak_norm_min = 1.00000` on it.
 - Raw files: the differential and single-ended waveform of a hand-written raw file;
   a file with no transient plot, one with two, a missing node and a missing file refused.
+- The study's `post` script (`tests/test_study_post.py`): the rows of the figure table in
+  Section 4 (aligned 1, inverted -1, 5 and 8 lags late 1, 9 lags late 0.9375, 16 lags
+  late 0.5 by the tie rule, 17 lags late -0.5625); the greatest |c| picked in both orders;
+  a lag window of N/4 or more refused; a clock with a missing cycle or the wrong period,
+  an input that is not coherent and an input of 0 at a closing edge refused. On
+  synthetic raw files the greatest VCE and VBC are taken over the runs in both orders;
+  a missing raw file, one scale's raw file missing (no figure printed for any scale), a
+  garbled raw file and a missing node are refused. `ideal_latch.sp` through the script
+  gives 1 at offset 0 at m = 16 and its inverted pair -1. On the run of
+  `study_rlatch` at tt, the method's store 21 at scale 1 equals ngspice's `meas` within
+  1 uV, and the operating point's tail current equals bench rlatch's 334.8 uA within
+  0.1 %.
 
 The method on the ideal latch at five offsets (`assess` on the raw file of
 `ngspice -b ideal_latch.sp`, written by `make` through `python3 -m gobi_slice.study_page`):
@@ -201,13 +214,158 @@ transparent and its output is switching at that very instant (the stored values 
 samples are interpolated mid-step), so the figure drops there. This is the behavioural
 stand-in's edge, not a latch result.
 
+## 4. The study on the extracted latches
+
+### The benches
+
+Each latch has a deck of its own (`benches/study_rlatch.sp`, `study_tislatch.sp`,
+`study_rlatch_lp.sp` and `study_tislatch_lp.sp`, signoff benches `study_rlatch` and so
+on), and every one includes `benches/study_control.inc`. The control block takes the
+bias, the load and the levels of `benches/latch_control.inc`, so the latch types are
+measured as in their own latch benches.
+
+| item | value |
+|---|---|
+| bias | 250 uA times the scale from VCC into a diode-connected gobi_tail_1 on VB; scales 0.75, 1, 1.5 and 2 |
+| load | the next latch's data pair: two npn13G2 on Q and Q_N over a fixed 250 uA |
+| clock | 10 GHz, CK and CK_N between vdd - 1.10 V and vdd - 0.85 V, 10 ps edges; the latch tracks while CK is high |
+| data | D and D_N in antiphase about vdd - 0.115 V, 85 mV each (D - D_N = 170 mV peak, the full data levels), at f_sig = 31/64 x 10 GHz = 4.84375 GHz, starting at the crest |
+| sampling | N = 64, M = 31, T_sim = 6.4 ns after a lead of 10 cycles, so the first counted CK rise is at 1 ns |
+| runs | per scale an operating point (`tail_ua_x100` and so on) and one transient of 7.5 ns, both in `study_LATCH_x100.raw` (and `_x75`, `_x150`, `_x200`) |
+
+With the phase at the crest and a whole lead, the sine at every closing edge sits half a
+phase step (0.5/64 of a period) from a zero crossing. Every transient powers up from 0 V
+over 0.2 ns, because gobi_tislatch_lp1 at twice its current at ss found its operating
+point but no first time step after it. The raw file keeps the transient from 0.95 ns,
+which leaves the ramp out of the VCE and VBC figures. The operating point is taken at
+full supply, with CK high and D high as in the latch benches.
+
+### The figure
+
+The `post` script (`python3 -m gobi_slice.study post`) reads each scale's raw file. It
+finds the 64 CK rises and falls, each within T_clk/20 of where the plan puts it, reads
+the sign of D - D_N at the 64 closing edges, reorders those signs and correlates them
+with the pattern. The lag of that peak, `m_expected`, is where an ideal latch's output
+peaks, and signs that are not one rectangle are refused. Then Q - Q_N is stored at nine
+offsets (-25 ps to +25 ps in steps of 6.25 ps), reordered and correlated, and the figure
+is c(m) / (V_S N) at the lag within +-8 (N/8) of `m_expected` where |c(m)| is greatest,
+with V_S = 300 mV differential (the 150 mV single-ended swing row).
+
+One lag is 1/(N f_sig) = 3.2 ps of sampling delay, so a latch that samples up to 25.8 ps
+late still gets its whole peak, while an output inverted throughout scores minus its
+peak instead of the plain circular 1. For N = 64:
+
+| reordered output | plain circular peak | figure |
+|---|---|---|
+| V_S p at the input's lag | 1 | 1 |
+| -V_S p (inverted throughout) | 1, at 32 lags off | -1 |
+| V_S p 5 lags late | 1 | 1 |
+| V_S p 9 lags late | 1 | (64 - 4)/64 = 0.9375, at the window's edge |
+| V_S p 17 lags late | 1 | -0.5625: the inverted peak is nearer the window |
+
+Note that at the earliest offsets the output is still settling from the tracking phase,
+so a slow latch can score below 0 there: in the first stored instants it still holds
+the previous, opposite bit. The script prints, per scale:
+
+| figure | what |
+|---|---|
+| `peak_x100_o0` .. `_o8` | the figure at offsets `offset_ps_o0` .. `_o8` |
+| `peak_x100_off0`, `peak_x100_min` | at offset 0, and the least over the nine offsets |
+| `m_expected_x100`, `m_peak_x100`, `m_taken_x100` | the input's lag, the plain circular peak's lag and the figure's lag, at offset 0 |
+| `vce_max_v_x100`, `vbc_max_v_x100` | the largest VCE and VBC = v(b) - v(c) of any HBT of the cell in that run (`gobi_slice.headroom`) |
+| `vce_max_v`, `vbc_max_v` | the same over the four runs |
+
+The deck itself prints `tail_ua_x100` (the VEE pin current at the operating point) and
+`dq_store_x100` (ngspice's own `meas` of store 21 at offset 0, which the tests compare
+with the script's). `*` lines give the plain circular peak and its lag at every offset.
+
+### Output quality against storing phase offset
+
+The paper's Fig. 10.d and 11.d as a table: the figure at scale 1 against the storing
+phase offset (ps).
+
+<!-- generated: study_offsets by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
+| latch | corner | -25 | -18.75 | -12.5 | -6.25 | 0 | +6.25 | +12.5 | +18.75 | +25 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gobi_rlatch_1 | tt | +0.497 | +0.475 | +0.592 | +0.652 | +0.681 | +0.694 | +0.696 | +0.693 | +0.672 |
+| gobi_rlatch_1 | ss | +0.423 | +0.411 | +0.495 | +0.575 | +0.628 | +0.663 | +0.685 | +0.698 | +0.699 |
+| gobi_tislatch_1 | tt | +0.513 | +0.461 | +0.424 | +0.478 | +0.537 | +0.572 | +0.589 | +0.596 | +0.607 |
+| gobi_tislatch_1 | ss | +0.498 | +0.480 | +0.431 | +0.446 | +0.494 | +0.539 | +0.570 | +0.588 | +0.605 |
+| gobi_rlatch_lp1 | tt | +0.407 | +0.378 | +0.461 | +0.529 | +0.571 | +0.597 | +0.612 | +0.619 | +0.610 |
+| gobi_rlatch_lp1 | ss | +0.347 | +0.334 | +0.376 | +0.448 | +0.506 | +0.549 | +0.579 | +0.600 | +0.609 |
+| gobi_tislatch_lp1 | tt | +0.254 | +0.328 | +0.361 | +0.388 | +0.413 | +0.435 | +0.456 | +0.474 | +0.495 |
+| gobi_tislatch_lp1 | ss | -0.257 | -0.197 | +0.248 | +0.292 | +0.321 | +0.347 | +0.372 | +0.396 | +0.419 |
+<!-- end generated: study_offsets -->
+
+### Output quality against current
+
+The figure at offset 0 and the least over the nine offsets, per scale of the bias
+reference, with the tail current at each corner and the largest VBC of the run at ss.
+
+<!-- generated: study_scales by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
+| latch | scale | tt: tail (uA) | tt: at 0 | tt: least | ss: tail (uA) | ss: at 0 | ss: least | ss: largest VBC (V) |
+|---|---|---|---|---|---|---|---|---|
+| gobi_rlatch_1 | 0.75 | 273 | +0.539 | +0.385 | 262 | +0.484 | +0.335 | +0.207 |
+| gobi_rlatch_1 | 1 | 335 | +0.681 | +0.475 | 324 | +0.628 | +0.411 | +0.269 |
+| gobi_rlatch_1 | 1.5 | 459 | +0.970 | +0.661 | 447 | +0.904 | +0.563 | +0.403 (over 0.4) |
+| gobi_rlatch_1 | 2 | 582 | +1.249 | +0.835 | 570 | +1.169 | +0.714 | +0.524 (over 0.4) |
+| gobi_tislatch_1 | 0.75 | 733 | +0.355 | +0.298 | 727 | +0.322 | +0.303 | +0.310 |
+| gobi_tislatch_1 | 1 | 974 | +0.537 | +0.424 | 966 | +0.494 | +0.431 | +0.424 (over 0.4) |
+| gobi_tislatch_1 | 1.5 | 1455 | +0.901 | +0.694 | 1442 | +0.852 | +0.685 | +0.637 (over 0.4) |
+| gobi_tislatch_1 | 2 | 1933 | +1.259 | +0.973 | 1916 | +1.197 | +0.896 | +0.780 (over 0.4) |
+| gobi_rlatch_lp1 | 0.75 | 199 | +0.436 | +0.305 | 194 | +0.376 | +0.271 | +0.180 |
+| gobi_rlatch_lp1 | 1 | 250 | +0.571 | +0.378 | 244 | +0.506 | +0.334 | +0.255 |
+| gobi_rlatch_lp1 | 1.5 | 350 | +0.835 | +0.531 | 344 | +0.760 | +0.462 | +0.390 |
+| gobi_rlatch_lp1 | 2 | 450 | +1.096 | +0.690 | 444 | +1.012 | +0.587 | +0.511 (over 0.4) |
+| gobi_tislatch_lp1 | 0.75 | 192 | +0.270 | -0.172 | 192 | +0.204 | -0.212 | +0.444 (over 0.4) |
+| gobi_tislatch_lp1 | 1 | 249 | +0.413 | +0.254 | 250 | +0.321 | -0.257 | +0.573 (over 0.4) |
+| gobi_tislatch_lp1 | 1.5 | 363 | +0.702 | +0.501 | 363 | +0.507 | -0.289 | +0.782 (over 0.4) |
+| gobi_tislatch_lp1 | 2 | 477 | +0.787 | +0.653 | 481 | +0.322 | -0.140 | +0.857 (over 0.4) |
+<!-- end generated: study_scales -->
+
+### The pairs
+
+The study compares only latches whose every HBT keeps VBC <= 0.4 V at ss (design review
+R17), since a saturated tracking pair flatters its delay and stores charge that the VBIC
+model carries poorly. The page reads this from each latch's run at scale 1, its own bias.
+
+<!-- generated: study_qualify by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
+| latch | largest VBC at ss, scale 1 (V) | HBT | compared |
+|---|---|---|---|
+| gobi_rlatch_1 | +0.269 | xdut.xt1_xq1 | yes |
+| gobi_tislatch_1 | +0.424 | xdut.xd2 | no |
+| gobi_rlatch_lp1 | +0.255 | xdut.xqt | yes |
+| gobi_tislatch_lp1 | +0.573 | xdut.xd1 | no |
+<!-- end generated: study_qualify -->
+
+Pair (a) is the paper's current ratio and pair (b) equal current and equal load. The fast
+pair is shown with its current ratio beside it and is never the comparison on its own. A
+pair is compared only where the last column says yes. The current ratio is the TIS-latch's
+VEE pin current over the R-latch's, at scale 1.
+
+<!-- generated: study_pairs by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
+| pair | corner | current ratio | TIS-latch at 0 | TIS-latch least | R-latch at 0 | R-latch least | compared |
+|---|---|---|---|---|---|---|---|
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | tt | 0.74 | +0.413 | +0.254 | +0.681 | +0.475 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | ss | 0.77 | +0.321 | -0.257 | +0.628 | +0.411 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | tt | 1.00 | +0.413 | +0.254 | +0.571 | +0.378 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | ss | 1.02 | +0.321 | -0.257 | +0.506 | +0.334 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | tt | 2.91 | +0.537 | +0.424 | +0.681 | +0.475 | no: gobi_tislatch_1 VBC +0.42 V at ss |
+| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | ss | 2.98 | +0.494 | +0.431 | +0.628 | +0.411 | no: gobi_tislatch_1 VBC +0.42 V at ss |
+<!-- end generated: study_pairs -->
+
 ## Runs
 
-The two tables above are written by `make` (rule `build/docs/study.md`, `python3 -m
-gobi_slice.study_page`): the RC figures are closed forms, and the ideal latch is one
-ngspice run with one thread, so the page is the same on every run and signoff's `rebuilt`
-check compares docs/study.md with the page just built. The tests' figures in Section 3
-are the expected values written in `tests/test_study.py`, which `make check` runs. The
+Every table is written by `make` (rule `build/docs/study.md`, `python3 -m
+gobi_slice.study_page`). The RC figures are closed forms and the ideal latch is one
+ngspice run with one thread. The study tables read the eight runs of `study.mk`, `signoff
+sim signoff/gobi.toml study_LATCH --corner tt` and `--corner ss` into
+`build/sim/study_LATCH.CORNER`, each with one ngspice thread on the drawn cells, so the
+page is the same on every run and signoff's `rebuilt` check compares docs/study.md with
+the page just built. A redrawn latch changes its rows when the page is made again. No
+`[[spec]]` row reads the study's figures, so `signoff run` does not run these benches (it
+notes them as not run). The tests' figures in Section 3 are the expected values written
+in `tests/test_study.py` and `tests/test_study_post.py`, which `make check` runs. The
 command lines that the page shows by hand:
 
 - `python3 -m gobi_slice.study rc --c 20f --v-lsb 30m --v-k 70m --t-clk 78p --i1 300u --r 1.1k`
@@ -218,10 +376,7 @@ command lines that the page shows by hand:
 
 ## Not run yet
 
-- No R-latch or TIS-latch, drawn or extracted, has been through any step of this
-  method; there is no study table or plot (architecture Section 8, plan step 5).
-- The `post` script that signoff benches call, and the figure names it prints, are not
-  written (plan step 5).
 - The node capacitance C from an AC run of the extracted latch, its hand sum, and the
   R-latch load sweep against the bound are not done.
 - The ramp through an ideal ladder into the extracted column (bubble count) is not done.
+- No plot of the study is drawn; its figures are the tables of Section 4.

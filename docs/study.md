@@ -187,8 +187,8 @@ in `tests/cases/study/` (its README lists them).
 - Raw files: the differential and single-ended waveform of a hand-written raw file;
   a file with no transient plot, one with two, a missing node and a missing file refused.
 - The study's `post` script (`tests/test_study_post.py`): the rows of the figure table in
-  Section 4 (aligned 1, inverted -1, 5 and 8 lags late 1, 9 lags late 0.9375, 16 lags
-  late 0.5 by the tie rule, 17 lags late -0.5625); the greatest |c| picked in both orders;
+  Section 4 (aligned 1, inverted -1, rotated by 5 or 8 lags 1, by 9 lags 0.9375, by 16
+  lags 0.5 by the tie rule, by 17 lags -0.5625); the greatest |c| picked in both orders;
   a lag window of N/4 or more refused; a clock with a missing cycle or the wrong period,
   an input that is not coherent and an input of 0 at a closing edge refused. On
   synthetic raw files the greatest VCE and VBC are taken over the runs in both orders;
@@ -251,17 +251,18 @@ offsets (-25 ps to +25 ps in steps of 6.25 ps), reordered and correlated, and th
 is c(m) / (V_S N) at the lag within +-8 (N/8) of `m_expected` where |c(m)| is greatest,
 with V_S = 300 mV differential (the 150 mV single-ended swing row).
 
-One lag is 1/(N f_sig) = 3.2 ps of sampling delay, so a latch that samples up to 25.8 ps
-late still gets its whole peak, while an output inverted throughout scores minus its
-peak instead of the plain circular 1. For N = 64:
+One lag is 1/(N f_sig) = 3.2 ps of shift in the sampling instant, so a latch whose
+effective sampling instant lies within 25.8 ps of the closing edge still gets its whole
+peak, while an output inverted throughout scores minus its peak instead of the plain
+circular 1. For N = 64:
 
 | reordered output | plain circular peak | figure |
 |---|---|---|
 | V_S p at the input's lag | 1 | 1 |
 | -V_S p (inverted throughout) | 1, at 32 lags off | -1 |
-| V_S p 5 lags late | 1 | 1 |
-| V_S p 9 lags late | 1 | (64 - 4)/64 = 0.9375, at the window's edge |
-| V_S p 17 lags late | 1 | -0.5625: the inverted peak is nearer the window |
+| V_S p rotated by 5 lags | 1 | 1 |
+| V_S p rotated by 9 lags | 1 | (64 - 4)/64 = 0.9375, at the window's edge |
+| V_S p rotated by 17 lags | 1 | -0.5625: the inverted peak is nearer the window |
 
 Note that at the earliest offsets the output is still settling from the tracking phase,
 so a slow latch can score below 0 there: in the first stored instants it still holds

@@ -45,6 +45,13 @@ Command line (prints `name = number` lines, errors as `study: ERROR ...`, exit 1
     python3 -m gobi_slice.study coherent --f-clk 10g --n 64 --m 31
     python3 -m gobi_slice.study assess --raw X.raw --node q --node-n q_n --f-clk 10g \\
         --n 64 --m 31 --t-rise 200p --v-s 0.3 --offsets-ps -25 -12.5 0 12.5 25
+    python3 -m gobi_slice.study post --raw x100=study_rlatch_x100.raw --node q --node-n qn \\
+        --ck ck --ck-n ckn --d d --d-n dn --f-clk 10g --n 64 --m 31 --lead 10 --v-s 0.3
+
+`post` is the study benches' script: per raw file it counts the clock from the first CK
+rise after the lead, takes the lag that the input's own signs at the closing edges give
+(expected_lag), and prints the figure of lag_peak at each storing phase offset, signed so
+that an output inverted throughout scores -1.
 """
 
 from __future__ import annotations
@@ -64,7 +71,8 @@ from gobi_slice.schematic import parse_value
 
 __all__ = ["rc_bound", "r_max", "worst_case_vout", "Plan", "coherent", "storing_times",
            "store", "phase_order", "reorder", "pattern", "Correlation", "correlate",
-           "Assessment", "offset_grid", "assess", "read_waveform", "main"]
+           "Assessment", "offset_grid", "assess", "read_waveform", "clock_edges",
+           "expected_lag", "lag_window", "lag_peak", "StudyRun", "study_run", "main"]
 
 LATCH_ON = ("ck_low", "ck_high")
 MODES = ("circular", "linear")

@@ -66,8 +66,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from gobi_slice import GobiError
+from gobi_slice.headroom import headroom
 from gobi_slice.raw import read_raw
 from gobi_slice.schematic import parse_value
+from gobi_slice.vce import _instance
 
 __all__ = ["rc_bound", "r_max", "worst_case_vout", "Plan", "coherent", "storing_times",
            "store", "phase_order", "reorder", "pattern", "Correlation", "correlate",
@@ -616,8 +618,6 @@ def _tagged_raw(text: str) -> tuple[str, str]:
 
 def _cmd_post(args) -> None:
     # Every run is read before the first line is printed: an error prints no figure.
-    from gobi_slice import headroom as hr
-    from gobi_slice.vce import _instance
     tags = [t for t, _ in args.raw]
     if len(set(tags)) != len(tags):
         raise GobiError(f"a tag is given twice: {' '.join(tags)}")
@@ -634,9 +634,8 @@ def _cmd_post(args) -> None:
             for tag, path in args.raw]
     heads = {}
     if args.instance:
-        inst = [_instance(i) for i in args.instance]
         for tag, path in args.raw:
-            rows = hr.headroom(path, args.netlist, inst)
+            rows = headroom(path, args.netlist, args.instance)
             vce = max(rows, key=lambda r: r.vce_max.value)
             vbc = max(rows, key=lambda r: r.vbc_max.value)
             heads[tag] = (vce.vce_max.value, vce.hbt.path, vce.vce_max.where(),
@@ -745,7 +744,7 @@ def main(argv=None) -> int:
                                               "(default N/8)")
     p.add_argument("--netlist", action="append", default=[],
                    help="SPICE file with the cells and the deck's X card (repeat)")
-    p.add_argument("--instance", action="append", default=[],
+    p.add_argument("--instance", action="append", default=[], type=_instance,
                    help="device under test PATH=SUBCKT, for vce_max_v and vbc_max_v")
     p.set_defaults(func=_cmd_post)
     args = ap.parse_args(argv)

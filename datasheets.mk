@@ -28,13 +28,19 @@ datasheets: $(DATASHEETS)
 # signoff sim exits 1 on a missed binding row as on a broken run; the page needs the
 # figures of the first (signoff/pending holds the row), so gobi_slice.simlog takes such a
 # run only when its log shows figures for every run and a verdict for every row.
+# The recipe of every `signoff sim` run folder, build/sim/BENCH.CORNER/.done (study.mk and
+# study_rc.mk use it too).
+SIM_RUN    = $(patsubst build/sim/%/.done,%,$@)
+SIM_RECIPE = mkdir -p build/sim && \
+	flock build/sim/$(SIM_RUN).lock sh -c 'rm -rf build/sim/$(SIM_RUN) build/sim/$(SIM_RUN).log && \
+	  { $(SIGNOFF) sim signoff/gobi.toml $(basename $(SIM_RUN)) --corner $(patsubst .%,%,$(suffix $(SIM_RUN))) \
+	      --out build/sim/$(SIM_RUN) > build/sim/$(SIM_RUN).log 2>&1 || \
+	    $(PYTHON) -m gobi_slice.simlog build/sim/$(SIM_RUN).log || \
+	    { cat build/sim/$(SIM_RUN).log; exit 1; }; } && touch $@'
+
 define DS_SIM_RULE
 build/sim/$(1).$(2)/.done: benches/$(1).sp benches/latch_control.inc $$(GDS) signoff/gobi.toml signoff/gobi.limits.toml gobi_slice/vce.py gobi_slice/raw.py gobi_slice/simlog.py
-	mkdir -p build/sim
-	flock build/sim/$(1).$(2).lock sh -c 'rm -rf build/sim/$(1).$(2) build/sim/$(1).$(2).log && \
-	  { $$(SIGNOFF) sim signoff/gobi.toml $(1) --corner $(2) --out build/sim/$(1).$(2) > build/sim/$(1).$(2).log 2>&1 || \
-	    $$(PYTHON) -m gobi_slice.simlog build/sim/$(1).$(2).log || \
-	    { cat build/sim/$(1).$(2).log; exit 1; }; } && touch $$@'
+	$$(SIM_RECIPE)
 endef
 $(foreach b,$(DS_BENCHES),$(foreach c,$(CORNERS),$(eval $(call DS_SIM_RULE,$(b),$(c)))))
 

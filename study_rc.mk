@@ -11,11 +11,7 @@ study-rc: $(STUDY_RC_SIMS)
 
 define STUDY_RC_RULE
 build/sim/$(1).$(2)/.done: gobi_slice/study_rc.py gobi_slice/study.py gobi_slice/raw.py build/extracted/.done $$(GDS) signoff/gobi.toml signoff/gobi.limits.toml gobi_slice/simlog.py
-	mkdir -p build/sim
-	flock build/sim/$(1).$(2).lock sh -c 'rm -rf build/sim/$(1).$(2) build/sim/$(1).$(2).log && \
-	  { $$(SIGNOFF) sim signoff/gobi.toml $(1) --corner $(2) --out build/sim/$(1).$(2) > build/sim/$(1).$(2).log 2>&1 || \
-	    $$(PYTHON) -m gobi_slice.simlog build/sim/$(1).$(2).log || \
-	    { cat build/sim/$(1).$(2).log; exit 1; }; } && touch $$@'
+	$$(SIM_RECIPE)
 endef
 $(foreach b,$(STUDY_RC_BENCHES),$(foreach c,$(CORNERS),$(eval $(call STUDY_RC_RULE,$(b),$(c)))))
 

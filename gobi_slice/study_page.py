@@ -143,8 +143,8 @@ def read_runs(sim: Path) -> dict:
         if offs != first:
             raise GobiError(f"{runs[key].where}: storing phase offsets {offs}, not {first}")
     for r in runs.values():
-        if r["v_s_mv"] != 300:
-            raise GobiError(f"{r.where}: V_S = {r['v_s_mv']:g} mV, not 300 mV")
+        if r["v_s_mv"] != 150:
+            raise GobiError(f"{r.where}: V_S = {r['v_s_mv']:g} mV, not 150 mV")
     return runs
 
 

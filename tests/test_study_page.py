@@ -64,7 +64,7 @@ def fake_runs(sim, vbc=None, tail=None, drop=None, twice=None, garble=None):
             sub.mkdir(parents=True)
             run = [f"tail_ua_{t} = {tail.get(cell, 250.0) * float(s):.6e}"
                    for t, s in study_page.SCALES.items()]
-            post = ["v_s_mv = 300"] + [f"offset_ps_o{k} = {-25 + 6.25 * k:g}" for k in range(9)]
+            post = ["v_s_mv = 150"] + [f"offset_ps_o{k} = {-25 + 6.25 * k:g}" for k in range(9)]
             for t in study_page.SCALES:
                 post += [f"peak_{t}_o{k} = {0.6 if k == 4 else 0.5:.5f}" for k in range(9)]
                 post += [f"peak_{t}_off0 = 0.60000", f"peak_{t}_min = 0.50000",
@@ -105,7 +105,7 @@ def test_the_current_ratio_is_tis_over_r(tmp_path):
 @pytest.mark.parametrize("kw, match", [
     ({"drop": "peak_x150_min = 0.50000"}, "no figure 'peak_x150_min'"),
     ({"drop": "offset_ps_o3 = -6.25"}, "no figure 'offset_ps_o3'"),
-    ({"twice": "v_s_mv = 300"}, "printed twice"),
+    ({"twice": "v_s_mv = 150"}, "printed twice"),
     ({"garble": "peak_x100_off0 = 0.60000"}, "not a number"),
 ])
 def test_a_bad_run_stops_the_page(tmp_path, kw, match):

@@ -225,9 +225,10 @@ m = N. `mode="linear"` gives the paper's linear form over m = 1 .. 2N - 1, where
 
 The figure is the peak, the greatest c(m), normalised by V_S N (the area of an ideal
 rectangle of height V_S). `m_peak` is the smallest m at which it occurs. V_S is the
-next stage's threshold in the same (differential) volts as the output; the study's
-benches will state it (the project's 150 mV single-ended swing row is 300 mV
-differential).
+next stage's threshold in the same (differential) volts as the output. The study's
+benches take V_S = 150 mV, the |Q - Q_N| that the latch benches' fmax search asks for:
+a fully switched CML pair gives |Q - Q_N| = I R, its single-ended swing, so a latch that
+meets the 150 mV swing row scores about 1 (design review R15).
 
 What the two forms see:
 
@@ -361,7 +362,7 @@ with the pattern. The lag of that peak, `m_expected`, is where an ideal latch's 
 peaks, and signs that are not one rectangle are refused. Then Q - Q_N is stored at nine
 offsets (-25 ps to +25 ps in steps of 6.25 ps), reordered and correlated, and the figure
 is c(m) / (V_S N) at the lag within +-8 (N/8) of `m_expected` where |c(m)| is greatest,
-with V_S = 300 mV differential (the 150 mV single-ended swing row).
+with V_S = 150 mV on Q - Q_N (the fmax search's threshold).
 
 One lag is 1/(N f_sig) = 3.2 ps of shift in the sampling instant, so a latch whose
 effective sampling instant lies within 25.8 ps of the closing edge still gets its whole
@@ -400,14 +401,14 @@ phase offset (ps).
 <!-- generated: study_offsets by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
 | latch | corner | -25 | -18.75 | -12.5 | -6.25 | 0 | +6.25 | +12.5 | +18.75 | +25 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gobi_rlatch_1 | tt | +0.497 | +0.475 | +0.592 | +0.652 | +0.681 | +0.694 | +0.696 | +0.693 | +0.672 |
-| gobi_rlatch_1 | ss | +0.423 | +0.411 | +0.495 | +0.575 | +0.628 | +0.663 | +0.685 | +0.698 | +0.699 |
-| gobi_tislatch_1 | tt | +0.513 | +0.461 | +0.424 | +0.478 | +0.537 | +0.572 | +0.589 | +0.596 | +0.607 |
-| gobi_tislatch_1 | ss | +0.498 | +0.480 | +0.431 | +0.446 | +0.494 | +0.539 | +0.570 | +0.588 | +0.605 |
-| gobi_rlatch_lp1 | tt | +0.407 | +0.378 | +0.461 | +0.529 | +0.571 | +0.597 | +0.612 | +0.619 | +0.610 |
-| gobi_rlatch_lp1 | ss | +0.347 | +0.334 | +0.376 | +0.448 | +0.506 | +0.549 | +0.579 | +0.600 | +0.609 |
-| gobi_tislatch_lp1 | tt | +0.254 | +0.328 | +0.361 | +0.388 | +0.413 | +0.435 | +0.456 | +0.474 | +0.495 |
-| gobi_tislatch_lp1 | ss | -0.257 | -0.197 | +0.248 | +0.292 | +0.321 | +0.347 | +0.372 | +0.396 | +0.419 |
+| gobi_rlatch_1 | tt | +0.995 | +0.950 | +1.184 | +1.303 | +1.363 | +1.387 | +1.392 | +1.386 | +1.344 |
+| gobi_rlatch_1 | ss | +0.847 | +0.822 | +0.990 | +1.149 | +1.255 | +1.325 | +1.370 | +1.397 | +1.397 |
+| gobi_tislatch_1 | tt | +1.027 | +0.923 | +0.847 | +0.957 | +1.074 | +1.144 | +1.179 | +1.192 | +1.213 |
+| gobi_tislatch_1 | ss | +0.996 | +0.959 | +0.863 | +0.893 | +0.987 | +1.078 | +1.140 | +1.177 | +1.210 |
+| gobi_rlatch_lp1 | tt | +0.814 | +0.757 | +0.922 | +1.057 | +1.142 | +1.194 | +1.224 | +1.239 | +1.220 |
+| gobi_rlatch_lp1 | ss | +0.694 | +0.667 | +0.752 | +0.897 | +1.013 | +1.098 | +1.157 | +1.199 | +1.219 |
+| gobi_tislatch_lp1 | tt | +0.509 | +0.657 | +0.722 | +0.776 | +0.825 | +0.870 | +0.911 | +0.948 | +0.989 |
+| gobi_tislatch_lp1 | ss | -0.515 | -0.393 | +0.496 | +0.584 | +0.642 | +0.694 | +0.743 | +0.791 | +0.839 |
 <!-- end generated: study_offsets -->
 
 ### Output quality against current
@@ -418,22 +419,22 @@ reference, with the tail current at each corner and the largest VBC of the run a
 <!-- generated: study_scales by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
 | latch | scale | tt: tail (uA) | tt: at 0 | tt: least | ss: tail (uA) | ss: at 0 | ss: least | ss: largest VBC (V) |
 |---|---|---|---|---|---|---|---|---|
-| gobi_rlatch_1 | 0.75 | 273 | +0.539 | +0.385 | 262 | +0.484 | +0.335 | +0.207 |
-| gobi_rlatch_1 | 1 | 335 | +0.681 | +0.475 | 324 | +0.628 | +0.411 | +0.269 |
-| gobi_rlatch_1 | 1.5 | 459 | +0.970 | +0.661 | 447 | +0.904 | +0.563 | +0.403 (over 0.4) |
-| gobi_rlatch_1 | 2 | 582 | +1.249 | +0.835 | 570 | +1.169 | +0.714 | +0.524 (over 0.4) |
-| gobi_tislatch_1 | 0.75 | 733 | +0.355 | +0.298 | 727 | +0.322 | +0.303 | +0.310 |
-| gobi_tislatch_1 | 1 | 974 | +0.537 | +0.424 | 966 | +0.494 | +0.431 | +0.424 (over 0.4) |
-| gobi_tislatch_1 | 1.5 | 1455 | +0.901 | +0.694 | 1442 | +0.852 | +0.685 | +0.637 (over 0.4) |
-| gobi_tislatch_1 | 2 | 1933 | +1.259 | +0.973 | 1916 | +1.197 | +0.896 | +0.780 (over 0.4) |
-| gobi_rlatch_lp1 | 0.75 | 199 | +0.436 | +0.305 | 194 | +0.376 | +0.271 | +0.180 |
-| gobi_rlatch_lp1 | 1 | 250 | +0.571 | +0.378 | 244 | +0.506 | +0.334 | +0.255 |
-| gobi_rlatch_lp1 | 1.5 | 350 | +0.835 | +0.531 | 344 | +0.760 | +0.462 | +0.390 |
-| gobi_rlatch_lp1 | 2 | 450 | +1.096 | +0.690 | 444 | +1.012 | +0.587 | +0.511 (over 0.4) |
-| gobi_tislatch_lp1 | 0.75 | 192 | +0.270 | -0.172 | 192 | +0.204 | -0.212 | +0.444 (over 0.4) |
-| gobi_tislatch_lp1 | 1 | 249 | +0.413 | +0.254 | 250 | +0.321 | -0.257 | +0.573 (over 0.4) |
-| gobi_tislatch_lp1 | 1.5 | 363 | +0.702 | +0.501 | 363 | +0.507 | -0.289 | +0.782 (over 0.4) |
-| gobi_tislatch_lp1 | 2 | 477 | +0.787 | +0.653 | 481 | +0.322 | -0.140 | +0.857 (over 0.4) |
+| gobi_rlatch_1 | 0.75 | 273 | +1.077 | +0.769 | 262 | +0.969 | +0.671 | +0.207 |
+| gobi_rlatch_1 | 1 | 335 | +1.363 | +0.950 | 324 | +1.255 | +0.822 | +0.269 |
+| gobi_rlatch_1 | 1.5 | 459 | +1.941 | +1.322 | 447 | +1.808 | +1.126 | +0.403 (over 0.4) |
+| gobi_rlatch_1 | 2 | 582 | +2.498 | +1.669 | 570 | +2.339 | +1.427 | +0.524 (over 0.4) |
+| gobi_tislatch_1 | 0.75 | 733 | +0.710 | +0.596 | 727 | +0.645 | +0.607 | +0.310 |
+| gobi_tislatch_1 | 1 | 974 | +1.074 | +0.847 | 966 | +0.987 | +0.863 | +0.424 (over 0.4) |
+| gobi_tislatch_1 | 1.5 | 1455 | +1.802 | +1.388 | 1442 | +1.704 | +1.369 | +0.637 (over 0.4) |
+| gobi_tislatch_1 | 2 | 1933 | +2.518 | +1.946 | 1916 | +2.393 | +1.792 | +0.780 (over 0.4) |
+| gobi_rlatch_lp1 | 0.75 | 199 | +0.873 | +0.611 | 194 | +0.753 | +0.542 | +0.180 |
+| gobi_rlatch_lp1 | 1 | 250 | +1.142 | +0.757 | 244 | +1.013 | +0.667 | +0.255 |
+| gobi_rlatch_lp1 | 1.5 | 350 | +1.670 | +1.062 | 344 | +1.519 | +0.924 | +0.390 |
+| gobi_rlatch_lp1 | 2 | 450 | +2.193 | +1.381 | 444 | +2.024 | +1.175 | +0.511 (over 0.4) |
+| gobi_tislatch_lp1 | 0.75 | 192 | +0.539 | -0.344 | 192 | +0.407 | -0.423 | +0.444 (over 0.4) |
+| gobi_tislatch_lp1 | 1 | 249 | +0.825 | +0.509 | 250 | +0.642 | -0.515 | +0.573 (over 0.4) |
+| gobi_tislatch_lp1 | 1.5 | 363 | +1.404 | +1.002 | 363 | +1.014 | -0.577 | +0.782 (over 0.4) |
+| gobi_tislatch_lp1 | 2 | 477 | +1.573 | +1.305 | 481 | +0.645 | -0.280 | +0.857 (over 0.4) |
 <!-- end generated: study_scales -->
 
 ### The pairs
@@ -459,12 +460,12 @@ VEE pin current over the R-latch's, at scale 1.
 <!-- generated: study_pairs by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
 | pair | corner | current ratio | TIS-latch at 0 | TIS-latch least | R-latch at 0 | R-latch least | compared |
 |---|---|---|---|---|---|---|---|
-| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | tt | 0.74 | +0.413 | +0.254 | +0.681 | +0.475 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | ss | 0.77 | +0.321 | -0.257 | +0.628 | +0.411 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | tt | 1.00 | +0.413 | +0.254 | +0.571 | +0.378 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | ss | 1.02 | +0.321 | -0.257 | +0.506 | +0.334 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | tt | 2.91 | +0.537 | +0.424 | +0.681 | +0.475 | no: gobi_tislatch_1 VBC +0.42 V at ss |
-| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | ss | 2.98 | +0.494 | +0.431 | +0.628 | +0.411 | no: gobi_tislatch_1 VBC +0.42 V at ss |
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | tt | 0.74 | +0.825 | +0.509 | +1.363 | +0.950 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | ss | 0.77 | +0.642 | -0.515 | +1.255 | +0.822 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | tt | 1.00 | +0.825 | +0.509 | +1.142 | +0.757 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | ss | 1.02 | +0.642 | -0.515 | +1.013 | +0.667 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | tt | 2.91 | +1.074 | +0.847 | +1.363 | +0.950 | no: gobi_tislatch_1 VBC +0.42 V at ss |
+| fast pair: gobi_tislatch_1 / gobi_rlatch_1 | ss | 2.98 | +0.987 | +0.863 | +1.255 | +0.822 | no: gobi_tislatch_1 VBC +0.42 V at ss |
 <!-- end generated: study_pairs -->
 
 ## Runs

@@ -8,10 +8,10 @@ import klayout.db as db
 
 from gobi_slice import floorplan as fp
 from gobi_slice import pins
-from gobi_slice.draw import Canvas, device
+from gobi_slice.draw import Canvas, Placed, device
 
 NAME = "gobi_tislatch_lp1"
-WIDTH = 75.84                     # 158 sites
+WIDTH = 78.72                     # 164 sites
 AXIS = WIDTH / 2
 P = fp.NPN_PITCH
 
@@ -25,7 +25,6 @@ M1_B = 0.18                       # M1.b: Metal1 space
 VIA_CLEAR = 0.5                   # via centre from a resistor contact: no Via1 on a contact (V1.c1)
 
 TURNED = ("XTA", "XTB", "XC1", "XC2")
-# NQ_Y is the lowest via under XRFA's upper contact, whose lower one sits VIA_CLEAR under Q_Y
 ET2_Y, EC_Y, NQ_Y, CK_Y = 10.5, 11.8, 12.35, 13.2
 Q_Y, ET_Y, EL_Y = 5.5, 4.6, 3.5
 BAND_Y = round(TIE_PSD_TOP + EXTB_C, 3)   # bottom of the resistors lying under the row
@@ -38,11 +37,16 @@ def mirror_x(x):
     return round(2 * AXIS - x, 3)
 
 
-def place_box(cv, dev, left, bottom, rot=0):
-    """Place dev turned by rot so that its bounding box (an rppd's or rhigh's EXTBlock)
-    has its lower left corner at (left, bottom)."""
-    bb = dev.bbox.transformed(db.DCplxTrans(1.0, rot, False, 0, 0))
-    return cv.place(dev, round(left - bb.left, 3), round(bottom - bb.bottom, 3), rot)
+def place_box(cv, dev, left, bottom, rot=0, mirror=False):
+    """Place dev turned by rot, and mirrored in x if asked, so that its bounding box (an
+    rppd's or rhigh's EXTBlock) has its lower left corner at (left, bottom)."""
+    turn = db.DCplxTrans(1.0, rot + 180, True, 0, 0) if mirror else db.DCplxTrans(1.0, rot, False, 0, 0)
+    bb = dev.bbox.transformed(turn)
+    if not mirror:
+        return cv.place(dev, round(left - bb.left, 3), round(bottom - bb.bottom, 3), rot)
+    t = db.DCplxTrans(1.0, rot + 180, True, round(left - bb.left, 3), round(bottom - bb.bottom, 3))
+    cv.cell.insert(db.DCellInstArray(dev.cell.cell_index(), t))
+    return Placed(dev, t)
 
 
 def build(cell, out, root="."):
@@ -117,7 +121,11 @@ def build(cell, out, root="."):
     # tails: bases to VB; the emitter resistors lie under the row, VEE ends together at the axis
     vb_y = sum(fp.VB_TRACK) / 2
     re1 = device(cv, cell, "XRE1")
-    r1 = place_box(cv, re1, AXIS - EXTB_B / 2 - re1.bbox.height(), BAND_Y, rot=270)
+    # XRE1 is bent, so its outer contact can come under XQ1's base strap: keep its via clear
+    lying = re1.bbox.transformed(turn)
+    outer_dx = min(re1.terminal_box(t).transformed(turn).center().x for t in ("1", "2")) - lying.left
+    re1_left = min(AXIS - EXTB_B / 2 - lying.width(), X["XQ1"] - 0.25 - M1_B - 0.2 - outer_dx)
+    r1 = place_box(cv, re1, re1_left, BAND_Y, rot=270)
     r2 = place_box(cv, device(cv, cell, "XRE2"), AXIS + EXTB_B / 2, BAND_Y, rot=90)
     inner = []
     for n, r in (("XQ1", r1), ("XQ2", r2)):
@@ -145,8 +153,8 @@ def build(cell, out, root="."):
             rc = place_box(cv, rc_dev, rc_left, y0 + rc_dev.bbox.bottom)
             rf = place_box(cv, rf_dev, rf_left, y0 + rf_dev.bbox.bottom)
         else:
-            rc = place_box(cv, rc_dev, mirror_x(rc_left) - rc_dev.bbox.width(), y0 + rc_dev.bbox.bottom)
-            rf = place_box(cv, rf_dev, mirror_x(rf_left) - rf_dev.bbox.width(), y0 + rf_dev.bbox.bottom)
+            rc = place_box(cv, rc_dev, mirror_x(rc_left) - rc_dev.bbox.width(), y0 + rc_dev.bbox.bottom, mirror=True)
+            rf = place_box(cv, rf_dev, mirror_x(rf_left) - rf_dev.bbox.width(), y0 + rf_dev.bbox.bottom, mirror=True)
         clo, chi = rc.term("1"), rc.term("2")
         flo, fhi = rf.term("1"), rf.term("2")
 
@@ -157,9 +165,9 @@ def build(cell, out, root="."):
         cv.vstrap("Metal1", gap_x, clo.bottom, Q_Y + 0.2, w=0.4)
         cv.via(gap_x, Q_Y)
 
-        # feedback resistor's upper contact to the TIS input
+        # feedback resistor's upper contact up to the TIS input
         fx = (fhi.left + fhi.right) / 2
-        cv.box("Metal1", fhi.left, NQ_Y - 0.2, fhi.right, fhi.top)
+        cv.box("Metal1", fhi.left, fhi.bottom, fhi.right, NQ_Y + 0.2)
         cv.via(fx, NQ_Y)
 
         # output: TIS collector, latching base
@@ -195,15 +203,18 @@ def build(cell, out, root="."):
 
 PINS, FUNCTIONS, LATCH = pins.latch()
 
-# Characterisation windows. This latch is about 2.5 times slower than the library's
+# Characterisation windows. This latch is about three times slower than the library's
 # others, and its outputs approach their level with a slow tail (into 40 fF, 3 mV still
-# to go 600 ps after the clock edge, which moved the 80 % point of the transition by about
-# 20 ps). So the window after each edge is 1.5 ns, the first setup bracket reaches 96 ps,
-# and the D pin gets 400 ps to settle (settle is also the latch benches' lead-in from the
-# DC point, which it only lengthens).
+# to go 600 ps after the clock edge at the first sizing), so the window after each edge
+# is 1.5 ns and the D pin gets 400 ps to settle (settle is also the latch benches' lead-in
+# from the DC point, which it only lengthens). Its setup is about 100 ps and moves by more
+# than 16 ps from one clock slew to the next, so the first bracket reaches 224 ps and each
+# later one is its neighbour +- 32 ps.
 TIMING = {
-    "bracket": (-32e-12, 96e-12),
-    "first_steps": 8,
+    "bracket": (-32e-12, 224e-12),
+    "first_steps": 9,
+    "neighbour": 32e-12,
+    "neighbour_steps": 7,
     "window": 1.5e-9,
     "settle": 400e-12,
 }

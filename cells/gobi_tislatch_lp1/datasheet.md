@@ -10,32 +10,57 @@ pair at equal current. The parts (schematic `gobi_tislatch_lp1.spice`):
 |---|---|---|
 | latch core | tracking XD1 / XD2 (D / D_N), latching XL1 / XL2 (Q / Q_N), clock XC1 / XC2 (CK / CK_N) | npn13G2 Nx = 1, on I_1 |
 | TIS | pair XTA / XTB (bases nq / nqn, collectors Q / Q_N), on I_2 | npn13G2 Nx = 1 |
-| R_C | XRCA / XRCB, Q / Q_N to VCC | rppd w 0.5 um, l 4.27 um, about 2.3 kOhm |
-| R_F | XRFA / XRFB, Q to nq, Q_N to nqn | rppd w 0.5 um, l 7.63 um, about 4.0 kOhm |
+| R_C | XRCA / XRCB, Q / Q_N to VCC | rppd w 0.5 um, l 2.16 um, about 1.25 kOhm |
+| R_F | XRFA / XRFB, Q to nq, Q_N to nqn | rppd w 0.5 um, l 3.14 um, b = 2, about 5.7 kOhm |
 | keep-alive | XRB between et and el | rhigh w 0.5 um, l 2.2 um, b = 1, as gobi_tislatch_1 |
-| I_1 tail | XQ1 + XRE1, base on VB | rppd w 0.5 um, l 4.19 um, about 85 uA |
-| I_2 tail | XQ2 + XRE2, base on VB | rppd w 1 um, l 3.98 um, about 160 uA |
+| I_1 tail | XQ1 + XRE1, base on VB | rppd w 0.5 um, l 2.03 um, b = 2, about 52 uA |
+| I_2 tail | XQ2 + XRE2, base on VB | rppd w 1 um, l 3.14 um, about 197 uA |
 
 Resistor values are the kit's formula at tt (as for the other cells); the currents are
 the schematic's at tt.
 
 ## The sizing and why
 
-With the TIS pair fully switched, the output that carries I_1 sits at VCC - R_C I_1 and
-the other at VCC - R_C I_2, so the held swing is R_C (I_2 - I_1). The pair switches fully
-only if its inputs differ by a few VT the right way, which asks I_1 R_F to exceed
-R_C (I_2 - I_1) by about 100 mV. At 250 uA in all, the output node is driven by I_2 - I_1
-only, against the R-latch's whole tail, so R_C must be about 2.7 times gobi_rlatch_lp1's
-load for the same swing. A schematic sweep at ss of the split (I_1 from 40 to 110 uA,
-I_1 + I_2 = 245 uA) with R_C and R_F set by those two conditions gave the shortest
-clock-to-Q near I_1 = 85 uA and I_2 = 160 uA, at about 47 ps (scratch decks, not kept).
-Larger I_1 left too little I_2 - I_1 for the swing, smaller I_1 needed a larger R_F and
-slowed the core's collector nodes.
+The cell is sized so that no HBT saturates at ss (VBC <= 0.4 V, design review R17), and
+within that for the shortest clock-to-Q at ss. While the latch tracks with D high, the
+tracking transistor that conducts has its base at D (VCC - 0.03 V at the comparator's
+levels) and its collector at nq = VCC - I_1 (R_C + R_F), so its VBC is about
+I_1 (R_C + R_F) - 0.03 V. The first sizing put 0.536 V across R_C + R_F at tt, which
+gave the tracking pair VBC +0.60 V at ss. That drop is now about 0.365 V at tt, so the
+largest VBC at ss stays near 0.39 V.
 
-The cell meets the swing, current and VCE rows, and misses clock-to-Q at both corners and
-fmax at ss (Measured). Design review R12 expected this at 260 uA. The misses stand in
-signoff/pending with their figures; they are the study's answer for the pair at equal
-current, not a fault of the drawing.
+The same drop has to carry the held swing. With the TIS pair switched, the low output
+sits at VCC - R_C I_2 and the high one at VCC - R_C I_1, since the core's I_1 flows
+through R_C and R_F on the other side. The TIS inputs then differ by R_F I_1 less the
+swing, and this difference must be a few VT for the pair to switch. A small I_1 leaves
+more of the drop for R_F I_1 and more I_2 - I_1 for the swing, but makes the core slow.
+
+A schematic sweep ran the shared latch bench with I_1 from 45 to 80 uA, I_1 + I_2 near
+250 uA (249 to 254 uA measured), and R_C and R_F set from the swing R_C (I_2 - I_1) and
+the drop I_1 (R_C + R_F). It kept the points with every VBC <= 0.4 V at ss and at least
+155 mV of swing at both corners. The swing is smallest at tt. The fastest kept point
+was I_1 = 52.5 uA, R_C = 1.25 kOhm, R_F = 5.72 kOhm, at 61.9 ps clock-to-Q at ss, with
+155.7 mV at tt and VBC 0.388 V at ss. More I_1 was faster but lost swing, and
+I_1 = 45 uA kept 161 mV at tt but took 72.6 ps. The sweep is
+`cells/gobi_tislatch_lp1/sweep.py`, which resizes the schematic in copies of the run
+folders of `signoff sim signoff/gobi.toml tislatch_lp --schematic --corner tt` and
+`... --corner ss` and runs them in ngspice. The chosen point at every supply of both
+corners was run as
+
+    PYTHONPATH=. python3 cells/gobi_tislatch_lp1/sweep.py --out build/sweep/final \
+        --template RUN/ss --template RUN/ss_vdd_2.5 --template RUN/ss_vdd_2.625 \
+        --template RUN/tt --template RUN/tt_vdd_2.625 --point 52.5,1250,5720 --swing-min 155
+
+with RUN the `spec/tislatch_lp` folder of each corner's run. R_F and XRE1 are bent twice
+(b = 2) so that R_F stands in its column and XRE1 lies clear of XRB.
+
+The drawn cell is about 1.3 times slower than its schematic, as before. It meets the
+swing, current, VBC and binding VCE rows, and it misses clock-to-Q and fmax at both
+corners (Measured). These misses stand in signoff/pending with their figures. They are
+the study's answer for a TIS-latch that is kept out of saturation at this current and
+supply, not a fault of the drawing. The smaller R_C I_2 also lifts the TIS emitters, so
+the I_2 tail XQ2 reaches VCE 1.42 V at 2.625 V at both corners, over the 1.4 V stretch
+row.
 
 Logic: transparent while CK is high (Q follows D, Q_N = !Q), holds while CK is low.
 Legal inputs: (CK ^ CK_N) & (D ^ D_N).
@@ -44,7 +69,7 @@ Legal inputs: (CK ^ CK_N) & (D ^ D_N).
 
 | port | direction | level |
 |---|---|---|
-| Q, Q_N | output | VCC-referred CML: held high about VCC - 0.20 V (tt) to VCC - 0.23 V (ss), held low VCC - 0.38 V to VCC - 0.42 V |
+| Q, Q_N | output | VCC-referred CML: held high about VCC - 0.08 V (tt) to VCC - 0.09 V (ss), held low VCC - 0.24 V to VCC - 0.26 V |
 | D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20), or a latch's own outputs |
 | CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 |
@@ -170,8 +195,11 @@ Levels at the operating point(s) of bench tislatch_lp (pass 1 / pass 2 (CK high,
 Recipe: cells/gobi_tislatch_lp1/layout.py. The row is XTA | XRCA XRFA | XL1 XD1 XC1 XQ1
 and its mirror XQ2 XC2 XD2 XL2 | XRFB XRCB | XTB, about x = 37.92 um; XTA, XTB, XC1 and
 XC2 are turned by 180 degrees as in gobi_tislatch_1. R_C and R_F stand upright between
-the TIS and latching transistors, and XRE1, XRE2 and XRB lie under the row. Both tails
-are drawn in the cell, so it is 75.84 um wide against gobi_tislatch_1's 105.12 um. The
+the TIS and latching transistors, and XRE1, XRE2 and XRB lie under the row. R_F is bent
+twice, so its two contacts are at its ends as in an unbent resistor, and the right-hand
+R_C and R_F are mirrored images of the left-hand ones. XRE1 is bent twice too and lies
+beside XRE2, with its outer contact kept clear of XQ1's base strap. Both tails are drawn
+in the cell, so it is 78.72 um wide (164 sites) against gobi_tislatch_1's 105.12 um. The
 resistor spacings come from the rules (EXTB.c, Sal.b), as the recipe states.
 
 ## Not run

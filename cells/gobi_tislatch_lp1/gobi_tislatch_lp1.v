@@ -27,16 +27,16 @@ module gobi_tislatch_lp1 (
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
     // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 986)
-    (D => Q) = (42.1155, 42.1981);
+    (D => Q) = (46.7204, 47.3631);
     // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1011)
-    (posedge CK => (Q : D)) = (43.6757, 42.2417);
+    (posedge CK => (Q : D)) = (56.2097, 57.4722);
     // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1042)
-    (D => Q_N) = (41.8236, 42.6171);
+    (D => Q_N) = (46.1496, 47.9801);
     // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1067)
-    (posedge CK => (Q_N : D)) = (43.7109, 42.1794);
+    (posedge CK => (Q_N : D)) = (56.3914, 57.2685);
     // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1098); hold_falling rise_constraint at index_1[1] = 15 ps (line 1110)
-    $setuphold(negedge CK, posedge D, 45.5, 12.5);
+    $setuphold(negedge CK, posedge D, 94.5, 3.5);
     // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1098); hold_falling fall_constraint at index_1[1] = 15 ps (line 1110)
-    $setuphold(negedge CK, negedge D, 46.5, 12.5);
+    $setuphold(negedge CK, negedge D, 96, 3.5);
   endspecify
 endmodule

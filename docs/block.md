@@ -110,11 +110,11 @@ gave byte-equal DEF files (2026-12-22, 22:50 and 22:58 UTC), so the figures repe
 | rows (six, of SITE gobi_slice) | 20901.9 um2 | `row_area_um2` |
 | rows less the strap columns | 18898.8 um2 | `placeable_area_um2` |
 | cells placed | 14 | `instances` |
-| their area | 12983.8 um2 | `cell_area_um2` |
-| utilisation of the rows | 62.1 % | `utilisation_rows_pct` |
-| utilisation of the rows less the strap columns | 68.7 % | `utilisation_placeable_pct` |
+| their area | 13027.4 um2 | `cell_area_um2` |
+| utilisation of the rows | 62.3 % | `utilisation_rows_pct` |
+| utilisation of the rows less the strap columns | 68.9 % | `utilisation_placeable_pct` |
 | routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 30 | `routed_nets` |
-| wirelength (`report_wire_length -detailed_route`, summed) | 2720.2 um | `wirelength_um` |
+| wirelength (`report_wire_length -detailed_route`, summed) | 2904.5 um | `wirelength_um` |
 | DRT violations | 0 | `drt_violations` |
 <!-- end generated: figures -->
 

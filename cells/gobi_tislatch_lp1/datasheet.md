@@ -94,16 +94,16 @@ Runs: `signoff sim signoff/gobi.toml tislatch_lp --corner tt` and `signoff sim s
 
 | figure | name | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V | rows |
 |---|---|---|---|---|---|---|---|
-| VEE pin current (op, CK high, D high), pass 1 / pass 2 (uA) | `tail_ua` | 249.04 / 249.04 | 249.28 / 249.28 | 249.54 / 249.54 | 249.75 / 249.75 | 249.96 / 249.96 | `tislatch_lp_current` <= 260 uA |
-| its error against the stated 250 uA (%) | `tail_err_pct` | 0.384 / 0.384 | 0.289 / 0.289 | 0.185 / 0.185 | 0.101 / 0.101 | 0.015 / 0.015 | `tislatch_lp_tail` <= 10 % |
-| static power, v(VCC) x VCC pin current (op), pass 1 / pass 2 (mW) | `power_mw` | 0.6221 / 0.6221 | 0.6538 / 0.6538 | 0.5914 / 0.5915 | 0.6230 / 0.6231 | 0.6548 / 0.6549 | none |
-| Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2 (V) | `vhi` `vlo` `vhin` `vlon` | 2.2982 / 2.1268 / 2.2980 / 2.1264; 2.3046 / 2.1200 / 2.3047 / 2.1199 | 2.4231 / 2.2517 / 2.4229 / 2.2513; 2.4296 / 2.2448 / 2.4297 / 2.2447 | 2.1482 / 1.9670 / 2.1480 / 1.9666; 2.1569 / 1.9585 / 2.1570 / 1.9583 | 2.2731 / 2.0918 / 2.2729 / 2.0915; 2.2819 / 2.0833 / 2.2819 / 2.0832 | 2.3980 / 2.2167 / 2.3978 / 2.2163; 2.4068 / 2.2081 / 2.4068 / 2.2081 | none |
-| single-ended held swing, Q / Q_N, pass 1; then pass 2 (mV) | `swing_mv` | 171.33 / 171.58; 184.65 / 184.88 | 171.43 / 171.60; 184.80 / 184.95 | 181.21 / 181.48; 198.38 / 198.64 | 181.28 / 181.48; 198.52 / 198.71 | 181.35 / 181.48; 198.68 / 198.79 | `tislatch_lp_swing` >= 150 mV |
-| Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2 (V) | `hold1` `hold0` | 0.1717 / -0.1712; 0.1848 / -0.1847 | 0.1718 / -0.1713; 0.1849 / -0.1849 | 0.1816 / -0.1811; 0.1986 / -0.1985 | 0.1817 / -0.1811; 0.1986 / -0.1986 | 0.1817 / -0.1811; 0.1987 / -0.1987 | none |
-| clock to the later output at 50 % of its own swing, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_ps` | 41.20 / 41.32; 51.85 / 51.88 | 41.17 / 41.28; 51.81 / 51.83 | 52.29 / 52.41; 65.64 / 65.67 | 52.24 / 52.36; 65.58 / 65.60 | 52.20 / 52.31; 65.51 / 65.53 | `tislatch_lp_clk_q` <= 30 ps |
-| clock to Q - Q_N = 0, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_diff_ps` | 38.94 / 39.04; 50.85 / 50.90 | 38.90 / 39.00; 50.79 / 50.83 | 49.34 / 49.44; 64.38 / 64.42 | 49.28 / 49.38; 64.30 / 64.34 | 49.23 / 49.32; 64.22 / 64.25 | none |
-| highest clock rate of the list (2.5 GHz steps) up to which every rate stores the PRBS4 pattern, pass 1 / pass 2 (GHz) | `fmax_ghz` | 10.0 / 10.0 | 10.0 / 10.0 | 7.5 / 7.5 | 7.5 / 7.5 | 7.5 / 7.5 | `tislatch_lp_fmax` >= 10 GHz; `tislatch_lp_fmax_stretch` >= 20 GHz (stretch) |
-| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 1.1564 | 1.2813 | 1.0407 | 1.1449 | 1.2698 | `tislatch_lp_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `tislatch_lp_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
+| VEE pin current (op, CK high, D high), pass 1 / pass 2 (uA) | `tail_ua` | 249.16 / 249.16 | 249.46 / 249.46 | 249.22 / 249.22 | 249.49 / 249.49 | 249.77 / 249.77 | `tislatch_lp_current` <= 260 uA |
+| its error against the stated 250 uA (%) | `tail_err_pct` | 0.335 / 0.335 | 0.214 / 0.215 | 0.310 / 0.310 | 0.206 / 0.206 | 0.091 / 0.092 | `tislatch_lp_tail` <= 10 % |
+| static power, v(VCC) x VCC pin current (op), pass 1 / pass 2 (mW) | `power_mw` | 0.6226 / 0.6226 | 0.6546 / 0.6546 | 0.5912 / 0.5912 | 0.6230 / 0.6230 | 0.6550 / 0.6550 | none |
+| Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2 (V) | `vhi` `vlo` `vhin` `vlon` | 2.4243 / 2.2681 / 2.4241 / 2.2679; 2.4291 / 2.2631 / 2.4290 / 2.2630 | 2.5493 / 2.3930 / 2.5490 / 2.3928; 2.5541 / 2.3880 / 2.5539 / 2.3879 | 2.2894 / 2.1242 / 2.2891 / 2.1240; 2.2953 / 2.1183 / 2.2952 / 2.1181 | 2.4143 / 2.2491 / 2.4141 / 2.2489; 2.4203 / 2.2431 / 2.4201 / 2.2430 | 2.5392 / 2.3740 / 2.5390 / 2.3738; 2.5452 / 2.3679 / 2.5451 / 2.3679 | none |
+| single-ended held swing, Q / Q_N, pass 1; then pass 2 (mV) | `swing_mv` | 156.20 / 156.20; 165.99 / 165.97 | 156.29 / 156.23; 166.11 / 166.05 | 165.11 / 165.12; 177.05 / 177.05 | 165.18 / 165.14; 177.15 / 177.11 | 165.26 / 165.18; 177.29 / 177.21 | `tislatch_lp_swing` >= 150 mV |
+| Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2 (V) | `hold1` `hold0` | 0.1565 / -0.1559; 0.1661 / -0.1658 | 0.1565 / -0.1560; 0.1662 / -0.1659 | 0.1654 / -0.1649; 0.1772 / -0.1769 | 0.1654 / -0.1649; 0.1773 / -0.1770 | 0.1655 / -0.1650; 0.1774 / -0.1771 | none |
+| clock to the later output at 50 % of its own swing, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_ps` | 58.19 / 58.34; 63.98 / 64.07 | 58.13 / 58.28; 63.91 / 64.00 | 72.56 / 72.71; 80.26 / 80.36 | 72.48 / 72.63; 80.17 / 80.26 | 72.40 / 72.55; 80.08 / 80.17 | `tislatch_lp_clk_q` <= 30 ps |
+| clock to Q - Q_N = 0, opening with D low / D high, pass 1; then pass 2 (ps) | `clk_q_diff_ps` | 55.76 / 55.88; 62.42 / 62.50 | 55.70 / 55.81; 62.36 / 62.43 | 69.28 / 69.39; 78.30 / 78.38 | 69.20 / 69.30; 78.21 / 78.28 | 69.11 / 69.21; 78.12 / 78.18 | none |
+| highest clock rate of the list (2.5 GHz steps) up to which every rate stores the PRBS4 pattern, pass 1 / pass 2 (GHz) | `fmax_ghz` | 5.0 / 5.0 | 5.0 / 5.0 | 5.0 / 5.0 | 5.0 / 5.0 | 5.0 / 5.0 | `tislatch_lp_fmax` >= 10 GHz; `tislatch_lp_fmax_stretch` >= 20 GHz (stretch) |
+| largest VCE of any HBT of the cell (post script) (V) | `vce_max_v` | 1.2927 | 1.4176 | 1.1716 | 1.2965 | 1.4213 | `tislatch_lp_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `tislatch_lp_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
 
 Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `fmax_step_ghz`, `holdok`, `tck`, `qa`, `qb`, `qna`, `qnb`, `tq`, `tqn`, `tdq`, `dk`, `qk`.
 
@@ -111,16 +111,16 @@ signoff's verdict on each row (spec/table.md of each run folder): worst value, w
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `tislatch_lp_swing` | >= 150 mV | 171.33 mV at tt: met | 181.21 mV at ss: met |
-| `tislatch_lp_tail` | <= 10 % | 0.38365 % at tt: met | 0.18511 % at ss: met |
-| `tislatch_lp_current` | <= 260 uA | 249.04 uA at tt: met | 249.54 uA at ss: met |
-| `tislatch_lp_clk_q` | <= 30 ps | 51.884 ps at tt: missed | 65.672 ps at ss: missed |
-| `tislatch_lp_fmax` | >= 10 GHz | 10 GHz at tt: met | 7.5 GHz at ss: missed |
-| `tislatch_lp_fmax_stretch` | >= 20 GHz (stretch) | 10 GHz at tt: missed (stretch) | 7.5 GHz at ss: missed (stretch) |
-| `tislatch_lp_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.2813 V at tt vdd=2.625: met | 1.2698 V at ss vdd=2.625: met |
-| `tislatch_lp_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.2813 V at tt vdd=2.625: met (stretch) | 1.2698 V at ss vdd=2.625: met (stretch) |
+| `tislatch_lp_swing` | >= 150 mV | 156.2 mV at tt: met | 165.11 mV at ss: met |
+| `tislatch_lp_tail` | <= 10 % | 0.33522 % at tt: met | 0.31036 % at ss: met |
+| `tislatch_lp_current` | <= 260 uA | 249.16 uA at tt: met | 249.22 uA at ss: met |
+| `tislatch_lp_clk_q` | <= 30 ps | 64.072 ps at tt: missed | 80.355 ps at ss: missed |
+| `tislatch_lp_fmax` | >= 10 GHz | 5 GHz at tt: missed | 5 GHz at ss: missed |
+| `tislatch_lp_fmax_stretch` | >= 20 GHz (stretch) | 5 GHz at tt: missed (stretch) | 5 GHz at ss: missed (stretch) |
+| `tislatch_lp_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.4176 V at tt vdd=2.625: met | 1.4213 V at ss vdd=2.625: met |
+| `tislatch_lp_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.4176 V at tt vdd=2.625: missed (stretch) | 1.4213 V at ss vdd=2.625: missed (stretch) |
 
-Area: the bounding box of build/gds/gobi_tislatch_lp1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_tislatch_lp1`), 75.84 x 15.12 um = 1146.70 um2, 158 sites of 0.48 um.
+Area: the bounding box of build/gds/gobi_tislatch_lp1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_tislatch_lp1`), 78.72 x 15.12 um = 1190.25 um2, 164 sites of 0.48 um.
 <!-- end generated: measured -->
 
 The rate search: the least signed Q - Q_N at the sample points, for each rate.
@@ -130,11 +130,9 @@ The rate search of bench tislatch_lp (run.log, lines `* fmax search`): the least
 
 | rate (GHz) | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| 2.5 | 177 / 172 | 177 / 173 | 192 / 185 | 192 / 185 | 192 / 185 |
-| 5 | 172 / 168 | 173 / 168 | 186 / 182 | 186 / 183 | 187 / 183 |
-| 7.5 | 171 / 169 | 171 / 169 | 186 / 178 | 186 / 178 | 186 / 178 |
-| 10 | 169 / 159 | 170 / 159 | 147 / 114 | 148 / 115 | 148 / 115 |
-| 12.5 | 138 / 108 | 139 / 108 | not run / not run | not run / not run | not run / not run |
+| 2.5 | 167 / 168 | 167 / 169 | 178 / 180 | 178 / 180 | 179 / 181 |
+| 5 | 167 / 168 | 167 / 168 | 173 / 173 | 173 / 173 | 173 / 174 |
+| 7.5 | 146 / 143 | 147 / 144 | 118 / 104 | 118 / 105 | 118 / 105 |
 <!-- end generated: search -->
 
 ## Headroom
@@ -147,26 +145,26 @@ Bench tislatch_lp, both passes: operating points, and every transient from 1 ns 
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| XD1 / XD2 (tracking) | largest VCE | 0.6140 | 0.6137 | 0.5508 | 0.5506 | 0.5503 |
-|  | smallest VCE | 0.2105 | 0.2102 | 0.0935 | 0.0934 | 0.0931 |
-|  | largest VBC | +0.541 | +0.541 | +0.601 | +0.602 | +0.602 |
-| XL1 / XL2 (latching) | largest VCE | 0.6349 | 0.6349 | 0.5711 | 0.5711 | 0.5712 |
-|  | smallest VCE | 0.2519 | 0.2516 | 0.1427 | 0.1427 | 0.1426 |
-|  | largest VBC | +0.365 | +0.366 | +0.405 | +0.405 | +0.405 |
-| XC1 / XC2 (clock) | largest VCE | 0.9328 | 0.9329 | 0.9380 | 0.9382 | 0.9383 |
-|  | smallest VCE | 0.6058 | 0.6057 | 0.5782 | 0.5781 | 0.5780 |
-|  | largest VBC | +0.181 | +0.181 | +0.160 | +0.160 | +0.160 |
-| XTA / XTB (TIS) | largest VCE | 1.0621 | 1.0624 | 1.0407 | 1.0410 | 1.0413 |
-|  | smallest VCE | 0.7797 | 0.7797 | 0.7345 | 0.7345 | 0.7344 |
-|  | largest VBC | +0.027 | +0.027 | +0.027 | +0.027 | +0.027 |
-| XQ1 (I_1 tail) | largest VCE | 0.6699 | 0.7948 | 0.5723 | 0.6972 | 0.8220 |
-|  | smallest VCE | 0.6279 | 0.7527 | 0.5349 | 0.6596 | 0.7843 |
-|  | largest VBC | +0.159 | +0.034 | +0.203 | +0.078 | -0.047 |
-| XQ2 (I_2 tail) | largest VCE | 1.1564 | 1.2813 | 1.0200 | 1.1449 | 1.2698 |
-|  | smallest VCE | 1.0688 | 1.1932 | 0.9255 | 1.0498 | 1.1741 |
-|  | largest VBC | -0.265 | -0.389 | -0.166 | -0.291 | -0.416 |
+| XD1 / XD2 (tracking) | largest VCE | 0.6069 | 0.6067 | 0.5417 | 0.5415 | 0.5412 |
+|  | smallest VCE | 0.3554 | 0.3551 | 0.2522 | 0.2520 | 0.2518 |
+|  | largest VBC | +0.349 | +0.349 | +0.390 | +0.390 | +0.391 |
+| XL1 / XL2 (latching) | largest VCE | 0.6199 | 0.6199 | 0.5530 | 0.5530 | 0.5530 |
+|  | smallest VCE | 0.3702 | 0.3701 | 0.2691 | 0.2690 | 0.2689 |
+|  | largest VBC | +0.313 | +0.314 | +0.348 | +0.348 | +0.349 |
+| XC1 / XC2 (clock) | largest VCE | 0.9284 | 0.9285 | 0.9357 | 0.9359 | 0.9360 |
+|  | smallest VCE | 0.7563 | 0.7563 | 0.7343 | 0.7343 | 0.7342 |
+|  | largest VBC | +0.016 | +0.016 | -0.014 | -0.014 | -0.014 |
+| XTA / XTB (TIS) | largest VCE | 1.0182 | 1.0184 | 0.9946 | 0.9948 | 0.9951 |
+|  | smallest VCE | 0.7857 | 0.7857 | 0.7447 | 0.7447 | 0.7446 |
+|  | largest VBC | +0.027 | +0.027 | +0.025 | +0.025 | +0.025 |
+| XQ1 (I_1 tail) | largest VCE | 0.6689 | 0.7937 | 0.5712 | 0.6961 | 0.8210 |
+|  | smallest VCE | 0.6404 | 0.7653 | 0.5457 | 0.6705 | 0.7953 |
+|  | largest VBC | +0.132 | +0.007 | +0.175 | +0.050 | -0.075 |
+| XQ2 (I_2 tail) | largest VCE | 1.2927 | 1.4176 | 1.1716 | 1.2965 | 1.4213 |
+|  | smallest VCE | 1.2273 | 1.3517 | 1.0991 | 1.2236 | 1.3480 |
+|  | largest VBC | -0.418 | -0.542 | -0.333 | -0.458 | -0.582 |
 
-Worst of the table: largest VCE 1.2813 V (XQ2 (I_2 tail), tt 2.625 V; xdut.xq2 at 1.6145e-09 s (plot 9, transient analysis)); smallest VCE 0.0931 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 5.8028e-09 s (plot 3, transient analysis)); largest VBC +0.602 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 6.7426e-09 s (plot 3, transient analysis)).
+Worst of the table: largest VCE 1.4213 V (XQ2 (I_2 tail), ss 2.625 V; xdut.xq2 at 1.6155e-09 s (plot 2, transient analysis)); smallest VCE 0.2518 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 5.805e-09 s (plot 3, transient analysis)); largest VBC +0.391 V (XD1 / XD2 (tracking), ss 2.625 V; xdut.xd1 at 6.3586e-09 s (plot 3, transient analysis)).
 <!-- end generated: headroom -->
 
 Levels at the bench's operating points (pass 1 and pass 2; CK high, D high):
@@ -176,16 +174,16 @@ Levels at the operating point(s) of bench tislatch_lp (pass 1 / pass 2 (CK high,
 
 | node | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
-| Q (`q`) | 2.3001 / 2.3001 | 2.4250 / 2.4250 | 2.1533 / 2.1529 | 2.2781 / 2.2778 | 2.4030 / 2.4026 |
-| Q_N (`qn`) | 2.1255 / 2.1255 | 2.2500 / 2.2500 | 1.9632 / 1.9635 | 2.0878 / 2.0881 | 2.2124 / 2.2127 |
-| nq (TIS input) (`xdut.nq`) | 1.9552 / 1.9551 | 2.0798 / 2.0797 | 1.7722 / 1.7711 | 1.8968 / 1.8958 | 2.0215 / 2.0204 |
-| nqn (TIS input) (`xdut.nqn`) | 2.1240 / 2.1241 | 2.2486 / 2.2486 | 1.9588 / 1.9598 | 2.0834 / 2.0844 | 2.2080 / 2.2090 |
-| et (tracking emitters) (`xdut.et`) | 1.6837 / 1.5136 | 1.8087 / 1.6386 | 1.6074 / 1.4132 | 1.7324 / 1.5381 | 1.8574 / 1.6630 |
-| el (latching emitters) (`xdut.el`) | 1.6860 / 1.5933 | 1.8110 / 1.7182 | 1.6107 / 1.5084 | 1.7356 / 1.6333 | 1.8606 / 1.7582 |
-| ec (clock emitters) (`xdut.ec`) | 0.8642 / 0.8640 | 0.9891 / 0.9890 | 0.7881 / 0.7879 | 0.9131 / 0.9129 | 1.0381 / 1.0379 |
-| et2 (TIS emitters) (`xdut.et2`) | 1.3192 / 1.3192 | 1.4437 / 1.4438 | 1.1993 / 1.2002 | 1.3238 / 1.3248 | 1.4483 / 1.4493 |
-| D (`d`) | 2.4700 / 2.2982 | 2.5950 / 2.4231 | 2.3450 / 2.1482 | 2.4700 / 2.2731 | 2.5950 / 2.3980 |
-| D_N (`dn`) | 2.3000 / 2.1268 | 2.4250 / 2.2517 | 2.1750 / 1.9670 | 2.3000 / 2.0918 | 2.4250 / 2.2167 |
+| Q (`q`) | 2.4318 / 2.4318 | 2.5568 / 2.5568 | 2.2988 / 2.2987 | 2.4237 / 2.4237 | 2.5487 / 2.5486 |
+| Q_N (`qn`) | 2.2601 / 2.2601 | 2.3848 / 2.3848 | 2.1146 / 2.1146 | 2.2393 / 2.2393 | 2.3639 / 2.3639 |
+| nq (TIS input) (`xdut.nq`) | 2.1340 / 2.1343 | 2.2588 / 2.2591 | 1.9685 / 1.9687 | 2.0933 / 2.0936 | 2.2181 / 2.2183 |
+| nqn (TIS input) (`xdut.nqn`) | 2.2582 / 2.2579 | 2.3829 / 2.3826 | 2.1091 / 2.1089 | 2.2338 / 2.2336 | 2.3584 / 2.3582 |
+| et (tracking emitters) (`xdut.et`) | 1.6993 / 1.6547 | 1.8243 / 1.7797 | 1.6267 / 1.5725 | 1.7516 / 1.6974 | 1.8766 / 1.8223 |
+| el (latching emitters) (`xdut.el`) | 1.7418 / 1.7275 | 1.8667 / 1.8524 | 1.6756 / 1.6579 | 1.8006 / 1.7828 | 1.9255 / 1.9077 |
+| ec (clock emitters) (`xdut.ec`) | 0.8782 / 0.8781 | 1.0031 / 1.0031 | 0.8050 / 0.8049 | 0.9300 / 0.9299 | 1.0550 / 1.0549 |
+| et2 (TIS emitters) (`xdut.et2`) | 1.4477 / 1.4474 | 1.5723 / 1.5720 | 1.3428 / 1.3426 | 1.4674 / 1.4672 | 1.5920 / 1.5918 |
+| D (`d`) | 2.4700 / 2.4243 | 2.5950 / 2.5493 | 2.3450 / 2.2894 | 2.4700 / 2.4143 | 2.5950 / 2.5393 |
+| D_N (`dn`) | 2.3000 / 2.2681 | 2.4250 / 2.3930 | 2.1750 / 2.1242 | 2.3000 / 2.2491 | 2.4250 / 2.3740 |
 | CK (`ck`) | 1.6500 / 1.6500 | 1.7750 / 1.7750 | 1.5250 / 1.5250 | 1.6500 / 1.6500 | 1.7750 / 1.7750 |
 | CK_N (`ckn`) | 1.4000 / 1.4000 | 1.5250 / 1.5250 | 1.2750 / 1.2750 | 1.4000 / 1.4000 | 1.5250 / 1.5250 |
 <!-- end generated: levels -->
@@ -219,48 +217,48 @@ The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.l
 
 | figure | tt 2.5 V | ss 2.375 V |
 |---|---|---|
-| `cell_leakage_power` (static power from VCC, mW) | 0.6215 | 0.5897 |
-| input pin capacitance, D (fF) | 7.56 | 9.38 |
-| input pin capacitance, D_N (fF) | 7.56 | 9.21 |
-| input pin capacitance, CK (fF) | 5.90 | 6.63 |
-| input pin capacitance, CK_N (fF) | 6.64 | 7.51 |
-| input pin capacitance, VB (fF) | 21.66 | 22.82 |
-| input pin capacitance, VB_EF (fF) | 11.79 | 11.78 |
-| `area` (um2) | 1146.70 | 1146.70 |
+| `cell_leakage_power` (static power from VCC, mW) | 0.6219 | 0.5895 |
+| input pin capacitance, D (fF) | 6.77 | 7.93 |
+| input pin capacitance, D_N (fF) | 6.78 | 7.93 |
+| input pin capacitance, CK (fF) | 5.89 | 6.62 |
+| input pin capacitance, CK_N (fF) | 6.05 | 6.82 |
+| input pin capacitance, VB (fF) | 20.96 | 21.95 |
+| input pin capacitance, VB_EF (fF) | 12.22 | 12.22 |
+| `area` (um2) | 1190.25 | 1190.25 |
 
 Timing at tt 2.5 V (gobi_slice_tt.lib): CK to Q at the opening edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
 
 | input transition | load 5 fF | load 15 fF | load 40 fF |
 |---|---|---|---|
-| 5 ps | 39.05 / 39.88; 34.28 / 24.85 | 47.87 / 46.49; 53.26 / 38.54 | 74.00 / 65.69; 135.07 / 107.51 |
-| 15 ps | 34.48 / 35.41; 33.30 / 23.93 | 43.68 / 42.24; 54.18 / 38.68 | 70.57 / 62.03; 139.10 / 110.89 |
-| 30 ps | 33.23 / 33.79; 36.86 / 23.67 | 42.35 / 40.49; 59.41 / 39.94 | 69.64 / 60.61; 147.72 / 117.17 |
+| 5 ps | 57.05 / 58.44; 44.67 / 38.11 | 62.74 / 63.83; 50.30 / 43.95 | 77.48 / 77.08; 75.50 / 67.98 |
+| 15 ps | 50.39 / 52.01; 43.41 / 36.68 | 56.21 / 57.47; 49.45 / 42.90 | 71.09 / 70.82; 75.35 / 67.52 |
+| 30 ps | 44.10 / 45.97; 37.95 / 31.70 | 50.02 / 51.41; 45.86 / 39.27 | 65.13 / 64.91; 74.60 / 66.23 |
 
 Setup and hold at tt of D against CK falling (the closing edge; `setup_falling`, `hold_falling`), in ps, by the clock's transition:
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 47.50 | 45.50 | 42.50 |
-| setup, D falling (`fall_constraint`) | 48.50 | 46.50 | 43.50 |
-| hold, D rising (`rise_constraint`) | 10.00 | 12.50 | 15.00 |
-| hold, D falling (`fall_constraint`) | 10.00 | 12.50 | 15.00 |
+| setup, D rising (`rise_constraint`) | 90.50 | 94.50 | 110.00 |
+| setup, D falling (`fall_constraint`) | 92.00 | 96.00 | 112.50 |
+| hold, D rising (`rise_constraint`) | 4.00 | 3.50 | 3.00 |
+| hold, D falling (`fall_constraint`) | 4.00 | 3.50 | 3.00 |
 
 Timing at ss 2.375 V (gobi_slice_ss.lib): CK to Q at the opening edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
 
 | input transition | load 5 fF | load 15 fF | load 40 fF |
 |---|---|---|---|
-| 5 ps | 49.21 / 50.64; 42.92 / 31.03 | 58.83 / 58.07; 62.00 / 45.56 | 86.42 / 78.84; 142.36 / 114.76 |
-| 15 ps | 44.55 / 46.16; 42.01 / 30.14 | 54.37 / 53.72; 62.28 / 45.32 | 82.40 / 74.80; 144.55 / 116.43 |
-| 30 ps | 42.41 / 43.71; 42.51 / 28.98 | 52.20 / 51.29; 64.59 / 45.56 | 80.66 / 72.75; 150.05 / 120.85 |
+| 5 ps | 70.73 / 72.47; 56.86 / 48.11 | 77.08 / 78.62; 62.54 / 54.22 | 93.17 / 93.29; 87.60 / 78.61 |
+| 15 ps | 64.60 / 66.52; 55.84 / 46.87 | 71.02 / 72.70; 61.82 / 53.28 | 87.17 / 87.41; 87.41 / 78.11 |
+| 30 ps | 57.82 / 60.04; 51.62 / 42.88 | 64.37 / 66.25; 58.82 / 50.19 | 80.67 / 81.03; 86.36 / 76.55 |
 
 Setup and hold at ss of D against CK falling (the closing edge; `setup_falling`, `hold_falling`), in ps, by the clock's transition:
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 50.00 | 51.00 | 53.50 |
-| setup, D falling (`fall_constraint`) | 50.50 | 51.50 | 54.00 |
-| hold, D rising (`rise_constraint`) | 11.50 | 13.50 | 16.50 |
-| hold, D falling (`fall_constraint`) | 11.00 | 13.50 | 16.00 |
+| setup, D rising (`rise_constraint`) | 95.00 | 101.00 | 116.00 |
+| setup, D falling (`fall_constraint`) | 96.00 | 102.00 | 117.50 |
+| hold, D rising (`rise_constraint`) | 4.50 | 4.00 | 4.00 |
+| hold, D falling (`fall_constraint`) | 4.50 | 4.00 | 4.00 |
 <!-- end generated: liberty -->
 
 ## Against kit cells
@@ -272,7 +270,7 @@ The kit's cells from its own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, under $P
 |---|---|---|---|---|
 | sg13g2_dlhq_1: latch | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 30.8448 um2 (8.16 x 3.78 um) | GATE to Q: rise 150.5 ps, fall 160.6 ps, at 18.6 ps input slew and 1.0 fF | 368.537 pW (leakage) |
 | sg13g2_dfrbpq_1: flip-flop (rising CLK, RESET_B) | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 48.9888 um2 (12.96 x 3.78 um) | CLK to Q: rise 156.3 ps, fall 154.3 ps, at 18.6 ps input slew and 1.0 fF | 510.517 pW (leakage) |
-| gobi_tislatch_lp1 | tt 2.5 V, ss 2.375 V | 1146.70 um2 (75.84 x 15.12 um) | CK to the later of Q and Q_N, 50 % of its swing: 41.2 .. 51.9 ps (tt), 52.3 .. 65.7 ps (ss) | 0.622 mW (tt; the largest printed), 0.591 mW (ss; the largest printed) |
+| gobi_tislatch_lp1 | tt 2.5 V, ss 2.375 V | 1190.25 um2 (78.72 x 15.12 um) | CK to the later of Q and Q_N, 50 % of its swing: 58.2 .. 64.1 ps (tt), 72.6 .. 80.4 ps (ss) | 0.623 mW (tt; the largest printed), 0.591 mW (ss; the largest printed) |
 
-gobi_tislatch_lp1 / sg13g2_dlhq_1: area 37.2 x; gobi_tislatch_lp1 / sg13g2_dfrbpq_1: area 23.4 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cells' switching energy is not in this table.
+gobi_tislatch_lp1 / sg13g2_dlhq_1: area 38.6 x; gobi_tislatch_lp1 / sg13g2_dfrbpq_1: area 24.3 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cells' switching energy is not in this table.
 <!-- end generated: kit -->

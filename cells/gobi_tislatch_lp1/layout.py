@@ -207,7 +207,7 @@ PINS, FUNCTIONS, LATCH = pins.latch()
 # others, and its outputs approach their level with a slow tail (into 40 fF, 3 mV still
 # to go 600 ps after the clock edge at the first sizing), so the window after each edge
 # is 1.5 ns and the D pin gets 400 ps to settle (settle is also the latch benches' lead-in
-# from the DC point, which it only lengthens). Its setup is about 100 ps and moves by more
+# from the DC point, which it only lengthens). Its setup is 95 to 118 ps at ss and moves by more
 # than 16 ps from one clock slew to the next, so the first bracket reaches 224 ps and each
 # later one is its neighbour +- 32 ps.
 TIMING = {

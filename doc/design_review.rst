@@ -162,12 +162,14 @@ covers yet says "none yet" and names its row in signoff/pending.
        <= 30 ps. The study runs each latch type at 0.75 to 2 times its current, and a
        miss at ss stays a pending row with its figures.
      - Benches ``rlatch_lp`` and ``tislatch_lp`` on the extracted gobi_rlatch_lp1 and
-       gobi_tislatch_lp1 at tt and ss. The study's current table (0.75 to 2 times) is
-       not run yet (``plan:study:pairs``).
+       gobi_tislatch_lp1 at tt and ss. The study's current table (0.75 to 2 times) in
+       docs/study.md.
      - gobi_rlatch_lp1 (250 uA) meets every binding row: clock-to-Q 20.7 ps (tt) and
        25.9 ps (ss), fmax 17.5 and 15 GHz. gobi_tislatch_lp1 (249 uA) meets swing,
-       current and VCE but not speed: clock-to-Q 41 to 52 ps (tt) and 52 to 66 ps
-       (ss), fmax 10 and 7.5 GHz, as the finding expected. Both misses are pending
+       current and VCE but not speed. Resized out of saturation (R17), its clock-to-Q
+       is 58 to 64 ps (tt) and 73 to 80 ps (ss) and fmax 5 GHz at both corners, worse
+       than the finding expected. In the study's current table even twice its current
+       (480 uA) leaves its least figure negative at ss. Both misses are pending
        (``gobi:spec:tislatch_lp_clk_q``, ``gobi:spec:tislatch_lp_fmax``). Runs:
        ``signoff sim signoff/gobi.toml rlatch_lp`` and ``tislatch_lp``, 2026-12-23,
        figures in the two datasheets.
@@ -227,10 +229,16 @@ covers yet says "none yet" and names its row in signoff/pending.
      - The study compares only latches whose every HBT keeps VBC <= 0.4 V at ss and
        still runs the paper's figure of merit. gobi_column_r gets the same column rows
        as gobi_column_tis (``column_r_*``, locked).
-     - none yet. The study's pairs in docs/study.md will cover it.
-     - The saturation is pending (``plan:headroom:tislatch_lp_saturation``, VBC
-       +0.602 V at ss 2.625 V in its datasheet). The ``column_r_*`` rows are pending
-       with gobi_column_r.
+     - The study's qualification and pairs tables in docs/study.md, computed from the
+       runs' largest VBC at ss (benches ``study_*``). Bench ``tislatch_lp``'s headroom
+       table in the cell's datasheet.
+     - gobi_tislatch_lp1 was resized (I_1 52 uA, R_C 1.25 kOhm, R_F 5.7 kOhm): its
+       largest VBC is +0.391 V at ss 2.625 V, and clock-to-Q went to 58 to 80 ps
+       (pending ``gobi:spec:tislatch_lp_clk_q``). Both pairs qualify and are compared,
+       and the R-latch scores more than twice the TIS-latch in each (``signoff sim
+       signoff/gobi.toml study_tislatch_lp``, ``study_rlatch_lp`` and ``study_rlatch``
+       at tt and ss). gobi_tislatch_1 (+0.424 V) does not qualify. The ``column_r_*``
+       rows are pending with gobi_column_r.
    * - R18
      - gobi_cs_lp1 at 160 uA (120 uA tail, 20 uA bleeds, 1.33 kOhm) gives 30.1 ps on
        the schematic at ss and about 37 ps drawn, against the 30 ps row.

@@ -18,6 +18,9 @@ block, `benches/latch_control.inc`, so every latch type is measured the same way
 and the rectangular-pattern correlation of its Section III.C). The four latches run
 through it after extraction, at tt and ss and at four scales of their bias current
 (`benches/study_*.sp`, `make study-runs`), and `docs/study.md` tabulates the results.
+Its answer so far: on npn13G2 at 2.5 V the R-latch scores more than twice the TIS-latch at
+equal current and at the paper's current ratio, because a TIS-latch that keeps its HBTs
+out of saturation has little current left for its output node.
 The eight cells are placed and routed in a block (`block/`), and the six with logic
 carry timing tables in Liberty and `specify` delays in Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of

@@ -1,19 +1,38 @@
-# The latch study: the method
+# The latch study
 
-The method of the architecture's Section 8, steps 1 to 4, as coded in
-`gobi_slice/study.py`, with its tests in `tests/test_study.py`. It follows A 4 bit 10 GS/s
-Flash ADC frontend in SiGe technology with very low power consumption (Ritter and
-Möller): Section III.A for the RC bound of the R-latch, Section III.C for the output
-signal quality assessment.
+The question is whether the TIS-latch beats the R-latch on npn13G2 after extraction, as
+A 4 bit 10 GS/s Flash ADC frontend in SiGe technology with very low power consumption
+(Ritter and Möller) argues in its Section III at another node and supply. On the drawn
+cells at 2.5 V it does not. We run the four extracted latches at 10 GHz with a
+near-Nyquist coherent sine and score each with the paper's own figure of merit (Section
+III.C), at tt and ss. In both pairs that the study compares, the R-latch scores more than
+twice the TIS-latch at the middle of the latching phase, and the TIS-latch's score turns
+negative at the early storing offsets, where its output still holds the previous bit
+(Section 4, "The pairs": at equal current of 250 uA, gobi_tislatch_lp1 scores +0.35
+against gobi_rlatch_lp1's +1.01 at ss, from `signoff sim signoff/gobi.toml
+study_tislatch_lp --corner ss` and `study_rlatch_lp`). Even the fast TIS-latch, at about
+three times the R-latch's current, scores below gobi_rlatch_1, and its tracking pair is
+saturated at ss.
 
-The four drawn latches (gobi_rlatch_1, gobi_tislatch_1, gobi_rlatch_lp1 and
-gobi_tislatch_lp1) have been run through steps 1 to 4 after extraction, at tt and ss, each
-with its tail currents scaled through its bias reference (Section 4). Those runs are
-signoff `[[bench]]` entries whose `post` script is `python3 -m gobi_slice.study post`, so
-signoff supplies the extracted cells, the models and the corners. The RC bound has been
-put to the extracted R-latches with their measured node capacitance and checked against a
-load sweep (Section 1, "The bound on the drawn R-latches"). The bubble count is not run
-yet (Not run yet, below).
+The reason is headroom. The TIS output node is driven by I_2 - I_1 alone, and keeping
+every HBT at VBC <= 0.4 V at ss (design review R17) limits I_1 (R_C + R_F) to about
+0.37 V, which leaves gobi_tislatch_lp1 52 uA in its core and a clock-to-Q of 58 to 80 ps
+(its datasheet). The R-latch has its whole tail on the output node.
+
+The R-latch has its own weakness. In the paper's worst case of Section III.A (full-scale
+output, then half an LSB of the other sign for one clock period) both drawn R-latches
+store the wrong sign at ss at their drawn loads, and eq. (16) with the measured node
+capacitance comes out optimistic (Section 1, "The bound on the drawn R-latches"). The
+sine's figure of merit is an area over all 64 stored samples, so the few samples taken
+near a zero crossing weigh little in it.
+
+The method of the architecture's Section 8, steps 1 to 4, is coded in
+`gobi_slice/study.py`, with its tests in `tests/test_study.py` and
+`tests/test_study_post.py`. Sections 1 to 3 give the method and what its tests show,
+Section 4 the runs on the extracted latches. Those runs are signoff `[[bench]]` entries
+whose `post` script is `python3 -m gobi_slice.study post`, so signoff supplies the
+extracted cells, the models and the corners. The ramp's bubble count and a plot of the
+figures are not made yet (Not run yet, below).
 
 ## 1. The RC bound (Section III.A, eqs. (11) to (16))
 
@@ -407,8 +426,8 @@ phase offset (ps).
 | gobi_tislatch_1 | ss | +0.996 | +0.959 | +0.863 | +0.893 | +0.987 | +1.078 | +1.140 | +1.177 | +1.210 |
 | gobi_rlatch_lp1 | tt | +0.814 | +0.757 | +0.922 | +1.057 | +1.142 | +1.194 | +1.224 | +1.239 | +1.220 |
 | gobi_rlatch_lp1 | ss | +0.694 | +0.667 | +0.752 | +0.897 | +1.013 | +1.098 | +1.157 | +1.199 | +1.219 |
-| gobi_tislatch_lp1 | tt | +0.509 | +0.657 | +0.722 | +0.776 | +0.825 | +0.870 | +0.911 | +0.948 | +0.989 |
-| gobi_tislatch_lp1 | ss | -0.515 | -0.393 | +0.496 | +0.584 | +0.642 | +0.694 | +0.743 | +0.791 | +0.839 |
+| gobi_tislatch_lp1 | tt | -0.439 | -0.318 | +0.390 | +0.440 | +0.470 | +0.503 | +0.539 | +0.581 | +0.630 |
+| gobi_tislatch_lp1 | ss | -0.466 | -0.388 | -0.282 | +0.296 | +0.346 | +0.377 | +0.408 | +0.443 | +0.482 |
 <!-- end generated: study_offsets -->
 
 ### Output quality against current
@@ -431,10 +450,10 @@ reference, with the tail current at each corner and the largest VBC of the run a
 | gobi_rlatch_lp1 | 1 | 250 | +1.142 | +0.757 | 244 | +1.013 | +0.667 | +0.255 |
 | gobi_rlatch_lp1 | 1.5 | 350 | +1.670 | +1.062 | 344 | +1.519 | +0.924 | +0.390 |
 | gobi_rlatch_lp1 | 2 | 450 | +2.193 | +1.381 | 444 | +2.024 | +1.175 | +0.511 (over 0.4) |
-| gobi_tislatch_lp1 | 0.75 | 192 | +0.539 | -0.344 | 192 | +0.407 | -0.423 | +0.444 (over 0.4) |
-| gobi_tislatch_lp1 | 1 | 249 | +0.825 | +0.509 | 250 | +0.642 | -0.515 | +0.573 (over 0.4) |
-| gobi_tislatch_lp1 | 1.5 | 363 | +1.404 | +1.002 | 363 | +1.014 | -0.577 | +0.782 (over 0.4) |
-| gobi_tislatch_lp1 | 2 | 477 | +1.573 | +1.305 | 481 | +0.645 | -0.280 | +0.857 (over 0.4) |
+| gobi_tislatch_lp1 | 0.75 | 191 | +0.297 | -0.361 | 191 | +0.222 | -0.346 | +0.294 |
+| gobi_tislatch_lp1 | 1 | 249 | +0.470 | -0.439 | 249 | +0.346 | -0.466 | +0.377 |
+| gobi_tislatch_lp1 | 1.5 | 365 | +0.882 | +0.522 | 364 | +0.671 | -0.649 | +0.537 (over 0.4) |
+| gobi_tislatch_lp1 | 2 | 480 | +1.314 | +0.976 | 479 | +1.039 | -0.818 | +0.693 (over 0.4) |
 <!-- end generated: study_scales -->
 
 ### The pairs
@@ -449,7 +468,7 @@ model carries poorly. The page reads this from each latch's run at scale 1, its 
 | gobi_rlatch_1 | +0.269 | xdut.xt1_xq1 | yes |
 | gobi_tislatch_1 | +0.424 | xdut.xd2 | no |
 | gobi_rlatch_lp1 | +0.255 | xdut.xqt | yes |
-| gobi_tislatch_lp1 | +0.573 | xdut.xd1 | no |
+| gobi_tislatch_lp1 | +0.377 | xdut.xd1 | yes |
 <!-- end generated: study_qualify -->
 
 Pair (a) is the paper's current ratio and pair (b) equal current and equal load. The fast
@@ -460,10 +479,10 @@ VEE pin current over the R-latch's, at scale 1.
 <!-- generated: study_pairs by `python3 -m gobi_slice.study_page` from `signoff sim signoff/gobi.toml study_LATCH --corner tt` and `... --corner ss` (LATCH: rlatch, tislatch, rlatch_lp, tislatch_lp), run.log and post.log; do not edit down to the end mark -->
 | pair | corner | current ratio | TIS-latch at 0 | TIS-latch least | R-latch at 0 | R-latch least | compared |
 |---|---|---|---|---|---|---|---|
-| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | tt | 0.74 | +0.825 | +0.509 | +1.363 | +0.950 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | ss | 0.77 | +0.642 | -0.515 | +1.255 | +0.822 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | tt | 1.00 | +0.825 | +0.509 | +1.142 | +0.757 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
-| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | ss | 1.02 | +0.642 | -0.515 | +1.013 | +0.667 | no: gobi_tislatch_lp1 VBC +0.57 V at ss |
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | tt | 0.74 | +0.470 | -0.439 | +1.363 | +0.950 | yes |
+| (a) the paper's current ratio: gobi_tislatch_lp1 / gobi_rlatch_1 | ss | 0.77 | +0.346 | -0.466 | +1.255 | +0.822 | yes |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | tt | 1.00 | +0.470 | -0.439 | +1.142 | +0.757 | yes |
+| (b) equal current and load: gobi_tislatch_lp1 / gobi_rlatch_lp1 | ss | 1.02 | +0.346 | -0.466 | +1.013 | +0.667 | yes |
 | fast pair: gobi_tislatch_1 / gobi_rlatch_1 | tt | 2.91 | +1.074 | +0.847 | +1.363 | +0.950 | no: gobi_tislatch_1 VBC +0.42 V at ss |
 | fast pair: gobi_tislatch_1 / gobi_rlatch_1 | ss | 2.98 | +0.987 | +0.863 | +1.255 | +0.822 | no: gobi_tislatch_1 VBC +0.42 V at ss |
 <!-- end generated: study_pairs -->

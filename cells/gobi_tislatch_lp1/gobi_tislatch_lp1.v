@@ -35,8 +35,8 @@ module gobi_tislatch_lp1 (
     // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1067)
     (posedge CK => (Q_N : D)) = (56.3914, 57.2685);
     // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1098); hold_falling rise_constraint at index_1[1] = 15 ps (line 1110)
-    $setuphold(negedge CK, posedge D, 94.5, 3.5);
+    $setuphold(negedge CK, posedge D, 23, 3.5);
     // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1098); hold_falling fall_constraint at index_1[1] = 15 ps (line 1110)
-    $setuphold(negedge CK, negedge D, 96, 3.5);
+    $setuphold(negedge CK, negedge D, 23, 3.5);
   endspecify
 endmodule

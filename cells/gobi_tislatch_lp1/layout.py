@@ -207,10 +207,15 @@ PINS, FUNCTIONS, LATCH = pins.latch()
 # others, and its outputs approach their level with a slow tail (into 40 fF, 3 mV still
 # to go 600 ps after the clock edge at the first sizing), so the window after each edge
 # is 1.5 ns and the D pin gets 400 ps to settle (settle is also the latch benches' lead-in
-# from the DC point, which it only lengthens). Its setup is 95 to 118 ps at ss and moves by more
-# than 16 ps from one clock slew to the next, so the first bracket reaches 224 ps and each
-# later one is its neighbour +- 32 ps.
+# from the DC point, which it only lengthens). Its setup moves by more than 16 ps from one
+# clock slew to the next, so the first bracket reaches 224 ps and each later one is its
+# neighbour +- 32 ps.
+# The stored value must be whole from 100 ps after the closing edge, half the period of
+# the cell's own 5 GHz fmax, not the library's 50 ps. With 50 ps the setup came out
+# 94 to 102 ps while signoff's arcs check found the latch storing at 0.7 of that with
+# under 1 % push-out, since the output alone takes 60 to 80 ps to swing.
 TIMING = {
+    "latch_from": 100e-12,
     "bracket": (-32e-12, 224e-12),
     "first_steps": 9,
     "neighbour": 32e-12,

@@ -238,8 +238,8 @@ Setup and hold at tt of D against CK falling (the closing edge; `setup_falling`,
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 90.50 | 94.50 | 110.00 |
-| setup, D falling (`fall_constraint`) | 92.00 | 96.00 | 112.50 |
+| setup, D rising (`rise_constraint`) | 31.50 | 23.00 | 16.50 |
+| setup, D falling (`fall_constraint`) | 32.00 | 23.00 | 17.00 |
 | hold, D rising (`rise_constraint`) | 4.00 | 3.50 | 3.00 |
 | hold, D falling (`fall_constraint`) | 4.00 | 3.50 | 3.00 |
 
@@ -255,8 +255,8 @@ Setup and hold at ss of D against CK falling (the closing edge; `setup_falling`,
 
 | constraint | 5 ps | 15 ps | 30 ps |
 |---|---|---|---|
-| setup, D rising (`rise_constraint`) | 95.00 | 101.00 | 116.00 |
-| setup, D falling (`fall_constraint`) | 96.00 | 102.00 | 117.50 |
+| setup, D rising (`rise_constraint`) | 59.00 | 51.00 | 41.00 |
+| setup, D falling (`fall_constraint`) | 60.00 | 51.50 | 41.50 |
 | hold, D rising (`rise_constraint`) | 4.50 | 4.00 | 4.00 |
 | hold, D falling (`fall_constraint`) | 4.50 | 4.00 | 4.00 |
 <!-- end generated: liberty -->

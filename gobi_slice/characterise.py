@@ -13,7 +13,8 @@ a process pool and prints the ngspice run count and CPU time per cell;
 The timing tables are other modules' measurements that this module's pool runs: a cell
 with logic and no latch gets gobi_slice.arcs' (delay and transition, 3 slews x 3 loads,
 every combinational arc), a latch gets gobi_slice.latch_arcs' (D -> Q, CK -> Q, setup
-and hold); each module gives tasks(cell, root), run_task(cell, param, corner, root,
+and hold), a flip-flop (the recipe's FLOP) gobi_slice.ff_arcs' (CK -> Q, setup and
+hold against CK rising); each module gives tasks(cell, root), run_task(cell, param, corner, root,
 levels, timing, char_dir, config) and collect(cell, results). When all of a cell's
 tasks have run, its entries go into CORNER/CELL.json as "timing_arcs" (the schema:
 gobi_slice.liberty.check_timing); they are cleared before the run, so a failed run
@@ -84,7 +85,10 @@ high and then low, tracking D low, holding 0 with D low and then high; each phas
 for static_window (1 ns) and is measured at its end, where I(VCC) must have settled
 (static_tol of it over the last quarter window) and the output pair must show the
 stored value (Q - Q_N of its sign, at least MIN_SWING_V), or the run fails. The
-capacitance runs of a latch start from a tracking state (CK high). The cell's static power is what its
+capacitance runs of a latch start from a tracking state (CK high). A flip-flop (FLOP) is
+run the same way through flop_phases: all eight states of clock, data and stored value
+in one transient, and its capacitance runs start with the clock low, where its input
+latch tracks D. The cell's static power is what its
 VCC pin draws: vdd x I(VCC). The bias reference (Iref and its replica, shared along a
 row, part of gobi_bias) is not counted; neither are the powers delivered into the cell's
 signal, bias and held-output pins, which are recorded per state as `pin_power_uw`
@@ -471,11 +475,13 @@ def recipe_timing(cell, root=".", recipe=None):
     """The recipe's own TIMING ({} if it has none): longer settling windows or a wider
     search bracket for a slow cell. Its keys are DEFAULT_TIMING's and
     gobi_slice.latch_arcs.LATCH_TIMING's; a caller's `timing` still overrides them."""
+    from gobi_slice.ff_arcs import FF_TIMING
     from gobi_slice.latch_arcs import LATCH_TIMING
     own = getattr(_recipe(cell, root, recipe), "TIMING", {})
     if not isinstance(own, dict):
         raise GobiError(f"{cell}: TIMING in its recipe is a {type(own).__name__}, not a dict")
-    unknown = [k for k in own if k not in DEFAULT_TIMING and k not in LATCH_TIMING]
+    unknown = [k for k in own
+               if k not in DEFAULT_TIMING and k not in LATCH_TIMING and k not in FF_TIMING]
     if unknown:
         raise GobiError(f"{cell}: TIMING in its recipe has unknown keys {unknown}")
     return dict(own)
@@ -485,7 +491,7 @@ def cell_pins(cell, root=".", recipe=None):
     """The cell's pins from cells/CELL/layout.py (or the recipe file `recipe`): a dict
     of lists {signal_inputs, pairs, bias, outputs, power, ground, order}, its FUNCTIONS
     and its LATCH (checked; None for a cell without one)."""
-    from gobi_slice.liberty import check_latch, source_line
+    from gobi_slice.liberty import check_flop, check_latch, source_line
     mod = _recipe(cell, root, recipe)
     pins = dict(mod.PINS)
     out = {"signal_inputs": [], "pairs": [], "bias": [], "outputs": [], "power": [],
@@ -523,6 +529,15 @@ def cell_pins(cell, root=".", recipe=None):
     except GobiError as e:
         raise GobiError(str(e), path=source,
                         line=source and source_line(source, "LATCH")) from None
+    try:
+        out["flop"] = check_flop(cell, getattr(mod, "FLOP", None), ins, pins)
+        if out["flop"] and out["latch"]:
+            raise GobiError(f"cell {cell}: both a LATCH and a FLOP")
+        if out["flop"] and not out["functions"]:
+            raise GobiError(f"cell {cell}: a flop whose outputs have no FUNCTIONS")
+    except GobiError as e:
+        raise GobiError(str(e), path=source,
+                        line=source and source_line(source, "FLOP")) from None
     return out
 
 
@@ -832,13 +847,15 @@ class _Bench:
         """The legal state the capacitance runs start from: the first one, or for a
         latch the first one in which it is open (tracking)."""
         states = legal_states(self.pins)
-        latch = self.pins.get("latch")
-        if not latch:
+        latch, flop = self.pins.get("latch"), self.pins.get("flop")
+        if not latch and not flop:
             return states[0]
         from gobi_slice.liberty import evaluate, parse_function
-        en = parse_function(latch["enable"])
+        en = parse_function(latch["enable"] if latch else flop["clocked_on"])
+        # a flop's input latch (the master) is open while its clock is low
+        want = 1 if latch else 0
         for st in states:
-            if evaluate(en, {p: int(v == "high") for p, v in st.items()}):
+            if evaluate(en, {p: int(v == "high") for p, v in st.items()}) == want:
                 return st
         raise GobiError(f"{self.cell}: no legal input state opens the latch "
                         f"(enable {latch['enable']!r})")
@@ -912,7 +929,7 @@ def static_power(cell, corner, root=".", levels=None, netlist=None, char_dir=Non
     """
     b = _Bench(cell, corner, root, levels, timing, netlist, char_dir, config, recipe,
                extracted)
-    if b.pins.get("latch"):
+    if b.pins.get("latch") or b.pins.get("flop"):
         return _latch_static_power(b)
     states = legal_states(b.pins)
     body = b.supplies() + b.bias_static() + b.held_outputs() + b.dc_inputs(states[0])
@@ -988,15 +1005,52 @@ def latch_phases(pins):
     return phases
 
 
+def flop_phases(pins):
+    """The phases of a flop's static-power transient: a list of (inputs {pin: 'high' |
+    'low'}, stored 0 | 1 | None, clock high True | False, measured True | False).
+
+    Two unmeasured phases first (clock low with data 1, then the clock edge that stores
+    it), then a path through all eight states (clock x data x stored value) that moves
+    one pair a phase. A stored value changes only on a clock rise, to the data."""
+    from gobi_slice.liberty import evaluate, function_names, parse_function
+    flop = pins["flop"]
+    ck, da = parse_function(flop["clocked_on"]), parse_function(flop["next_state"])
+    names = function_names(ck) | function_names(da)
+    used = [pr for pr in pins["pairs"] if pr[0] in names or pr[1] in names]
+    if len(pins["pairs"]) != 2 or len(used) != 2 \
+            or function_names(ck) & function_names(da):
+        raise GobiError(f"the characteriser takes a flop whose inputs are one clock pair "
+                        f"and one data pair; this one has pairs {pins['pairs']}, "
+                        f"clocked_on {flop['clocked_on']!r}, next_state "
+                        f"{flop['next_state']!r}")
+    table = {}
+    for st in legal_states(pins):
+        lv = {p: int(v == "high") for p, v in st.items()}
+        table[(evaluate(ck, lv), evaluate(da, lv))] = st
+    if len(table) != 4:
+        raise GobiError(f"clocked_on {flop['clocked_on']!r} and next_state "
+                        f"{flop['next_state']!r} do not take all four values over the "
+                        f"legal states")
+    path = [(0, 1, None, False), (1, 1, 1, False),
+            (0, 1, 1, True), (1, 1, 1, True), (1, 0, 1, True), (0, 0, 1, True),
+            (1, 0, 0, True), (1, 1, 0, True), (0, 1, 0, True), (0, 0, 0, True)]
+    return [(table[(c, d)], q, bool(c), m) for c, d, q, m in path]
+
+
 def _latch_static_power(b):
-    """Static power of a latch: one transient through latch_phases, each phase settled
+    """Static power of a latch or a flop: one transient through latch_phases (a flop:
+    flop_phases, whose unmeasured phases are run and not taken), each phase settled
     for static_window after its inputs' ramp; the figures are taken at the phase's end
     (less a twentieth of the window), and I(VCC) a quarter window before that must
     agree within static_tol (else the phase did not settle). At the same point the
     output pairs must show the stored value with at least MIN_SWING_V between them."""
     from gobi_slice.liberty import evaluate, latch_values, parse_function
     t = b.timing
-    phases = latch_phases(b.pins)
+    flop = b.pins.get("flop")
+    if flop:
+        phases = flop_phases(b.pins)
+    else:
+        phases = [(st, q, is_open, True) for st, q, is_open in latch_phases(b.pins)]
     tr, w = t["ramp"], t["static_window"]
     starts = [k * (tr + w) for k in range(len(phases))]
     ends = [s + tr + w for s in starts]
@@ -1021,6 +1075,8 @@ def _latch_static_power(b):
         names.append(name)
 
     for k in range(len(phases)):
+        if not phases[k][3]:
+            continue
         find(f"s{k}_i_vcc", f"i(v{b.vcc.lower()})", meas_at[k])
         find(f"s{k}_i_vcc0", f"i(v{b.vcc.lower()})", before[k])
         for p in pins:
@@ -1028,15 +1084,19 @@ def _latch_static_power(b):
             find(f"s{k}_v_{p.lower()}", b.pin_voltage(p), meas_at[k])
         for o in outs:
             find(f"s{k}_v_{o.lower()}", f"v({b.net(o)})", meas_at[k])
-    deck = b.deck("static power of a latch: one transient through its tracking and "
-                  "held states", body, control)
+    what = ("static power of a flop: one transient through its clock, data and stored "
+            "states" if flop else "static power of a latch: one transient through its "
+            "tracking and held states")
+    deck = b.deck(what, body, control)
     fig, info = run_ngspice(deck, b.run_dir("static_power"), names)
     vdd = b.corner["vdd"]
-    latch = b.pins["latch"]
+    latch = flop or b.pins["latch"]
     funcs = {o: parse_function(f) for o, f in b.pins["functions"].items()}
     sign = {p: (-1 if b.pin_current(p).startswith("-") else 1) for p in pins}
     out = []
-    for k, (st, stored, is_open) in enumerate(phases):
+    for k, (st, stored, is_open, measured) in enumerate(phases):
+        if not measured:
+            continue
         i_vcc, i_vcc0 = -fig[f"s{k}_i_vcc"], -fig[f"s{k}_i_vcc0"]
         name = _state_name(st) + f",{latch['state'][0]}={stored}"
         if abs(i_vcc - i_vcc0) > max(t["static_tol"] * abs(i_vcc), 1e-9):
@@ -1053,15 +1113,19 @@ def _latch_static_power(b):
             want = evaluate(funcs[o], lv) - evaluate(funcs[o + "_N"], lv)
             diff = vout[o] - vout[o + "_N"]
             if want == 0 or diff * want < MIN_SWING_V:
+                kind = "flop" if flop else "latch"
+                did = ("store" if flop and is_open else "keep" if flop else
+                       "track" if is_open else "hold")
                 raise GobiError(f"{b.cell}: static power, state {name}: {o} - {o}_N is "
-                                f"{diff * 1e3:.4g} mV, but the latch stores {stored} "
+                                f"{diff * 1e3:.4g} mV, but the {kind} stores {stored} "
                                 f"(function {b.pins['functions'][o]!r}); it did not "
-                                f"{'track' if is_open else 'hold'} (at least "
+                                f"{did} (at least "
                                 f"{MIN_SWING_V * 1e3:g} mV of the right sign)",
                                 path=info["run_dir"])
         cur = {p: _z(sign[p] * fig[f"s{k}_i_{p.lower()}"]) for p in pins}
         out.append({"state": name, "inputs": st, "stored": stored,
-                    "phase": "tracking" if is_open else "holding",
+                    "phase": (("clock high" if is_open else "clock low") if flop else
+                              "tracking" if is_open else "holding"),
                     "at_ps": meas_at[k] * 1e12,
                     "i_vcc_ua": _z(i_vcc * 1e6), "power_uw": _z(vdd * i_vcc * 1e6),
                     "i_vcc_ua_quarter_window_before": _z(i_vcc0 * 1e6),
@@ -1072,10 +1136,14 @@ def _latch_static_power(b):
                     "outputs_v": vout,
                     "vb_v": fig.get(f"s{k}_v_vb")})
     leak = _z(sum(s["power_uw"] for s in out) / len(out))
-    record = {"what": "vdd x I(VCC) per state of the latch (clock x data, and for the "
-                      "held states the stored value), each reached by one transient "
-                      "from the tracking phase that stored it and taken after "
-                      f"{_num(w * 1e12)} ps; bias reference and pin powers not counted",
+    said = ("vdd x I(VCC) per state of the flop (clock x data x stored value), all "
+            "reached by one transient that moves one input pair a phase, each taken after "
+            if flop else
+            "vdd x I(VCC) per state of the latch (clock x data, and for the held states "
+            "the stored value), each reached by one transient from the tracking phase "
+            "that stored it and taken after ")
+    record = {"what": said + f"{_num(w * 1e12)} ps; bias reference and pin powers not "
+                             f"counted",
               "states": out,
               "leakage_uw": leak,       # mean over the states: cell_leakage_power
               "runs": [info]}
@@ -1258,13 +1326,16 @@ def _latch_module():
 
 def _tasks(cell, root):
     """The cell's tasks: (cell, kind, parameter) with kind static_power, pin, arc
-    (gobi_slice.arcs: one combinational point) or latch (gobi_slice.latch_arcs)."""
-    from gobi_slice import arcs
+    (gobi_slice.arcs: one combinational point), latch (gobi_slice.latch_arcs) or ff
+    (gobi_slice.ff_arcs)."""
+    from gobi_slice import arcs, ff_arcs
     pins = cell_pins(cell, root)
     tasks = [(cell, "static_power", None)]
     tasks += [(cell, "pin", p) for p, _ in pins["pairs"]]
     tasks += [(cell, "pin", p) for p in pins["bias"]]
-    if pins["latch"]:
+    if pins["flop"]:
+        tasks += [(cell, "ff", p) for p in ff_arcs.tasks(cell, root)]
+    elif pins["latch"]:
         tasks += [(cell, "latch", p) for p in _latch_module().tasks(cell, root)]
     elif pins["functions"]:
         tasks += [(cell, "arc", p) for p in arcs.tasks(cell, root)]
@@ -1290,22 +1361,29 @@ def _run_task(task, corner, root, levels, timing, char_dir, config=None):
     elif kind == "latch":
         res = _latch_module().run_task(cell, param, corner, root, levels, timing,
                                        char_dir, config)
+    elif kind == "ff":
+        from gobi_slice import ff_arcs
+        res = ff_arcs.run_task(cell, param, corner, root, levels, timing, char_dir, config)
     else:
         raise GobiError(f"unknown task kind {kind!r}")
     return cell, kind, int(res.get("runs", 0)), float(res.get("cpu_s", 0.0)), res
 
 
 def timing_entries(cell, results, root="."):
-    """The cell's "timing_arcs" from its arc and latch tasks' results, in a fixed order:
-    gobi_slice.arcs.collect's, then gobi_slice.latch_arcs.collect's."""
-    from gobi_slice import arcs
+    """The cell's "timing_arcs" from its arc, latch and ff tasks' results, in a fixed
+    order: gobi_slice.arcs.collect's, then gobi_slice.latch_arcs.collect's, then
+    gobi_slice.ff_arcs.collect's."""
+    from gobi_slice import arcs, ff_arcs
     entries = []
     comb = [r for k, r in results if k == "arc"]
     latch = [r for k, r in results if k == "latch"]
+    flop = [r for k, r in results if k == "ff"]
     if comb:
         entries += arcs.collect(cell, comb, root)
     if latch:
         entries += list(_latch_module().collect(cell, latch))
+    if flop:
+        entries += list(ff_arcs.collect(cell, flop))
     return entries
 
 
@@ -1436,6 +1514,8 @@ def liberty(corner, root=".", char_dir=None, out=None, partial=False):
                 entry["timing"] = timing
         if pins["latch"]:
             entry["latch"] = pins["latch"]
+        if pins["flop"]:
+            entry["flop"] = pins["flop"]
         cells.append(entry)
     out = Path(out) if out else root / "build" / "lib" / f"gobi_slice_{corner}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)

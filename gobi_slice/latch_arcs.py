@@ -148,10 +148,11 @@ KINDS = ("dq", "ckq", "setup", "hold")
 
 # --- the cell ---------------------------------------------------------------------------
 
-def _split_timing(timing):
-    own, rest = dict(LATCH_TIMING), {}
+def _split_timing(timing, defaults=None):
+    defaults = LATCH_TIMING if defaults is None else defaults
+    own, rest = dict(defaults), {}
     for k, v in (timing or {}).items():
-        if k in LATCH_TIMING:
+        if k in defaults:
             own[k] = v
         else:
             rest[k] = v
@@ -159,27 +160,34 @@ def _split_timing(timing):
 
 
 class LatchBench:
-    """A latch at a corner: _Bench with the latch's pins, levels and thresholds."""
+    """A latch at a corner: _Bench with the latch's pins, levels and thresholds.
+    gobi_slice.ff_arcs.FlopBench is the same for a flop (its class attributes)."""
+
+    SEQ, KEYS, NOUN, MODULE, PREFIX = "latch", ("enable", "data_in"), "latches", MODULE, "latch"
+    TIMING = LATCH_TIMING
 
     def __init__(self, cell, corner, root=".", levels=None, timing=None, char_dir=None,
                  config=None, netlist=None, recipe=None, extracted=None):
         from gobi_slice.characterise import recipe_timing
-        self.t, rest = _split_timing({**recipe_timing(cell, root, recipe), **(timing or {})})
+        self.t, rest = _split_timing({**recipe_timing(cell, root, recipe), **(timing or {})},
+                                     self.TIMING)
         self.b = _Bench(cell, corner, root, levels, rest or None, netlist, char_dir,
                         config, recipe, extracted)
         b = self.b
-        latch = b.pins.get("latch")
+        latch = b.pins.get(self.SEQ)
+        label = self.SEQ.upper()
         if not latch:
-            raise GobiError(f"{cell}: no LATCH in its recipe: gobi_slice.latch_arcs "
-                            f"measures latches only")
+            raise GobiError(f"{cell}: no {label} in its recipe: {self.MODULE} "
+                            f"measures {self.NOUN} only")
         pairs = {p: q for p, q in b.pins["pairs"]}
-        for key in ("enable", "data_in"):
+        for key in self.KEYS:
             name = latch[key].strip()
             if name not in pairs or not pairs[name]:
-                raise GobiError(f"{cell}: LATCH {key} {latch[key]!r} is not one input "
+                raise GobiError(f"{cell}: {label} {key} {latch[key]!r} is not one input "
                                 f"of a complementary pair (X and X_N)")
-        self.ck, self.ck_n = latch["enable"].strip(), pairs[latch["enable"].strip()]
-        self.d, self.d_n = latch["data_in"].strip(), pairs[latch["data_in"].strip()]
+        clock, data = (latch[k].strip() for k in self.KEYS)
+        self.ck, self.ck_n = clock, pairs[clock]
+        self.d, self.d_n = data, pairs[data]
         iq = latch["state"][0]
         outs = b.pins["outputs"]
         sense = {}
@@ -409,7 +417,7 @@ def _delay_runs(lb, kind, i_slew, ck, d, edges, related, t_end, what):
     full = _full(slew)
     rows, infos = {}, []
     for j, load in enumerate(LOADS):
-        name = f"latch_{kind}/s{i_slew}_l{j}"
+        name = f"{lb.PREFIX}_{kind}/s{i_slew}_l{j}"
         waves, info = lb.run(name, f"{what}, slew {slew * 1e12:g} ps, load "
                              f"{load * 1e15:g} fF on Q and on Q_N", ck, d,
                              {lb.q: load, lb.q_n: load}, t_end)
@@ -489,7 +497,7 @@ def _delay_entries(lb, related, ttype, i_slew, rows, infos, method):
 
 def _method(lb, what):
     t = lb.t
-    return (f"{what}; {MODULE} on {lb.b.netlist}; delay at 50 %, transition 20-80 % of "
+    return (f"{what}; {lb.MODULE} on {lb.b.netlist}; delay at 50 %, transition 20-80 % of "
             f"the input's levels and of the output's own swing on the edge; straight "
             f"input ramps; the load on Q and on Q_N alike; max step "
             f"{t['max_step'] * 1e12:g} ps")
@@ -624,9 +632,13 @@ def constraint_method(t):
             f"{t['latch_to'] * 1e12:g} ps and ends >= {t['hold_swing'] * 1e3:g} mV")
 
 
-def _constraint_chain(lb, kind, d_up):
+def _constraint_chain(lb, kind, d_up, ops=None):
     """The search over the three clock slews, each after the first from its
-    neighbour's result."""
+    neighbour's result. `ops` (gobi_slice.ff_arcs: a flop's) gives the runs: {"run":
+    _constraint_run, "reference": _reference, "method": constraint_method, "edge":
+    "falling"}."""
+    ops = ops or {"run": _constraint_run, "reference": _reference,
+                  "method": constraint_method, "edge": "falling"}
     t = lb.t
     results, infos, trails = [], [], []
     prev = None
@@ -639,13 +651,12 @@ def _constraint_chain(lb, kind, d_up):
             steps = t["neighbour_steps"]
         ref = None
         if kind == "hold":
-            ref, info = _reference(lb, kind, d_up, i)
+            ref, info = ops["reference"](lb, kind, d_up, i)
             infos.append(info)
         count = [0]
 
         def passes(x, i=i, count=count, ref=ref):
-            ok, margin, info = _constraint_run(lb, kind, d_up, i, x, f"r{count[0]:02d}",
-                                               ref)
+            ok, margin, info = ops["run"](lb, kind, d_up, i, x, f"r{count[0]:02d}", ref)
             count[0] += 1
             infos.append(info)
             trails.append({"clock_slew": SLEWS[i], "x": x, "passed": ok,
@@ -658,9 +669,9 @@ def _constraint_chain(lb, kind, d_up):
         results.append(x)
         prev = x
     table = "rise_constraint" if d_up else "fall_constraint"
-    return [{"pin": lb.d, "related_pin": lb.ck, "timing_type": f"{kind}_falling",
+    return [{"pin": lb.d, "related_pin": lb.ck, "timing_type": f"{kind}_{ops['edge']}",
              "index_1": list(SLEWS), "tables": {table: results},
-             "method": constraint_method(t) + f"; {MODULE} on {lb.b.netlist}",
+             "method": ops["method"](t) + f"; {lb.MODULE} on {lb.b.netlist}",
              "runs": len(infos), "cpu_s": round(sum(i["cpu_s"] for i in infos), 3),
              "trail": trails}]
 
@@ -698,7 +709,8 @@ def run_task(cell, param, corner, root=".", levels=None, timing=None, char_dir=N
     return {"entries": entries, "runs": runs, "cpu_s": cpu}
 
 
-_ORDER = {"combinational": 0, "rising_edge": 1, "setup_falling": 2, "hold_falling": 3}
+_ORDER = {"combinational": 0, "rising_edge": 1, "setup_falling": 2, "hold_falling": 3,
+          "setup_rising": 2, "hold_rising": 3}
 
 
 def collect(cell, results):

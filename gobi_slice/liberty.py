@@ -37,6 +37,12 @@ A cell is a dict (the numbers here only show the form; they are no figures):
   read the state names as well as the inputs (Q: "IQ", Q_N: "IQN"). The second state
   name is optional (Liberty's IQN is the complement of IQ). enable and data_in are
   functions of the signal inputs. Its delays, setup and hold are "timing" entries.
+- "flop": {"clocked_on": "CK", "next_state": "D", "state": ["IQ", "IQN"]} makes an
+  edge-triggered flip-flop (the state takes next_state on clocked_on rising), in the
+  kit's form:
+      ff (IQ,IQN) { clocked_on : "CK" ; next_state : "D" ; }
+  with `clock : true` on the pins that clocked_on reads and `nextstate_type : data` on
+  those that next_state reads. A cell has a latch or a flop, not both.
 - "timing": a list of entries of the characteriser's JSON schema (build/char/CORNER/
   CELL.json "timing_arcs"; seconds and farads), checked by check_timing and written as
   timing () groups in the pin named by each entry's "pin": combinational, rising_edge
@@ -254,6 +260,37 @@ def check_latch(cell, latch, inputs, ports=()):
         raise GobiError(f"cell {cell}: LATCH state names {list(state)} are not distinct")
     out["state"] = tuple(state)
     return out
+
+
+FLOP_KEYS = ("clocked_on", "next_state", "state")
+
+
+def check_flop(cell, flop, inputs, ports=()):
+    """A recipe's FLOP attribute checked and made plain:
+    {"clocked_on": text, "next_state": text, "state": (IQ,) or (IQ, IQN)}, or None for
+    None. The rules are check_latch's, with clocked_on and next_state for enable and
+    data_in."""
+    if flop is None:
+        return None
+    if not isinstance(flop, dict):
+        raise GobiError(f"cell {cell}: FLOP {flop!r} is not a dict with "
+                        f"{', '.join(FLOP_KEYS)}")
+    unknown = sorted(set(flop) - set(FLOP_KEYS))
+    if unknown:
+        raise GobiError(f"cell {cell}: FLOP has unknown keys {', '.join(map(str, unknown))}"
+                        f" (known: {', '.join(FLOP_KEYS)})")
+    missing = [k for k in FLOP_KEYS if flop.get(k) in (None, "", [])]
+    if missing:
+        raise GobiError(f"cell {cell}: FLOP has no {', '.join(missing)}")
+    try:
+        got = check_latch(cell, {"enable": flop["clocked_on"], "data_in": flop["next_state"],
+                                 "state": flop["state"]}, inputs, ports)
+    except GobiError as e:
+        text = str(e).replace("LATCH enable", "FLOP clocked_on")
+        raise GobiError(text.replace("LATCH data_in", "FLOP next_state")
+                        .replace("LATCH", "FLOP")) from None
+    return {"clocked_on": got["enable"], "next_state": got["data_in"],
+            "state": got["state"]}
 
 
 def latch_values(latch, stored):
@@ -544,8 +581,14 @@ def _cell_lines(cell):
     ground = next(p for p, k in pg.items() if k == "ground")
 
     latch = check_latch(name, cell.get("latch"), inputs, seen)
-    states = set(latch["state"]) if latch else set()
-    clocks = function_names(parse_function(latch["enable"])) if latch else set()
+    flop = check_flop(name, cell.get("flop"), inputs, seen)
+    if latch and flop:
+        raise GobiError(f"cell {name}: both a latch and a flop")
+    seq = latch or flop
+    states = set(seq["state"]) if seq else set()
+    clocks = function_names(parse_function(latch["enable"] if latch else flop["clocked_on"])) \
+        if seq else set()
+    data_pins = function_names(parse_function(flop["next_state"])) if flop else set()
     functions = {}
     for pin in pins:
         f = pin.get("function")
@@ -554,7 +597,8 @@ def _cell_lines(cell):
         tree = parse_function(f)
         wrong = sorted(function_names(tree) - set(inputs) - states)
         if wrong:
-            what = "signal input or latch state" if latch else "signal input"
+            what = ("signal input or latch state" if latch else
+                    "signal input or flop state" if flop else "signal input")
             raise GobiError(f"cell {name}: function of {pin['name']} ({f!r}) reads "
                             f"{', '.join(wrong)}, which is no {what} of the cell")
         functions[pin["name"]] = " ".join(f.split())
@@ -564,8 +608,9 @@ def _cell_lines(cell):
         if missing:
             raise GobiError(f"cell {name}: output {', '.join(missing)} has no function, "
                             f"while other outputs have one")
-    if latch and not logic:
-        raise GobiError(f"cell {name}: a latch whose outputs have no function")
+    if seq and not logic:
+        raise GobiError(f"cell {name}: a {'latch' if latch else 'flop'} whose outputs "
+                        f"have no function")
     timing = {}
     for k, e in enumerate(cell.get("timing") or []):
         e = check_timing(name, e, inputs, outputs, k)
@@ -582,6 +627,11 @@ def _cell_lines(cell):
                   f'      enable : "{latch["enable"]}" ;',
                   f'      data_in : "{latch["data_in"]}" ;',
                   "    }"]
+    if flop:
+        lines += [f"    ff ({','.join(flop['state'])}) {{",
+                  f'      clocked_on : "{flop["clocked_on"]}" ;',
+                  f'      next_state : "{flop["next_state"]}" ;',
+                  "    }"]
     for pin in pins:
         pname = pin["name"]
         if pname in pg:
@@ -594,6 +644,8 @@ def _cell_lines(cell):
         lines += [f"    pin ({pname}) {{", f"      direction : {pin['direction']} ;"]
         if pname in clocks:
             lines.append("      clock : true ;")
+        if pname in data_pins:
+            lines.append("      nextstate_type : data ;")
         if pin["direction"] == "input":
             cap = _num(pin["capacitance"], f"cell {name}: pin {pname}: capacitance", 0)
             lines.append(f"      capacitance : {cap} ;")

@@ -53,7 +53,7 @@ build/extracted/.done: $(GDS) $(LEF)
 	touch $@
 $(EXTRACT): build/extracted/.done
 
-build/char/%.done: build/extracted/.done gobi_slice/characterise.py gobi_slice/arcs.py gobi_slice/latch_arcs.py gobi_slice/raw.py signoff/gobi.toml
+build/char/%.done: build/extracted/.done gobi_slice/characterise.py gobi_slice/arcs.py gobi_slice/latch_arcs.py gobi_slice/ff_arcs.py gobi_slice/raw.py signoff/gobi.toml
 	$(PYTHON) -m gobi_slice.characterise $* $(CELLS)
 	touch $@
 

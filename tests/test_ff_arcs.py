@@ -140,6 +140,13 @@ def test_collect_in_either_order():
     assert a[3]["tables"]["fall_constraint"] == [6e-12, 5e-12, 4e-12]
 
 
+def test_characteriser_collects_ff_tasks():
+    """characterise.timing_entries takes the ff tasks' results through ff_arcs.collect."""
+    from gobi_slice.characterise import timing_entries
+    got = timing_entries("hand_msr", [("ff", r) for r in _results()], ROOT)
+    assert got == ff_arcs.collect("hand_msr", _results())
+
+
 def test_collect_without_hold_fails():
     res = [r for r in _results() if not any(e.get("method") == "hold" for e in r["entries"])]
     with pytest.raises(GobiError, match=r"a flop's entries are .* these are "

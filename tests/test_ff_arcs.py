@@ -264,6 +264,8 @@ def test_bracket_just_short_of_the_boundary_fails():
                                         r"-32 \.\. 10\.5 ps does not hold the pass/fail "
                                         r"boundary: it fails at its passing end"):
         run(("setup", "rise"), "bracket", timing={"bracket": (-32e-12, 10.5e-12)})
+    res = run(("setup", "rise"), "bracket_held", timing={"bracket": (-32e-12, 11e-12)})
+    assert 10.5e-12 < res["entries"][0]["tables"]["rise_constraint"][0] <= 11e-12
 
 
 def test_step_count_one_short_fails():

@@ -4,6 +4,7 @@ Needs ngspice, the kit under $PDK_ROOT and build/extracted/gobi_tail_1.spice; wi
 them the tests fail. Runs go under build/char/pytest_ff/.
 """
 
+import json
 import os
 import re
 import shutil
@@ -332,3 +333,32 @@ def test_standin_ck_to_q():
     q = res["entries"][0]
     for name in ("cell_rise", "cell_fall"):
         assert all(10e-12 < x < 60e-12 for x in q["tables"][name][0]), q["tables"]
+
+
+# --- the characteriser's pool -----------------------------------------------------------
+
+def test_characterise_runs_a_flop(tmp_path, monkeypatch):
+    """characterise() on hand_msr as a library cell, in a root of its own (the recipe
+    under cells/, the netlists under build/extracted/): static power, the four signal
+    pins and the bias pins, and the four timing entries of the flop."""
+    need_tools()
+    from gobi_slice import build
+    from gobi_slice.characterise import characterise
+    (tmp_path / "cells" / "hand_msr").mkdir(parents=True)
+    shutil.copy(HAND / "hand_msr_layout.py", tmp_path / "cells" / "hand_msr" / "layout.py")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(HAND / "hand_msr.spice", tmp_path / "build" / "extracted")
+    shutil.copy(EXTRACTED / "gobi_tail_1.spice", tmp_path / "build" / "extracted")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "gobi.limits.toml", tmp_path / "signoff")
+    monkeypatch.setattr(build, "CELLS", ["hand_msr"])
+    res = characterise("tt", ["hand_msr"], tmp_path, jobs=2, config=CONF)["hand_msr"]
+    assert res["timing_arcs"] == 4
+    assert res["timing_runs"] == 3 * 3 + 2 * 23 + 2 * 26
+    # static power, the two signal pairs, VB (its op and its step), VB_EF
+    assert res["runs"] == res["timing_runs"] + 1 + 2 + 2 + 1
+    data = json.loads((tmp_path / "build" / "char" / "tt" / "hand_msr.json").read_text())
+    assert [e["timing_type"] for e in data["timing_arcs"]] == \
+        ["rising_edge", "rising_edge", "setup_rising", "hold_rising"]
+    assert set(data["pins"]) == {"D", "D_N", "CK", "CK_N", "VB", "VB_EF"}
+    assert len(data["static_power"]["states"]) == 8

@@ -97,6 +97,43 @@ class Canvas:
                                   {"w": round(w - 2 * fp.PTAP_INSET, 3) * 1e-6, "l": fp.PTAP_L * 1e-6})
         self.place(tie, fp.PTAP_INSET, fp.PTAP_Y)
 
+    def part(self, recipe, cell, x0, root="."):
+        """Draw another row cell by its own recipe (a loaded layout.py) into this one at x
+        offset x0. cell: that cell's schematic. The part keeps its devices and wiring but
+        not its boundary, pin shapes, labels or substrate tie, which this cell's frame
+        gives. Returns the part's ports {name: DBox} in this cell's coordinates."""
+        import tempfile
+        from pathlib import Path
+        scratch = Path(root) / "build"
+        scratch.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(dir=scratch) as tmp:
+            drawn = recipe.build(cell, str(Path(tmp) / f"{recipe.NAME}.gds"), root=root)
+        ports = {}
+        for layer in ("Metal1", "Metal2", "Metal3"):
+            pins = [s.dbox for s in drawn.cell.shapes(drawn.li(f"{layer}.pin")).each() if s.is_box()]
+            for s in drawn.cell.shapes(drawn.li(f"{layer}.text")).each():
+                at = db.DPoint(s.dtext.x, s.dtext.y)
+                hit = [b for b in pins if b.contains(at)]
+                if len(hit) != 1:
+                    raise GobiError(f"{self.name}: port {s.dtext.string} of part {recipe.NAME} "
+                                    f"lies on {len(hit)} pin shapes")
+                ports[s.dtext.string] = hit[0].moved(db.DVector(x0, 0))
+        inner = self.layout.create_cell(drawn.name)
+        inner.copy_tree(drawn.cell)
+        for layer in LAYERS:
+            if layer.endswith((".pin", ".text")) or layer == "prBoundary":
+                inner.shapes(self.li(layer)).clear()
+        ties = [i for i in inner.each_inst() if self.layout.cell(i.cell_index).name.split("$")[0] == "ptap1"]
+        if len(ties) != 1:
+            raise GobiError(f"{self.name}: part {recipe.NAME} has {len(ties)} substrate ties, not 1")
+        tie = ties[0].cell_index
+        ties[0].delete()
+        self.layout.prune_cell(tie, -1)
+        placed = self.cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(x0, 0)))
+        placed.flatten(1)
+        self.layout.delete_cell(inner.cell_index())
+        return ports
+
     def write(self, path):
         from gobi_slice.util import atomic_write
         import tempfile, os

@@ -1,0 +1,81 @@
+"""Layout recipe of gobi_msr_1: master | slave, two gobi_rlatch_lp1 drawn by their own recipe."""
+
+from gobi_slice import GobiError
+from gobi_slice import pins
+from gobi_slice.draw import Canvas
+
+NAME = "gobi_msr_1"
+LATCH = "gobi_rlatch_lp1"
+WIDTH = 112.32                    # 234 sites, two latches of 117
+
+# Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), with at least
+# 0.3 um to other metal (Mn.b 0.21, and Mn.e 0.24 beside a line wider than 0.39 um),
+# SG13G2 Layout Rules, Metal2 and Metaln. Via2 lands beside a pin's Via1, not on it.
+# Columns (x in a latch) where Metal2 runs from the pin row to the top tracks: between
+# XQ1's and XQ3's emitters, between XQ4's and XQ2's, and right of XB2's via stack.
+COLUMN = {"left": 17.56, "middle": 45.72, "right": 55.16}
+CKN_Y, QM_Y, QMN_Y = 12.4, 13.2, 14.1   # Metal3 tracks above the latches' tl bus
+VIA_DX = 0.3                      # Via2 from a pin's centre
+
+
+def build(cell, out, root="."):
+    from gobi_slice.build import recipe
+    latch = recipe(LATCH, root)
+    if abs(2 * latch.WIDTH - WIDTH) > 1e-6:
+        raise GobiError(f"{NAME}: width {WIDTH} um is not twice {LATCH}'s {latch.WIDTH} um")
+
+    cv = Canvas(NAME, WIDTH)
+    cv.frame()
+    sub = cell.subcells[LATCH]
+    offset = latch.WIDTH
+    m = cv.part(latch, sub, 0.0, root)
+    s = cv.part(latch, sub, offset, root)
+    pin_y = m["CK"].center().y
+
+    def m2_down(x, y_top, x_end):
+        """Via2 at (x, y_top), Metal2 down to the pin row and along it to x_end."""
+        cv.via(x, y_top, "Metal2", "Metal3")
+        cv.vstrap("Metal2", x, pin_y - 0.2, y_top + 0.2, w=0.4)
+        cv.hstrap("Metal2", pin_y, min(x, x_end) - 0.2, max(x, x_end) + 0.2)
+
+    # CK: master CK_N and slave CK on a Metal3 strap along the pin row
+    a = m["CK_N"].center().x + VIA_DX
+    b = s["CK"].center().x - VIA_DX
+    for x in (a, b):
+        cv.via(x, pin_y, "Metal2", "Metal3")
+    cv.hstrap("Metal3", pin_y, a - 0.2, b + 0.2)
+
+    # CK_N: master CK and slave CK_N over the top
+    a = COLUMN["left"]
+    b = offset + COLUMN["right"]
+    m2_down(a, CKN_Y, m["CK"].right)
+    m2_down(b, CKN_Y, s["CK_N"].right)
+    cv.hstrap("Metal3", CKN_Y, a - 0.2, b + 0.2)
+
+    # master Q to slave D
+    a = m["Q"].center().x
+    b = offset + COLUMN["left"]
+    cv.via(a, QM_Y, "Metal2", "Metal3")
+    m2_down(b, QM_Y, s["D"].left)
+    cv.hstrap("Metal3", QM_Y, a - 0.2, b + 0.2)
+
+    # master Q_N to slave D_N
+    a = m["Q_N"].center().x
+    b = offset + COLUMN["middle"]
+    cv.vstrap("Metal2", a, m["Q_N"].top, QMN_Y + 0.2, w=0.4)
+    cv.via(a, QMN_Y, "Metal2", "Metal3")
+    m2_down(b, QMN_Y, s["D_N"].right)
+    cv.hstrap("Metal3", QMN_Y, a - 0.2, b + 0.2)
+
+    # pins
+    for port, box in (("D", m["D"]), ("D_N", m["D_N"]), ("CK", s["CK"]), ("CK_N", s["CK_N"]),
+                      ("Q", s["Q"]), ("Q_N", s["Q_N"])):
+        cv.port(port, "Metal2", box.left, box.bottom, box.right, box.top)
+
+    cv.write(out)
+    return cv
+
+
+PINS = pins.signals(outputs=["Q", "Q_N"], inputs=["D", "D_N"], clocks=["CK", "CK_N"])
+FUNCTIONS = {"Q": "IQ", "Q_N": "IQN"}
+FLIPFLOP = {"clocked_on": "CK", "next_state": "D", "state": ["IQ", "IQN"]}

@@ -10,13 +10,17 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CELLS   := gobi_tail_1 gobi_cs_1 gobi_sink_1 gobi_ef_1 gobi_rlatch_1 gobi_tislatch_1 \
-           gobi_rlatch_lp1 gobi_tislatch_lp1
+           gobi_rlatch_lp1 gobi_tislatch_lp1 gobi_msr_1 gobi_mstis_1
+# The characteriser (gobi_slice.build.CELLS) has no flip-flop arcs yet, so the flip-flops
+# get no Liberty timing and no Verilog model; their rows stand in signoff/pending.
+FLIPFLOPS := gobi_msr_1 gobi_mstis_1
+CHAR_CELLS := $(filter-out $(FLIPFLOPS),$(CELLS))
 CORNERS := tt ss
 BUILD   := $(PYTHON) -m gobi_slice.build
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef) build/site/gobi_slice_site.lef
-VERILOG  := $(CELLS:%=build/verilog/%.v)
+VERILOG  := $(CHAR_CELLS:%=build/verilog/%.v)
 EXTRACT  := $(CELLS:%=build/extracted/%.spice)
 CHAR     := $(CORNERS:%=build/char/%.done)
 LIBERTY  := $(CORNERS:%=build/lib/gobi_slice_%.lib)
@@ -39,10 +43,13 @@ build/gds/$(1).gds: $(RECIPES) $(SRC)
 	$$(BUILD) gds $(1)
 build/lef/$(1).lef: build/gds/$(1).gds gobi_slice/lef.py
 	$$(BUILD) lef $(1)
+endef
+define MODEL_RULES
 build/verilog/$(1).v: cells/$(1)/layout.py cells/$(1)/$(1).spice gobi_slice/verilog.py build/lib/gobi_slice_tt.lib
 	$$(BUILD) verilog $(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+$(foreach c,$(CHAR_CELLS),$(eval $(call MODEL_RULES,$(c))))
 
 build/site/gobi_slice_site.lef: gobi_slice/floorplan.py gobi_slice/lef.py
 	$(BUILD) site
@@ -54,7 +61,7 @@ build/extracted/.done: $(GDS) $(LEF)
 $(EXTRACT): build/extracted/.done
 
 build/char/%.done: build/extracted/.done gobi_slice/characterise.py gobi_slice/arcs.py gobi_slice/latch_arcs.py gobi_slice/raw.py signoff/gobi.toml
-	$(PYTHON) -m gobi_slice.characterise $* $(CELLS)
+	$(PYTHON) -m gobi_slice.characterise $* $(CHAR_CELLS)
 	touch $@
 
 build/lib/gobi_slice_%.lib: build/char/%.done gobi_slice/liberty.py
@@ -72,7 +79,8 @@ build/docs/study.md: docs/study.md gobi_slice/study.py gobi_slice/study_page.py 
 pages: build/docs/study.md datasheets headroom-page block-page
 
 install: views pages
-	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
+	for c in $(CHAR_CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
 	cp build/site/gobi_slice_site.lef lib/gobi_slice_site.lef
 	for k in $(CORNERS); do cp build/lib/gobi_slice_$$k.lib lib/gobi_slice_$$k.lib; done
 	# pages: copied only where they changed, keeping their time, so that the copy does not

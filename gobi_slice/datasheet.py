@@ -160,8 +160,9 @@ class Sheet:
     timing: TimingRef | None = None  # and of its timing groups (with liberty)
 
 
-def _latch_figures(stated):
-    """The figures of a bench on benches/latch_control.inc, every latch type the same."""
+def _latch_figures(stated, edge="opening"):
+    """The figures of a bench on benches/latch_control.inc, every latch type the same.
+    edge: what the clock's rising edge does (a flip-flop's captures)."""
     return (
         Figure("tail_ua", "VEE pin current (op, CK high, D high), pass 1 / pass 2", "uA", 2),
         Figure("tail_err_pct", f"its error against the stated {stated} uA", "%", 3),
@@ -169,9 +170,9 @@ def _latch_figures(stated):
         Figure("vhi", "Q high / Q low / Q_N high / Q_N low held against D, pass 1; then pass 2", "V", 4),
         Figure("swing_mv", "single-ended held swing, Q / Q_N, pass 1; then pass 2", "mV", 2, 2),
         Figure("hold1", "Q - Q_N after 2 ns holding 1 / holding 0, pass 1; then pass 2", "V", 4),
-        Figure("clk_q_ps", "clock to the later output at 50 % of its own swing, opening with D "
+        Figure("clk_q_ps", f"clock to the later output at 50 % of its own swing, {edge} with D "
                "low / D high, pass 1; then pass 2", "ps", 2, 2),
-        Figure("clk_q_diff_ps", "clock to Q - Q_N = 0, opening with D low / D high, pass 1; "
+        Figure("clk_q_diff_ps", f"clock to Q - Q_N = 0, {edge} with D low / D high, pass 1; "
                "then pass 2", "ps", 2, 2),
         Figure("fmax_ghz", "highest clock rate of the list (2.5 GHz steps) up to which every "
                "rate stores the PRBS4 pattern, pass 1 / pass 2", "GHz", 1),
@@ -212,6 +213,8 @@ BENCH_FIGURES = {
     "tislatch": _latch_figures(975),
     "rlatch_lp": _latch_figures(250),
     "tislatch_lp": _latch_figures(250),
+    "msr": _latch_figures(500, "capturing"),
+    "mstis": _latch_figures(500, "capturing"),
 }
 # Printed in a group of four by the deck (`vhi`, `vlo`, `vhin`, `vlon`; `hold1`, `hold0`):
 # one table row shows them together, in this order.
@@ -241,6 +244,28 @@ _TIS_LEVELS = (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
                ("xdut.el", "el (latching emitters)"), ("xdut.ec", "ec (clock emitters)"),
                ("xdut.et2", "et2 (TIS emitters)"), ("d", "D"), ("dn", "D_N"),
                ("ck", "CK"), ("ckn", "CK_N"))
+
+_FF_KIT = (KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)"),)
+
+
+def _r_groups(side, words):
+    """An R-latch's HBT groups, as master (xm_) or slave (xs_) of a flip-flop."""
+    return tuple(Group(f"{words} {label}", tuple(f"xdut.{side}_{n}" for n in names))
+                 for label, names in (("XQ3 / XQ4 (tracking)", ("xq3", "xq4")),
+                                      ("XQ5 / XQ6 (latching)", ("xq5", "xq6")),
+                                      ("XQ1 / XQ2 (clock)", ("xq1", "xq2")),
+                                      ("XQT (tail)", ("xqt",))))
+
+
+def _tis_groups(side, words):
+    """A TIS-latch's HBT groups, as master (xm_) or slave (xs_) of a flip-flop."""
+    return tuple(Group(f"{words} {g.label}", tuple(p.replace("xdut.", f"xdut.{side}_") for p in g.paths))
+                 for g in _TIS_CORE + (Group("XQ2 (I_2 tail)", ("xdut.xq2",)),))
+
+
+_FF_LEVELS = (("q", "Q"), ("qn", "Q_N"), ("xdut.qm", "qm (master Q)"),
+              ("xdut.qm_n", "qm_n (master Q_N)"), ("d", "D"), ("dn", "D_N"), ("ck", "CK"),
+              ("ckn", "CK_N"), ("vb", "VB"))
 
 SHEETS = {
     "gobi_tail_1": Sheet(
@@ -393,6 +418,30 @@ SHEETS = {
         ),
         levels=(
             LevelTable("tislatch_lp", _LATCH_OPS, _TIS_LEVELS),
+        )),
+    "gobi_msr_1": Sheet(
+        cell="gobi_msr_1", benches=("msr",), figures={}, power="printed", search="msr",
+        delay=("msr", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
+        kit=_FF_KIT,
+        headroom=(
+            HeadroomTable("msr", f"Bench msr, {_LATCH_RUNS}", (("xdut", "gobi_msr_1"),),
+                          _r_groups("xm", "master") + _r_groups("xs", "slave"), t_from=1e-9),
+        ),
+        levels=(
+            LevelTable("msr", _LATCH_OPS, _FF_LEVELS + (("xdut.xm_td", "master td"),
+                                                        ("xdut.xs_td", "slave td"))),
+        )),
+    "gobi_mstis_1": Sheet(
+        cell="gobi_mstis_1", benches=("mstis",), figures={}, power="printed", search="mstis",
+        delay=("mstis", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
+        kit=_FF_KIT,
+        headroom=(
+            HeadroomTable("mstis", f"Bench mstis, {_LATCH_RUNS}", (("xdut", "gobi_mstis_1"),),
+                          _tis_groups("xm", "master") + _tis_groups("xs", "slave"), t_from=1e-9),
+        ),
+        levels=(
+            LevelTable("mstis", _LATCH_OPS, _FF_LEVELS + (("xdut.xm_nq", "master nq (TIS input)"),
+                                                          ("xdut.xs_nq", "slave nq (TIS input)"))),
         )),
 }
 

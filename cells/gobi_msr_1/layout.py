@@ -11,10 +11,12 @@ WIDTH = 112.32                    # 234 sites, two latches of 117
 # Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), with at least
 # 0.3 um to other metal (Mn.b 0.21, and Mn.e 0.24 beside a line wider than 0.39 um),
 # SG13G2 Layout Rules, Metal2 and Metaln. Via2 lands beside a pin's Via1, not on it.
-# Columns (x in a latch) where Metal2 runs from the pin row to the top tracks: between
-# XQ1's and XQ3's emitters, between XQ4's and XQ2's, and right of XB2's via stack.
-COLUMN = {"left": 17.56, "middle": 45.72, "right": 55.16}
-CKN_Y, QM_Y, QMN_Y = 12.4, 13.2, 14.1   # Metal3 tracks above the latches' tl bus
+# Columns (x in a latch) where Metal2 runs from the pin row to the top tracks: two
+# between XQ1's and XQ3's emitters, one between XQ4's and XQ2's, one right of XB2's via
+# stack. The clock crossing CK_N takes the pin row on Metal3; the data pair and the short
+# CK crossing take the top, with qm and qm_n 0.9 um apart to keep their coupling low.
+COLUMN = {"left": 16.0, "left2": 18.8, "middle": 45.72, "right": 55.16}
+CK_Y, QM_Y, QMN_Y = 12.35, 13.2, 14.5   # Metal3 tracks above the latches' tl bus
 VIA_DX = 0.3                      # Via2 from a pin's centre
 
 
@@ -38,23 +40,23 @@ def build(cell, out, root="."):
         cv.vstrap("Metal2", x, pin_y - 0.2, y_top + 0.2, w=0.4)
         cv.hstrap("Metal2", pin_y, min(x, x_end) - 0.2, max(x, x_end) + 0.2)
 
-    # CK: master CK_N and slave CK on a Metal3 strap along the pin row
-    a = m["CK_N"].center().x + VIA_DX
-    b = s["CK"].center().x - VIA_DX
+    # CK_N: master CK and slave CK_N on a Metal3 strap along the pin row
+    a = m["CK"].center().x + VIA_DX
+    b = s["CK_N"].center().x - VIA_DX
     for x in (a, b):
         cv.via(x, pin_y, "Metal2", "Metal3")
     cv.hstrap("Metal3", pin_y, a - 0.2, b + 0.2)
 
-    # CK_N: master CK and slave CK_N over the top
-    a = COLUMN["left"]
-    b = offset + COLUMN["right"]
-    m2_down(a, CKN_Y, m["CK"].right)
-    m2_down(b, CKN_Y, s["CK_N"].right)
-    cv.hstrap("Metal3", CKN_Y, a - 0.2, b + 0.2)
+    # CK: master CK_N and slave CK over the top
+    a = COLUMN["right"]
+    b = offset + COLUMN["left"]
+    m2_down(a, CK_Y, m["CK_N"].right)
+    m2_down(b, CK_Y, s["CK"].right)
+    cv.hstrap("Metal3", CK_Y, a - 0.2, b + 0.2)
 
     # master Q to slave D
     a = m["Q"].center().x
-    b = offset + COLUMN["left"]
+    b = offset + COLUMN["left2"]
     cv.via(a, QM_Y, "Metal2", "Metal3")
     m2_down(b, QM_Y, s["D"].left)
     cv.hstrap("Metal3", QM_Y, a - 0.2, b + 0.2)

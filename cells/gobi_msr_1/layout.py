@@ -8,15 +8,15 @@ NAME = "gobi_msr_1"
 LATCH = "gobi_rlatch_lp1"
 WIDTH = 112.32                    # 234 sites, two latches of 117
 
-# Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), with at least
-# 0.3 um to other metal (Mn.b 0.21, and Mn.e 0.24 beside a line wider than 0.39 um),
-# SG13G2 Layout Rules, Metal2 and Metaln. Via2 lands beside a pin's Via1, not on it.
+# Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), kept Mn.b (0.21)
+# from other metal and Mn.e (0.24) where it runs beside a line wider than 0.39 um, SG13G2
+# Layout Rules, Metaln. Via2 lands beside a pin's Via1, not on it.
 # Columns (x in a latch) where Metal2 runs from the pin row to the top tracks: two
 # between XQ1's and XQ3's emitters, one between XQ4's and XQ2's, one right of XB2's via
 # stack. The clock crossing CK_N takes the pin row on Metal3; the data pair and the short
 # CK crossing take the top, with qm and qm_n 0.9 um apart to keep their coupling low.
 COLUMN = {"left": 16.0, "left2": 18.8, "middle": 45.72, "right": 55.16}
-CK_Y, QM_Y, QMN_Y = 12.35, 13.2, 14.5   # Metal3 tracks above the latches' tl bus
+CK_Y, QM_Y, QMN_Y = 12.35, 13.2, 14.5   # Metal3 tracks; CK's is 0.25 um above the tl bus (Mn.e 0.24)
 VIA_DX = 0.3                      # Via2 from a pin's centre
 
 

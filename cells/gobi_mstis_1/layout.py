@@ -8,9 +8,9 @@ NAME = "gobi_mstis_1"
 LATCH = "gobi_tislatch_lp1"
 WIDTH = 157.44                    # 328 sites, two latches of 164
 
-# Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), with at least
-# 0.5 um to other metal (Mn.b 0.21, and Mn.e 0.24 beside a line wider than 0.39 um),
-# SG13G2 Layout Rules, Metal2 and Metaln. Via2 lands beside a pin's Via1, not on it.
+# Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), kept Mn.b (0.21)
+# from other metal and Mn.e (0.24) where it runs beside a line wider than 0.39 um, SG13G2
+# Layout Rules, Metaln. Via2 lands beside a pin's Via1, not on it.
 # The data pair crosses on Metal3 through the device row, which the latch leaves free
 # between its et and et2 buses; the clock pair crosses above its ec bus.
 QM_Y, QMN_Y = 5.5, 6.5

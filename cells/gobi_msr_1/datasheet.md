@@ -4,8 +4,7 @@ The slice's flip-flop with resistor-load latches: two gobi_rlatch_lp1 in series,
 master on the crossed clock pair (*A 4 bit 10 GS/s Flash ADC frontend in SiGe technology
 with very low power consumption*, Ritter and Möller, Section III). The master tracks D
 while CK is low and holds from the rising edge; the slave tracks the master's held output
-while CK is high. The slave's data pair therefore sees the master's own output levels,
-the low end of the data-level range. The schematic (`gobi_msr_1.spice`) holds the two
+while CK is high, so its data pair sees the master's own output levels. The schematic (`gobi_msr_1.spice`) holds the two
 latch instances and nothing else.
 
 Logic: a flip-flop on CK rising. Q takes D at the rising edge of CK (CK_N falling) and
@@ -50,6 +49,9 @@ high) so that the cell holds a 1 before the first measured edge. `clk_q_ps` runs
 CK - CK_N = 0 on the rising edge to the later of Q and Q_N at 50 % of its own swing. The
 latch benches print the same figures as before this change (`make datasheets` rebuilt
 every latch page unchanged).
+
+gobi_msr_1 meets every binding row at both corners. It misses the 20 GHz stretch row,
+storing the pattern up to 15 GHz at tt and 12.5 GHz at ss.
 
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_msr_1` from `signoff sim signoff/gobi.toml msr --corner tt` and `... --corner ss`, build/gds/gobi_msr_1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml msr --corner tt` and `signoff sim signoff/gobi.toml msr --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
@@ -178,8 +180,8 @@ to the slave's pins on Metal2 between its HBTs. The master's outputs carry more 
 than the slave's, 11.1 fF on qm and 13.0 fF on qm_n against 4.7 and 4.5 fF on Q and Q_N
 (`signoff extract signoff/gobi.toml gobi_msr_1`). In a first routing CK_N ran over the
 top beside qm (4.2 fF between them, 14.2 fF on qm), and clock-to-Q was 24.7 ps at tt and
-30.2 ps at ss (`signoff sim signoff/gobi.toml msr --corner tt|ss`). The present routing
-took that coupling away.
+30.2 ps at ss (`signoff sim signoff/gobi.toml msr --corner tt|ss` on the recipe of commit
+be66dd2). The present routing took that coupling away.
 
 ## Not run
 

@@ -98,9 +98,13 @@ The rate search of bench mstis (run.log, lines `* fmax search`): the least signe
 | 7.5 | 127 / 125 | 128 / 126 | 38 / 23 | 39 / 26 | 43 / 25 |
 <!-- end generated: search -->
 
-The cell misses its speed rows because gobi_tislatch_lp1 does (58 to 80 ps clock-to-Q
-and 5 GHz in its own datasheet, design review R17): its rows stand in signoff/pending
-with the figures above.
+gobi_mstis_1 meets its swing, current and 1.6 V VCE rows. It misses clock-to-Q (63 to
+64 ps at tt and 80 ps at ss against 30 ps) and fmax (5 GHz at both corners against
+10 GHz), because gobi_tislatch_lp1 does (58 to 80 ps and 5 GHz in its own datasheet,
+design review R17). It also misses the 1.4 V stretch row on the I_2 tails (XQ2, about
+1.42 V at 2.625 V), as the latch does. These rows stand in signoff/pending with the
+figures above. The master's tracking pair, driven at the comparator's levels, reaches
+VBC 0.397 V at ss (headroom table below), just inside the study's 0.4 V.
 
 ## Headroom
 

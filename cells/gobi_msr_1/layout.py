@@ -15,7 +15,7 @@ WIDTH = 112.32                    # 234 sites, two latches of 117
 # between XQ1's and XQ3's emitters, one between XQ4's and XQ2's, one right of XB2's via
 # stack. The clock crossing CK_N takes the pin row on Metal3; the data pair and the short
 # CK crossing take the top, with qm and qm_n 0.9 um apart to keep their coupling low.
-COLUMN = {"left": 16.0, "left2": 18.8, "middle": 45.72, "right": 55.16}
+COLUMN = {"by_xq1": 16.0, "by_xq3": 18.8, "by_xq4": 45.72, "by_xb2": 55.16}
 CK_Y, QM_Y, QMN_Y = 12.35, 13.2, 14.5   # Metal3 tracks; CK's is 0.25 um above the tl bus (Mn.e 0.24)
 VIA_DX = 0.3                      # Via2 from a pin's centre
 
@@ -48,22 +48,22 @@ def build(cell, out, root="."):
     cv.hstrap("Metal3", pin_y, a - 0.2, b + 0.2)
 
     # CK: master CK_N and slave CK over the top
-    a = COLUMN["right"]
-    b = offset + COLUMN["left"]
+    a = COLUMN["by_xb2"]
+    b = offset + COLUMN["by_xq1"]
     m2_down(a, CK_Y, m["CK_N"].right)
     m2_down(b, CK_Y, s["CK"].right)
     cv.hstrap("Metal3", CK_Y, a - 0.2, b + 0.2)
 
     # master Q to slave D
     a = m["Q"].center().x
-    b = offset + COLUMN["left2"]
+    b = offset + COLUMN["by_xq3"]
     cv.via(a, QM_Y, "Metal2", "Metal3")
     m2_down(b, QM_Y, s["D"].left)
     cv.hstrap("Metal3", QM_Y, a - 0.2, b + 0.2)
 
     # master Q_N to slave D_N
     a = m["Q_N"].center().x
-    b = offset + COLUMN["middle"]
+    b = offset + COLUMN["by_xq4"]
     cv.vstrap("Metal2", a, m["Q_N"].top, QMN_Y + 0.2, w=0.4)
     cv.via(a, QMN_Y, "Metal2", "Metal3")
     m2_down(b, QMN_Y, s["D_N"].right)

@@ -333,7 +333,9 @@ covers yet says "none yet" and names its row in signoff/pending.
        lower fmax of the two and every other figure for both (the decks' headers).
      - Held for a common-mode-drop comparator. ``cs_out_level`` was 32 to 34 mV in
        the run of 2026-12-22 (``signoff run signoff/gobi.toml --only spec``). The
-       master-slave rows are pending (``plan:case4:latch_levels``).
+       master-slave benches ``msr`` and ``mstis`` run both passes on the shared latch
+       control block, with data at the comparator's levels and at the flip-flop's own,
+       and gobi_msr_1 meets every binding row in both (its datasheet).
    * - Case 5
      - gobi_bias is never measured driving the column.
      - not graded

@@ -139,7 +139,8 @@ class TimingRef:
     pin: str                        # its output pin
     timing_type: str                # combinational | rising_edge
     words: str                      # what the arc is
-    constrained: str = ""           # data pin of the setup_falling / hold_falling tables
+    constrained: str = ""           # data pin of the setup and hold tables
+    constraint_edge: str = "falling"  # their clock edge: a latch's closing, a flop's capturing
     no_clock: str = ""              # combinational cells: why there is no clock
 
 
@@ -246,6 +247,8 @@ _TIS_LEVELS = (("q", "Q"), ("qn", "Q_N"), ("xdut.nq", "nq (TIS input)"),
                ("ck", "CK"), ("ckn", "CK_N"))
 
 _FF_KIT = (KitRef("sg13g2_dfrbpq_1", "Q", "CLK", "flip-flop (rising CLK, RESET_B)"),)
+_FF_TIMING = TimingRef("CK", "Q", "rising_edge", "CK to Q at the capturing edge (CK rising, "
+                       "CK_N falling)", constrained="D", constraint_edge="rising")
 
 
 def _r_groups(side, words):
@@ -420,9 +423,11 @@ SHEETS = {
             LevelTable("tislatch_lp", _LATCH_OPS, _TIS_LEVELS),
         )),
     "gobi_msr_1": Sheet(
-        cell="gobi_msr_1", benches=("msr",), figures={}, power="printed", search="msr",
+        cell="gobi_msr_1", liberty=True, benches=("msr",), figures={}, power="printed",
+        search="msr",
         delay=("msr", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
         kit=_FF_KIT,
+        timing=_FF_TIMING,
         headroom=(
             HeadroomTable("msr", f"Bench msr, {_LATCH_RUNS}", (("xdut", "gobi_msr_1"),),
                           _r_groups("xm", "master") + _r_groups("xs", "slave"), t_from=1e-9),
@@ -432,9 +437,11 @@ SHEETS = {
                                                         ("xdut.xs_td", "slave td"))),
         )),
     "gobi_mstis_1": Sheet(
-        cell="gobi_mstis_1", benches=("mstis",), figures={}, power="printed", search="mstis",
+        cell="gobi_mstis_1", liberty=True, benches=("mstis",), figures={}, power="printed",
+        search="mstis",
         delay=("mstis", "clk_q_ps", "CK to the later of Q and Q_N, 50 % of its swing"),
         kit=_FF_KIT,
+        timing=_FF_TIMING,
         headroom=(
             HeadroomTable("mstis", f"Bench mstis, {_LATCH_RUNS}", (("xdut", "gobi_mstis_1"),),
                           _tis_groups("xm", "master") + _tis_groups("xs", "slave"), t_from=1e-9),
@@ -1369,9 +1376,9 @@ def _timing_sections(cell, lib_dir, corners, ref, where) -> list:
             for kind in ("setup", "hold"):
                 groups = [e for e in tim.entries if e["pin"] == ref.constrained and
                           e["related_pin"] == ref.related and
-                          e["timing_type"] == f"{kind}_falling"]
+                          e["timing_type"] == f"{kind}_{ref.constraint_edge}"]
                 if not groups:
-                    raise DatasheetError(f"{w}: no {kind}_falling timing group of "
+                    raise DatasheetError(f"{w}: no {kind}_{ref.constraint_edge} timing group of "
                                          f"{ref.constrained} against {ref.related} in {tim.path}")
                 for table, edge in (("rise_constraint", "rising"), ("fall_constraint", "falling")):
                     ix, _, vals = _greatest(groups, table, w, grid=False)
@@ -1384,9 +1391,11 @@ def _timing_sections(cell, lib_dir, corners, ref, where) -> list:
                                 + " | ".join(f"{vals[(a, 0)] * 1e12:.2f}" for a in range(len(ix)))
                                 + " |")
             out.append("\n".join(
-                [f"Setup and hold at {c} of {ref.constrained} against {ref.related} falling (the "
-                 f"closing edge; `setup_falling`, `hold_falling`), in ps, by the clock's "
-                 "transition:", "",
+                [f"Setup and hold at {c} of {ref.constrained} against {ref.related} "
+                 f"{ref.constraint_edge} (the "
+                 f"{'closing' if ref.constraint_edge == 'falling' else 'capturing'} edge; "
+                 f"`setup_{ref.constraint_edge}`, `hold_{ref.constraint_edge}`), in ps, by the "
+                 "clock's transition:", "",
                  "| constraint | " + " | ".join(f"{x * 1e12:g} ps" for x in idx) + " |",
                  "|---|" + "---|" * len(idx)] + rows))
     if ref.no_clock:

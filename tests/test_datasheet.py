@@ -491,8 +491,8 @@ def test_each_page_has_the_marks_of_its_tables():
               "gobi_tislatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
               "gobi_rlatch_lp1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
               "gobi_tislatch_lp1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
-              "gobi_msr_1": ["measured", "search", "headroom", "levels", "kit"],
-              "gobi_mstis_1": ["measured", "search", "headroom", "levels", "kit"]}
+              "gobi_msr_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
+              "gobi_mstis_1": ["measured", "search", "headroom", "levels", "liberty", "kit"]}
     assert sorted(expect) == sorted(ds.SHEETS)
     for cell, keys in expect.items():
         page = (REPO / "cells" / cell / "datasheet.md").read_text()

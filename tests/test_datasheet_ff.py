@@ -44,9 +44,10 @@ def test_flipflop_figures_are_the_latch_figures(cell):
 
 
 @pytest.mark.parametrize("cell", sorted(FLIPFLOPS))
-def test_flipflop_sheet_has_no_liberty_and_one_kit_flip_flop(cell):
+def test_flipflop_sheet_has_its_capturing_edge_and_one_kit_flip_flop(cell):
     sheet = ds.SHEETS[cell]
-    assert not sheet.liberty and sheet.timing is None
+    assert sheet.liberty and sheet.timing.timing_type == "rising_edge"
+    assert (sheet.timing.constrained, sheet.timing.constraint_edge) == ("D", "rising")
     assert [(k.cell, k.pin, k.related) for k in sheet.kit] == [("sg13g2_dfrbpq_1", "Q", "CLK")]
     assert sheet.delay[:2] == (FLIPFLOPS[cell][0], "clk_q_ps")
     assert sheet.search == FLIPFLOPS[cell][0]

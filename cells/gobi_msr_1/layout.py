@@ -5,7 +5,7 @@ from gobi_slice import pins
 from gobi_slice.draw import Canvas
 
 NAME = "gobi_msr_1"
-LATCH = "gobi_rlatch_lp1"
+HALF = "gobi_rlatch_lp1"
 WIDTH = 112.32                    # 234 sites, two latches of 117
 
 # Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), kept Mn.b (0.21)
@@ -22,13 +22,13 @@ VIA_DX = 0.3                      # Via2 from a pin's centre
 
 def build(cell, out, root="."):
     from gobi_slice.build import recipe
-    latch = recipe(LATCH, root)
+    latch = recipe(HALF, root)
     if abs(2 * latch.WIDTH - WIDTH) > 1e-6:
-        raise GobiError(f"{NAME}: width {WIDTH} um is not twice {LATCH}'s {latch.WIDTH} um")
+        raise GobiError(f"{NAME}: width {WIDTH} um is not twice {HALF}'s {latch.WIDTH} um")
 
     cv = Canvas(NAME, WIDTH)
     cv.frame()
-    sub = cell.subcells[LATCH]
+    sub = cell.subcells[HALF]
     offset = latch.WIDTH
     m = cv.part(latch, sub, 0.0, root)
     s = cv.part(latch, sub, offset, root)

@@ -5,7 +5,7 @@ from gobi_slice import pins
 from gobi_slice.draw import Canvas
 
 NAME = "gobi_mstis_1"
-LATCH = "gobi_tislatch_lp1"
+HALF = "gobi_tislatch_lp1"
 WIDTH = 157.44                    # 328 sites, two latches of 164
 
 # Wiring between the latches: Metal2 and Metal3 0.4 wide (Mn.a 0.20), kept Mn.b (0.21)
@@ -20,13 +20,13 @@ VIA_DX = 0.25                     # Via2 from a pin's end
 
 def build(cell, out, root="."):
     from gobi_slice.build import recipe
-    latch = recipe(LATCH, root)
+    latch = recipe(HALF, root)
     if abs(2 * latch.WIDTH - WIDTH) > 1e-6:
-        raise GobiError(f"{NAME}: width {WIDTH} um is not twice {LATCH}'s {latch.WIDTH} um")
+        raise GobiError(f"{NAME}: width {WIDTH} um is not twice {HALF}'s {latch.WIDTH} um")
 
     cv = Canvas(NAME, WIDTH)
     cv.frame()
-    sub = cell.subcells[LATCH]
+    sub = cell.subcells[HALF]
     m = cv.part(latch, sub, 0.0, root)
     s = cv.part(latch, sub, latch.WIDTH, root)
 

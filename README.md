@@ -24,10 +24,8 @@ through it after extraction, at tt and ss and at four scales of their bias curre
 Its answer so far: on npn13G2 at 2.5 V the R-latch scores more than twice the TIS-latch at
 equal current and at the paper's current ratio, because a TIS-latch that keeps its HBTs
 out of saturation has little current left for its output node.
-The eight cells before the flip-flops are placed and routed in a block (`block/`), and
-the six of them with logic carry timing tables in Liberty and `specify` delays in Verilog.
-The characteriser has no flip-flop arcs yet, so `make` leaves the flip-flops out of the
-Liberty files and the Verilog models.
+The cells are placed and routed in a block (`block/`), and the eight with logic carry
+timing tables in Liberty and `specify` delays in Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 
@@ -49,12 +47,14 @@ characteriser (`python3 -m gobi_slice.characterise CORNER [CELL ...]`) measures 
 power and pin capacitance, and the timing tables: `gobi_slice.arcs` (delay and
 transition of gobi_cs_1 and gobi_ef_1, 3 input slews x 3 loads, both edges) and
 `gobi_slice.latch_arcs` (the latches' D to Q, CK to Q, and setup and hold against the
-closing clock edge by a bounded bisection), all in one process pool, one ngspice thread a
+closing clock edge by a bounded bisection), `gobi_slice.ff_arcs` (the flip-flops' CK to Q, and
+setup and hold against the capturing edge, CK rising, by the same bisection), all in one
+process pool, one ngspice thread a
 run; delays and transitions are taken at 50 % and 20-80 % of each output's settled swing
 on the edge, as signoff's arcs check measures them, and the stated levels must be crossed.
 `python3 -m gobi_slice.latch_arcs CORNER [CELL ...]` runs the latches' tables alone.
 A slow cell widens its own settling windows and search bracket with a `TIMING` table in
-its recipe (gobi_tislatch_lp1 does).
+its recipe (gobi_tislatch_lp1 and gobi_mstis_1 do).
 
 Rebuilding the Verilog models' delays (`make` does these in this order):
 

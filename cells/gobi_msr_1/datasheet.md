@@ -185,11 +185,64 @@ be66dd2). The present routing took that coupling away.
 
 ## Not run
 
-- Liberty timing and the Verilog model: the characteriser has no flip-flop arcs yet, so
-  `make` leaves this cell out of gobi_slice.characterise, the Liberty files and the
-  Verilog targets, and signoff's logic, liberty and arcs items of the cell are open.
 - Mismatch: no row asks for it.
 - No fault is planted in this cell.
+
+## Library views
+
+The Liberty's clock-to-output tables load both outputs with a capacitor (5 to 40 fF) and
+time from the clock's 50 % to each output's 50 % of its settled swing, as signoff's arcs
+check does, so they are not the bench's `clk_q_ps`. Setup and hold are taken against CK
+rising by gobi_slice.ff_arcs, with the same bisection as the latches' (README).
+
+<!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_msr_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
+The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.
+
+| figure | tt 2.5 V | ss 2.375 V |
+|---|---|---|
+| `cell_leakage_power` (static power from VCC, mW) | 1.2441 | 1.1501 |
+| input pin capacitance, D (fF) | 8.12 | 9.27 |
+| input pin capacitance, D_N (fF) | 8.16 | 9.32 |
+| input pin capacitance, CK (fF) | 17.79 | 19.53 |
+| input pin capacitance, CK_N (fF) | 23.99 | 25.59 |
+| input pin capacitance, VB (fF) | 24.52 | 25.57 |
+| input pin capacitance, VB_EF (fF) | 19.12 | 19.12 |
+| `area` (um2) | 1698.28 | 1698.28 |
+
+Timing at tt 2.5 V (gobi_slice_tt.lib): CK to Q at the capturing edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 19.77 / 21.27; 31.44 / 26.26 | 25.81 / 27.75; 42.36 / 38.43 | 41.34 / 43.92; 71.11 / 68.78 |
+| 15 ps | 19.89 / 17.36; 36.47 / 19.61 | 24.76 / 23.21; 45.63 / 33.25 | 39.30 / 39.87; 71.32 / 66.15 |
+| 30 ps | 20.16 / 19.91; 42.02 / 14.03 | 26.00 / 24.24; 48.26 / 25.89 | 39.79 / 37.25; 72.73 / 60.42 |
+
+Setup and hold at tt of D against CK rising (the capturing edge; `setup_rising`, `hold_rising`), in ps, by the clock's transition:
+
+| constraint | 5 ps | 15 ps | 30 ps |
+|---|---|---|---|
+| setup, D rising (`rise_constraint`) | 14.00 | 14.50 | 12.50 |
+| setup, D falling (`fall_constraint`) | 16.00 | 16.50 | 14.00 |
+| hold, D rising (`rise_constraint`) | -12.50 | -12.50 | -11.00 |
+| hold, D falling (`fall_constraint`) | -14.50 | -14.50 | -12.50 |
+
+Timing at ss 2.375 V (gobi_slice_ss.lib): CK to Q at the capturing edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 24.17 / 27.22; 38.01 / 30.76 | 30.92 / 34.17; 49.86 / 44.24 | 47.82 / 51.57; 80.65 / 77.78 |
+| 15 ps | 23.98 / 23.10; 42.48 / 25.96 | 29.75 / 30.04; 52.70 / 40.37 | 45.79 / 47.79; 80.69 / 75.65 |
+| 30 ps | 25.13 / 24.33; 47.82 / 17.95 | 31.05 / 29.10; 55.90 / 32.93 | 45.96 / 45.02; 82.40 / 70.12 |
+
+Setup and hold at ss of D against CK rising (the capturing edge; `setup_rising`, `hold_rising`), in ps, by the clock's transition:
+
+| constraint | 5 ps | 15 ps | 30 ps |
+|---|---|---|---|
+| setup, D rising (`rise_constraint`) | 16.50 | 17.00 | 15.50 |
+| setup, D falling (`fall_constraint`) | 18.50 | 19.00 | 17.50 |
+| hold, D rising (`rise_constraint`) | -13.50 | -14.00 | -12.50 |
+| hold, D falling (`fall_constraint`) | -15.50 | -16.00 | -14.00 |
+<!-- end generated: liberty -->
 
 ## Against kit cells
 

@@ -193,11 +193,64 @@ couples to them.
 
 ## Not run
 
-- Liberty timing and the Verilog model: the characteriser has no flip-flop arcs yet, so
-  `make` leaves this cell out of gobi_slice.characterise, the Liberty files and the
-  Verilog targets, and signoff's logic, liberty and arcs items of the cell are open.
 - Mismatch: no row asks for it.
 - No fault is planted in this cell.
+
+## Library views
+
+The Liberty's clock-to-output tables load both outputs with a capacitor (5 to 40 fF) and
+time from the clock's 50 % to each output's 50 % of its settled swing, as signoff's arcs
+check does, so they are not the bench's `clk_q_ps`. Setup and hold are taken against CK
+rising by gobi_slice.ff_arcs, with the same bisection as the latches' (README).
+
+<!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_mstis_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
+The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.
+
+| figure | tt 2.5 V | ss 2.375 V |
+|---|---|---|
+| `cell_leakage_power` (static power from VCC, mW) | 1.2424 | 1.1756 |
+| input pin capacitance, D (fF) | 6.76 | 7.89 |
+| input pin capacitance, D_N (fF) | 6.92 | 8.10 |
+| input pin capacitance, CK (fF) | 23.95 | 25.46 |
+| input pin capacitance, CK_N (fF) | 27.10 | 28.60 |
+| input pin capacitance, VB (fF) | 40.13 | 44.00 |
+| input pin capacitance, VB_EF (fF) | 24.37 | 24.36 |
+| `area` (um2) | 2380.49 | 2380.49 |
+
+Timing at tt 2.5 V (gobi_slice_tt.lib): CK to Q at the capturing edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 62.71 / 64.35; 47.11 / 40.19 | 68.16 / 69.69; 52.40 / 45.98 | 82.52 / 82.87; 76.50 / 69.78 |
+| 15 ps | 56.52 / 58.27; 46.50 / 38.99 | 62.05 / 63.66; 52.02 / 45.06 | 76.49 / 76.89; 76.56 / 69.25 |
+| 30 ps | 50.12 / 52.27; 43.34 / 35.29 | 55.79 / 57.68; 49.96 / 42.20 | 70.45 / 71.02; 76.29 / 67.85 |
+
+Setup and hold at tt of D against CK rising (the capturing edge; `setup_rising`, `hold_rising`), in ps, by the clock's transition:
+
+| constraint | 5 ps | 15 ps | 30 ps |
+|---|---|---|---|
+| setup, D rising (`rise_constraint`) | 7.50 | 8.00 | 7.50 |
+| setup, D falling (`fall_constraint`) | 6.50 | 7.50 | 7.50 |
+| hold, D rising (`rise_constraint`) | -5.50 | -6.00 | -6.00 |
+| hold, D falling (`fall_constraint`) | -4.50 | -5.50 | -6.00 |
+
+Timing at ss 2.375 V (gobi_slice_ss.lib): CK to Q at the capturing edge (CK rising, CK_N falling), rising_edge, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 78.59 / 79.90; 60.80 / 50.67 | 84.72 / 85.98; 65.98 / 56.69 | 100.56 / 100.62; 89.57 / 80.73 |
+| 15 ps | 72.98 / 74.31; 60.28 / 49.60 | 79.16 / 80.42; 65.62 / 55.83 | 95.05 / 95.09; 89.55 / 80.17 |
+| 30 ps | 66.65 / 68.17; 58.16 / 46.68 | 72.95 / 74.32; 64.09 / 53.46 | 88.99 / 89.06; 89.11 / 78.69 |
+
+Setup and hold at ss of D against CK rising (the capturing edge; `setup_rising`, `hold_rising`), in ps, by the clock's transition:
+
+| constraint | 5 ps | 15 ps | 30 ps |
+|---|---|---|---|
+| setup, D rising (`rise_constraint`) | 17.00 | 16.50 | 16.00 |
+| setup, D falling (`fall_constraint`) | 15.00 | 15.00 | 15.00 |
+| hold, D rising (`rise_constraint`) | -7.00 | -8.00 | -8.50 |
+| hold, D falling (`fall_constraint`) | -6.00 | -7.00 | -8.00 |
+<!-- end generated: liberty -->
 
 ## Against kit cells
 

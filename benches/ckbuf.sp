@@ -16,7 +16,8 @@
 * levels), Y rise, Y_N fall, Y fall, Y_N rise.
 * fmax_ghz: the highest rate of the list (5 to 25 GHz in 2.5 GHz steps, edges kept at
 * 20 ps) up to which both outputs keep a swing of 150 mV or more in every cycle after
-* the first two; 0 when the lowest rate misses.
+* the first two; 0 when the lowest rate misses. Each rate's A, A_N, Y and Y_N go to
+* ckbuf_fmax.raw, one plot a rate.
 .param isink = 220u istated = 240u tr = 20p per = 800p
 Vcc vcc 0 {vdd}
 Vee vee 0 0
@@ -108,6 +109,7 @@ while going = 1
   let rate_ghz = fghz
   let rate_swing_mv = least*1e3
   print rate_ghz rate_swing_mv
+  write ckbuf_fmax.raw v(a) v(an) v(y) v(yn)
   if least >= 0.15
     let fmax_found = fghz
     let fghz = fghz + 2.5

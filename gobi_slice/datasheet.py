@@ -208,6 +208,20 @@ BENCH_FIGURES = {
         Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, narrow; then wide", "ps", 2, 4),
         Figure("vce_max_v", "largest VCE of any HBT of gobi_ef_1 (post script)", "V", 4),
     ),
+    "ckbuf": (
+        Figure("tail_ua", "VEE pin current of gobi_ckbuf_1 (both sinks)", "uA", 2),
+        Figure("tail_err_pct", "its error against the stated 2 x 120 uA", "%", 3),
+        Figure("vhi", "Y high / Y low / Y_N high / Y_N low", "V", 4),
+        Figure("swing_mv", "single-ended swing, Y / Y_N", "mV", 2, 2),
+        Figure("y_high_drop_mv", "Y high level below VCC", "mV", 1),
+        Figure("y_low_drop_mv", "Y low level below VCC", "mV", 1),
+        Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise", "ps", 2, 4),
+        Figure("rate_swing_mv", "least single-ended swing of Y and Y_N over cycles 2 to 9, "
+               "per rate from 5 GHz in 2.5 GHz steps up to the first miss", "mV", 1),
+        Figure("fmax_ghz", "highest rate of the list up to which the swing stays at 150 mV "
+               "or more", "GHz", 1),
+        Figure("vce_max_v", "largest VCE of any HBT of gobi_ckbuf_1 (post script)", "V", 4),
+    ),
     "rlatch": _latch_figures(335),
     "tislatch": _latch_figures(975),
     "rlatch_lp": _latch_figures(250),
@@ -324,6 +338,29 @@ SHEETS = {
                        (("a", "A"), ("an", "A_N"), ("y", "Y"), ("yn", "Y_N"),
                         ("vbef", "VB_EF"), ("xdut.xsa_e1", "XSA emitter, I RE"),
                         ("xdut.xsb_e1", "XSB emitter, I RE"))),
+        )),
+    "gobi_ckbuf_1": Sheet(
+        cell="gobi_ckbuf_1", liberty=True, benches=("ckbuf",), figures={}, power="vee",
+        delay=("ckbuf", "delay_ps", "A to Y, 50 % of swing, one slice's clock load"),
+        kit=(KitRef("sg13g2_buf_1", "X", "A", "buffer, the same function as Y = A"),),
+        timing=TimingRef("A", "Y", "combinational", "A to Y (A_N falling as A rises)",
+                         no_clock="gobi_ckbuf_1 is combinational (Y = A, Y_N = !A): it "
+                                  "carries the clock but has no clock pin of its own, so no "
+                                  "clock-to-output delay, setup or hold"),
+        headroom=(
+            HeadroomTable("ckbuf", "Bench ckbuf, operating point and the delay transient",
+                          (("xdut", "gobi_ckbuf_1"), ("xrefef", "gobi_sink_1")),
+                          (Group("XQA (follower, Y)", ("xdut.xqa",)),
+                           Group("XQB (follower, Y_N)", ("xdut.xqb",)),
+                           Group("XQSA (sink of Y)", ("xdut.xqsa",)),
+                           Group("XQSB (sink of Y_N)", ("xdut.xqsb",)),
+                           Group("the bench's VB_EF reference (gobi_sink_1)", ("xrefef.xq1",)))),
+        ),
+        levels=(
+            LevelTable("ckbuf", "A low, A_N high",
+                       (("a", "A"), ("an", "A_N"), ("y", "Y"), ("yn", "Y_N"),
+                        ("vbef", "VB_EF"), ("xdut.ea", "XQSA emitter, I RE"),
+                        ("xdut.eb", "XQSB emitter, I RE"))),
         )),
     "gobi_rlatch_1": Sheet(
         cell="gobi_rlatch_1", liberty=True, benches=("rlatch",), figures={}, power="printed",
@@ -914,7 +951,7 @@ def _measured(sheet, bench, runs_by_corner, specs, verdicts, where) -> str:
         spec_text = "; ".join(_limit_text(s) for n in group for s in rows.get(n, ())) or "none"
         name = " ".join(f"`{n}`" for n in group)
         lines.append(f"| {f.label} ({f.unit}) | {name} | " + " | ".join(texts) + f" | {spec_text} |")
-    if sheet.power == "vee" and bench in ("cs", "ef"):
+    if sheet.power == "vee" and bench in ("cs", "ef", "ckbuf"):
         texts = []
         for c in cols:
             ua = c.values("tail_ua")

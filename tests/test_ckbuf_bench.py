@@ -1,0 +1,160 @@
+"""The measures of benches/ckbuf.sp, on a stand-in gobi_ckbuf_1 of ideal parts whose figures are known.
+
+tests/cases/ckbuf/fake_ckbuf.spice gives Y = vdd - 0.8 + g (A - vdd) after a delay td_y and
+one pole tau (Y_N from A_N, by td_yn), and an ideal isum into its VEE pin. The deck is
+benches/ckbuf.sp as it stands, run by ngspice (one thread) with the kit's typical models,
+`.param vdd = 2.5`, and the schematics of gobi_tail_1, gobi_sink_1 and gobi_rlatch_lp1
+(references and load). Checked:
+- delay_ps is td for each output in the deck's order (Y rise, Y_N fall, Y fall, Y_N rise),
+  unequal delays in both orders, and a delay just past the 15 ps row reads past it;
+- swing_mv is g times the 200 mV input; tail_err_pct against 240 uA, just past 10 %;
+- fmax_ghz against each rate's swing computed here for a single pole, a gain just under
+  and just over the 150 mV line, and the highest rate of the list;
+- an output that never crosses ends the run with an error, never a delay figure.
+ngspice and the kit under $PDK_ROOT must be there: without them these tests fail.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ckbuf"
+DECK = ROOT / "benches" / "ckbuf.sp"
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUM})\s*$", re.M)
+RATES = [5 + 2.5 * k for k in range(9)]
+
+
+def kit():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    k = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (k / ".spiceinit").is_file():
+        pytest.fail(f"the kit is not at {k} (set PDK_ROOT)")
+    return k
+
+
+def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-13, isum=240e-6, hold=0):
+    k = kit()
+    shutil.copy(k / ".spiceinit", tmp_path / ".spiceinit")
+    body = DECK.read_text().splitlines()
+    lines = ["* ckbuf bench on a stand-in gobi_ckbuf_1",
+             ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".temp 27",
+             ".param vdd = 2.5",
+             f".param td_y = {td_y} td_yn = {td_yn} g = {g} tau = {tau} isum = {isum} hold = {hold}"]
+    lines += [f".include {ROOT / 'cells' / c / (c + '.spice')}"
+              for c in ("gobi_tail_1", "gobi_sink_1", "gobi_rlatch_lp1")]
+    lines += [f".include {CASES / 'fake_ckbuf.spice'}"] + body[1:]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
+                       capture_output=True, text=True, timeout=600)
+    out = p.stdout + p.stderr
+    printed = [(n.lower(), float(v)) for n, v in PRINTED.findall(p.stdout)]
+    return printed, out
+
+
+def values(printed, name):
+    return [v for n, v in printed if n == name]
+
+
+def pole_swing(f_ghz, tau, g=1.0, tr=20e-12, dt=0.05e-12):
+    """Least peak-to-peak of the bench's 200 mV clock (20 ps edges, 50 % duty) through
+    gain g and one pole tau, over cycles 2 to 9: the same windows as the deck, by an
+    exact step of the first-order response on a fine grid."""
+    per = 1e-9 / f_ghz
+    t = np.arange(0, 200e-12 + 10 * per, dt)
+    ph = np.mod(t - 200e-12, per)
+    x = np.where(ph < tr, ph / tr, np.where(ph < per / 2, 1.0,
+                 np.where(ph < per / 2 + tr, 1 - (ph - per / 2) / tr, 0.0)))
+    x[t < 200e-12] = 0.0
+    y = np.empty_like(x)
+    y[0] = x[0]
+    a = np.exp(-dt / tau)
+    for i in range(1, len(x)):
+        y[i] = x[i] + (y[i - 1] - x[i]) * a
+    least = 1.0
+    for k in range(2, 10):
+        w = (t >= 200e-12 + k * per) & (t <= 200e-12 + (k + 1) * per)
+        least = min(least, y[w].max() - y[w].min())
+    return 0.2 * g * least
+
+
+def expected_fmax(tau, g=1.0):
+    best = 0
+    for f in RATES:
+        if pole_swing(f, tau, g) * 1e3 < 150:
+            break
+        best = f
+    return best
+
+
+def test_delay_equal(tmp_path):
+    printed, out = run_bench(tmp_path)
+    d = values(printed, "delay_ps")
+    assert d == pytest.approx([5.0] * 4, abs=0.1), out
+
+
+@pytest.mark.parametrize("ty, tyn", [(4e-12, 9e-12), (9e-12, 4e-12)])
+def test_delay_unequal_both_orders(tmp_path, ty, tyn):
+    printed, out = run_bench(tmp_path, ty, tyn)
+    d = values(printed, "delay_ps")
+    a, b = ty * 1e12, tyn * 1e12
+    assert d == pytest.approx([a, b, a, b], abs=0.1), out
+
+
+def test_delay_just_past_limit(tmp_path):
+    printed, out = run_bench(tmp_path, 15.2e-12, 15.2e-12)
+    d = values(printed, "delay_ps")
+    assert len(d) == 4, out
+    assert min(d) > 15.0 and max(d) == pytest.approx(15.2, abs=0.1)
+
+
+def test_swing_and_levels(tmp_path):
+    printed, out = run_bench(tmp_path)
+    assert values(printed, "swing_mv") == pytest.approx([200, 200], abs=0.2), out
+    assert values(printed, "y_high_drop_mv") == pytest.approx([800], abs=0.2)
+    assert values(printed, "y_low_drop_mv") == pytest.approx([1000], abs=0.2)
+
+
+@pytest.mark.parametrize("isum, err", [(240e-6, 0.0), (264.3e-6, 10.125), (215.7e-6, 10.125)])
+def test_tail(tmp_path, isum, err):
+    printed, out = run_bench(tmp_path, isum=isum)
+    assert values(printed, "tail_ua") == pytest.approx([isum * 1e6], rel=1e-4), out
+    assert values(printed, "tail_err_pct") == pytest.approx([err], abs=0.01)
+
+
+@pytest.mark.parametrize("g, fmax", [(0.745, 0), (0.755, 25)])
+def test_fmax_gain_either_side_of_150_mv(tmp_path, g, fmax):
+    # No pole to speak of: the swing is 200 g mV at every rate, 149 or 151 mV.
+    printed, out = run_bench(tmp_path, g=g)
+    assert values(printed, "fmax_ghz") == [fmax], out
+    s = values(printed, "rate_swing_mv")
+    assert s and s == pytest.approx([200 * g] * len(s), abs=0.3)
+
+
+@pytest.mark.parametrize("tau", [9e-12, 14e-12])
+def test_fmax_single_pole(tmp_path, tau):
+    # Each rate's least swing against the same waveform computed here; the first rate
+    # under 150 mV ends the list.
+    printed, out = run_bench(tmp_path, tau=tau)
+    fmax = expected_fmax(tau)
+    assert 5 < fmax < 25
+    assert values(printed, "fmax_ghz") == [fmax], out
+    rates = values(printed, "rate_ghz")
+    swings = values(printed, "rate_swing_mv")
+    assert rates == RATES[:len(rates)] and rates[-1] == min(fmax + 2.5, 25)
+    for f, s in zip(rates, swings):
+        assert s == pytest.approx(pole_swing(f, tau) * 1e3, abs=1.0), (f, s)
+
+
+def test_output_that_never_crosses_fails(tmp_path):
+    printed, out = run_bench(tmp_path, hold=1)
+    assert values(printed, "delay_ps") == [], out
+    assert re.search(r"error", out, re.I), out

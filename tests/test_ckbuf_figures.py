@@ -1,0 +1,144 @@
+"""The figures of bench ckbuf at tt against a hand calculation or a recomputation from its raw files.
+
+The bench runs as sign-off runs it, on the extracted netlists: `signoff sim
+signoff/gobi.toml ckbuf --corner tt --out build/ckbuf_figures/pytest`, the tt run at
+2.5 V. Its figures are read from run.log and post.log (every `name = number`, in order),
+its waveforms from ckbuf.raw (operating point, delay transient) and ckbuf_fmax.raw (one
+transient a rate). signoff, ngspice and the kit must be there: without them these tests
+fail, they do not skip.
+
+Hand figure of the sinks' rppd (w = 0.5 um, l = 9.5 um, b = 0), from resistors_mod.lib
+(res_typ: rsh_rppd 260 Ohm/sq) and r3_cmc: W = 0.5 + 0.006 + 0.006 = 0.512 um,
+(1 - df sqrt(dp)) = 0.99684, rc = 35e-6 / 0.5e-6 = 70 Ohm a side;
+R = 260 x 9.5 / 0.512 x 0.99684 + 140 = 4949.0 Ohm.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gobi_slice.raw import read_raw
+
+REPO = Path(__file__).resolve().parent.parent
+WORK = REPO / "build" / "ckbuf_figures" / "pytest"
+R_SINK = 260 * 9.5 / 0.512 * (1 - 1e-4 * math.sqrt(1000)) + 2 * 70
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUM})\s*$", re.M)
+RATES = [5 + 2.5 * k for k in range(9)]
+
+
+@pytest.fixture(scope="module")
+def run():
+    for tool in ("signoff", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run(["signoff", "sim", "signoff/gobi.toml", "ckbuf", "--corner", "tt",
+                        "--out", str(WORK)], cwd=REPO, capture_output=True, text=True,
+                       timeout=1800)
+    assert p.returncode == 0, p.stdout + p.stderr
+    folder = WORK / "spec" / "ckbuf" / "tt"
+    text = (folder / "run.log").read_text() + (folder / "post.log").read_text()
+    printed = [(m.group(1), float(m.group(2))) for m in _PRINTED.finditer(text)]
+    return folder, printed
+
+
+def values(printed, name):
+    return [v for n, v in printed if n == name]
+
+
+def plots(folder, name):
+    return read_raw(folder / name)
+
+
+def crossing(t, v, level, t0, t1):
+    k = np.nonzero((t >= t0) & (t <= t1))[0]
+    above = v[k] > level
+    j = np.nonzero(above[:-1] != above[1:])[0]
+    assert len(j) == 1, f"{len(j)} crossings of {level:.4f} V in {t0:.3g} .. {t1:.3g} s"
+    a, b = k[j[0]], k[j[0]] + 1
+    return (t[a] + (level - v[a]) * (t[b] - t[a]) / (v[b] - v[a]),
+            "rise" if v[b] > v[a] else "fall")
+
+
+def test_tail_current_by_hand(run):
+    # VEE of the cell carries the two sinks' emitter currents, v(ea) / R + v(eb) / R at
+    # the operating point; at tt about 0.599 V / 4949 Ohm = 121 uA each.
+    folder, printed = run
+    op = plots(folder, "ckbuf.raw")[0]
+    hand = (op.node("xdut.ea")[0] + op.node("xdut.eb")[0]) / R_SINK * 1e6
+    tail = values(printed, "tail_ua")
+    assert len(tail) == 1
+    assert tail[0] == pytest.approx(hand, rel=0.01), (tail, hand)
+    assert values(printed, "tail_err_pct")[0] == pytest.approx(abs(tail[0] - 240) / 240 * 100, abs=0.05)
+
+
+def test_swing_and_sink_vce_by_hand(run):
+    # An EF's gain at DC is about 1: the 200 mV input gives 200 mV less the change of VBE
+    # with the base current, under 1 %. The sinks' VCE with the output high is
+    # VCC - VBE(EF) - I RE = v(yn) - v(eb) at the operating point (A_N high); the post
+    # script's vce_max_v is that or a little more on the rising edge's overshoot.
+    folder, printed = run
+    op = plots(folder, "ckbuf.raw")[0]
+    swing = values(printed, "swing_mv")
+    assert swing == pytest.approx([200, 200], rel=0.01)
+    vce_sink = op.node("yn")[0] - op.node("xdut.eb")[0]
+    vce = values(printed, "vce_max_v")
+    assert len(vce) == 1
+    assert vce_sink <= vce[0] + 1e-4 and vce[0] - vce_sink < 0.02, (vce, vce_sink)
+
+
+def test_delays_from_raw(run):
+    # A rises at 200 .. 220 ps and falls at 600 .. 620 ps (50 % at 210 and 610 ps). Each
+    # output's 50 % level is halfway between its settled levels (590 and 990 ps). The deck
+    # prints Y rise, Y_N fall (after 210 ps), Y fall, Y_N rise (after 610 ps). The falls
+    # are the slow edges (the sink alone), so a swapped edge or output is caught.
+    folder, printed = run
+    tran = [p for p in plots(folder, "ckbuf.raw") if p.name.lower().startswith("trans")]
+    assert len(tran) == 1
+    t = tran[0].scale
+    a = tran[0].node("a")
+    mid = (np.interp(100e-12, t, a) + np.interp(500e-12, t, a)) / 2
+    edges = [crossing(t, a, mid, t0, t0 + 40e-12) for t0 in (190e-12, 590e-12)]
+    assert [s for _, s in edges] == ["rise", "fall"]
+    mine = []
+    for (edge, _), t0 in zip(edges, (200e-12, 600e-12)):
+        for node in ("y", "yn"):
+            v = tran[0].node(node)
+            level = (np.interp(590e-12, t, v) + np.interp(990e-12, t, v)) / 2
+            tc, sense = crossing(t, v, level, t0, t0 + 300e-12)
+            mine.append((node, sense, (tc - edge) * 1e12))
+    assert [(n, s) for n, s, _ in mine] == [("y", "rise"), ("yn", "fall"), ("y", "fall"), ("yn", "rise")]
+    printed_ps = values(printed, "delay_ps")
+    assert len(printed_ps) == 4
+    for (node, sense, d), p in zip(mine, printed_ps):
+        assert abs(p - d) < 0.2, (node, sense, p, d)
+    assert min(printed_ps[1], printed_ps[2]) > max(printed_ps[0], printed_ps[3])
+
+
+def test_fmax_from_raw(run):
+    # Each rate's least peak-to-peak over cycles 2 to 9, both outputs, from its own
+    # transient in ckbuf_fmax.raw; fmax is the last rate before the first under 150 mV.
+    folder, printed = run
+    rates = values(printed, "rate_ghz")
+    swings = values(printed, "rate_swing_mv")
+    tran = plots(folder, "ckbuf_fmax.raw")
+    assert len(tran) == len(rates) == len(swings) and rates == RATES[:len(rates)]
+    best = 0
+    for f, s, p in zip(rates, swings, tran):
+        per = 1e-9 / f
+        t = p.scale
+        least = min(np.ptp(p.node(n)[(t >= 200e-12 + k * per) & (t <= 200e-12 + (k + 1) * per)])
+                    for n in ("y", "yn") for k in range(2, 10))
+        assert s == pytest.approx(least * 1e3, abs=0.5), (f, s, least)
+        if least < 0.15:
+            break
+        best = f
+    assert values(printed, "fmax_ghz") == [best]

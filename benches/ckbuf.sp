@@ -94,10 +94,11 @@ while going = 1
   while k < 10
     let t1 = 200e-12 + k*period
     let t2 = t1 + period
-    meas tran yhi max v(y) from=$&t1 to=$&t2
-    meas tran ylo min v(y) from=$&t1 to=$&t2
-    meas tran ynhi max v(yn) from=$&t1 to=$&t2
-    meas tran ynlo min v(yn) from=$&t1 to=$&t2
+    let out = 10*(1 - (time >= t1)*(time <= t2))
+    let yhi = vecmax(v(y) - out)
+    let ylo = vecmin(v(y) + out)
+    let ynhi = vecmax(v(yn) - out)
+    let ynlo = vecmin(v(yn) + out)
     if yhi - ylo < least
       let least = yhi - ylo
     end

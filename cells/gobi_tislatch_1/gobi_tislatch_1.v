@@ -26,17 +26,17 @@ module gobi_tislatch_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 612)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 613)
     (D => Q) = (12.2979, 12.5457);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 637)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 638)
     (posedge CK => (Q : D)) = (15.5463, 16.8081);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 668)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 669)
     (D => Q_N) = (12.0235, 12.8765);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 693)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 694)
     (posedge CK => (Q_N : D)) = (15.6545, 16.6839);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 724); hold_falling rise_constraint at index_1[1] = 15 ps (line 736)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 725); hold_falling rise_constraint at index_1[1] = 15 ps (line 737)
     $setuphold(negedge CK, posedge D, -2.5, 6.5);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 724); hold_falling fall_constraint at index_1[1] = 15 ps (line 736)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 725); hold_falling fall_constraint at index_1[1] = 15 ps (line 737)
     $setuphold(negedge CK, negedge D, -2.5, 6.5);
   endspecify
 endmodule

@@ -26,17 +26,17 @@ module gobi_tislatch_lp1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 986)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 987)
     (D => Q) = (46.7204, 47.3631);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1011)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1012)
     (posedge CK => (Q : D)) = (56.2097, 57.4722);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1042)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1043)
     (D => Q_N) = (46.1496, 47.9801);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1067)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1068)
     (posedge CK => (Q_N : D)) = (56.3914, 57.2685);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1098); hold_falling rise_constraint at index_1[1] = 15 ps (line 1110)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1099); hold_falling rise_constraint at index_1[1] = 15 ps (line 1111)
     $setuphold(negedge CK, posedge D, 94.5, 3.5);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1098); hold_falling fall_constraint at index_1[1] = 15 ps (line 1110)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1099); hold_falling fall_constraint at index_1[1] = 15 ps (line 1111)
     $setuphold(negedge CK, negedge D, 96, 3.5);
   endspecify
 endmodule

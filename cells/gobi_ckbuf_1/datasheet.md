@@ -72,6 +72,36 @@ table names: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `--corner ss`
 build/sim/ckbuf.tt and build/sim/ckbuf.ss.
 
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`, build/gds/gobi_ckbuf_1.gds; do not edit down to the end mark -->
+Runs: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `signoff sim signoff/gobi.toml ckbuf --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
+
+| figure | name | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V | rows |
+|---|---|---|---|---|---|---|---|
+| VEE pin current of gobi_ckbuf_1 (both sinks) (uA) | `tail_ua` | 241.31 | 241.38 | 241.51 | 241.57 | 241.64 | none |
+| its error against the stated 2 x 120 uA (%) | `tail_err_pct` | 0.547 | 0.577 | 0.627 | 0.653 | 0.681 | `ckbuf_tail` <= 10 % |
+| Y high / Y low / Y_N high / Y_N low (V) | `vhi` `vlo` `vhin` `vlon` | 1.7044 / 1.5045 / 1.7041 / 1.5043 | 1.8294 / 1.6295 / 1.8291 / 1.6293 | 1.6262 / 1.4266 / 1.6259 / 1.4264 | 1.7512 / 1.5516 / 1.7509 / 1.5513 | 1.8762 / 1.6766 / 1.8759 / 1.6763 | none |
+| single-ended swing, Y / Y_N (mV) | `swing_mv` | 199.85 / 199.85 | 199.85 / 199.84 | 199.57 / 199.57 | 199.57 / 199.57 | 199.57 / 199.57 | `ckbuf_swing` >= 150 mV |
+| Y high level below VCC (mV) | `y_high_drop_mv` | 795.6 | 795.6 | 748.8 | 748.8 | 748.8 | none |
+| Y low level below VCC (mV) | `y_low_drop_mv` | 995.5 | 995.5 | 948.4 | 948.4 | 948.4 | none |
+| delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise (ps) | `delay_ps` | 4.06 / 11.50 / 12.32 / 4.06 | 4.06 / 11.45 / 12.28 / 4.05 | 5.00 / 13.71 / 14.59 / 5.00 | 5.00 / 13.64 / 14.53 / 4.99 | 4.99 / 13.59 / 14.48 / 4.99 | `ckbuf_delay` <= 15 ps |
+| least single-ended swing of Y and Y_N over cycles 2 to 9, per rate from 5 GHz in 2.5 GHz steps up to the first miss (mV) | `rate_swing_mv` | 200.6 / 198.8 / 187.3 / 164.1 / 142.4 | 200.6 / 198.8 / 187.5 / 164.4 / 142.6 | 200.1 / 194.5 / 173.8 / 147.2 | 200.1 / 194.6 / 174.1 / 147.5 | 200.1 / 194.7 / 174.3 / 147.8 | none |
+| highest rate of the list up to which the swing stays at 150 mV or more (GHz) | `fmax_ghz` | 12.5 | 12.5 | 10.0 | 10.0 | 10.0 | `ckbuf_fmax` >= 10 GHz |
+| largest VCE of any HBT of gobi_ckbuf_1 (post script) (V) | `vce_max_v` | 1.1068 | 1.2316 | 0.9638 | 1.0886 | 1.2134 | `ckbuf_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `ckbuf_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
+| static power, vdd x VEE pin current (the bench has no source on the cell's VCC pin; the inputs' base current is in the VEE pin) (mW) | vdd x `tail_ua` | 0.6033 | 0.6336 | 0.5736 | 0.6039 | 0.6343 | none |
+
+Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `vain`, `vaip`, `ta_up`, `ta_dn`, `tup`, `tdn`, `tupn`, `tdnn`, `vccv`, `rate_ghz`.
+
+signoff's verdict on each row (spec/table.md of each run folder): worst value, where, status.
+
+| row | limit | tt | ss |
+|---|---|---|---|
+| `ckbuf_swing` | >= 150 mV | 199.85 mV at tt: met | 199.57 mV at ss: met |
+| `ckbuf_tail` | <= 10 % | 0.54654 % at tt: met | 0.6272 % at ss: met |
+| `ckbuf_delay` | <= 15 ps | 12.321 ps at tt: met | 14.591 ps at ss: met |
+| `ckbuf_fmax` | >= 10 GHz | 12.5 GHz at tt: met | 10 GHz at ss: met |
+| `ckbuf_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.2316 V at tt vdd=2.625: met | 1.2134 V at ss vdd=2.625: met |
+| `ckbuf_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.2316 V at tt vdd=2.625: met (stretch) | 1.2134 V at ss vdd=2.625: met (stretch) |
+
+Area: the bounding box of build/gds/gobi_ckbuf_1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_ckbuf_1`), 33.6 x 15.12 um = 508.03 um2, 70 sites of 0.48 um.
 <!-- end generated: measured -->
 
 The falling edges are the slow ones. Once a follower cuts off, its sink alone discharges
@@ -82,6 +112,17 @@ the output, so Y_N falls as A rises and Y falls as A falls.
 Operating point of the bench (A low, A_N high):
 
 <!-- generated: levels by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; do not edit down to the end mark -->
+Levels at the operating point(s) of bench ckbuf (A low, A_N high), in V. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`.
+
+| node | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
+|---|---|---|---|---|---|
+| A (`a`) | 2.3000 | 2.4250 | 2.1750 | 2.3000 | 2.4250 |
+| A_N (`an`) | 2.5000 | 2.6250 | 2.3750 | 2.5000 | 2.6250 |
+| Y (`y`) | 1.5045 | 1.6295 | 1.4266 | 1.5516 | 1.6766 |
+| Y_N (`yn`) | 1.7041 | 1.8291 | 1.6259 | 1.7509 | 1.8759 |
+| VB_EF (`vbef`) | 1.3945 | 1.3945 | 1.4126 | 1.4126 | 1.4126 |
+| XQSA emitter, I RE (`xdut.ea`) | 0.5988 | 0.5990 | 0.6638 | 0.6640 | 0.6642 |
+| XQSB emitter, I RE (`xdut.eb`) | 0.5991 | 0.5993 | 0.6641 | 0.6643 | 0.6644 |
 <!-- end generated: levels -->
 
 The stated output levels for signoff, Y = ["vdd - 0.93", "vdd - 0.82"] (a 0 at most
@@ -95,6 +136,27 @@ point and the delay transient, read by `gobi_slice.headroom` from the runs' raw 
 Limits: VCE <= 1.6 V (binding), <= 1.4 V (stretch); VBC against 0.4 V (saturation).
 
 <!-- generated: headroom by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; do not edit down to the end mark -->
+Bench ckbuf, operating point and the delay transient. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
+
+| HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
+|---|---|---|---|---|---|---|
+| XQA (follower, Y) | largest VCE | 0.9955 | 0.9955 | 0.9484 | 0.9484 | 0.9484 |
+|  | smallest VCE | 0.7942 | 0.7942 | 0.7471 | 0.7472 | 0.7472 |
+|  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| XQB (follower, Y_N) | largest VCE | 0.9957 | 0.9957 | 0.9486 | 0.9487 | 0.9487 |
+|  | smallest VCE | 0.7951 | 0.7951 | 0.7482 | 0.7482 | 0.7482 |
+|  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| XQSA (sink of Y) | largest VCE | 1.1068 | 1.2316 | 0.9638 | 1.0886 | 1.2134 |
+|  | smallest VCE | 0.9057 | 1.0305 | 0.7628 | 0.8876 | 1.0124 |
+|  | largest VBC | -0.110 | -0.235 | -0.014 | -0.139 | -0.264 |
+| XQSB (sink of Y_N) | largest VCE | 1.1058 | 1.2306 | 0.9628 | 1.0876 | 1.2124 |
+|  | smallest VCE | 0.9052 | 1.0300 | 0.7623 | 0.8872 | 1.0120 |
+|  | largest VBC | -0.110 | -0.235 | -0.014 | -0.139 | -0.264 |
+| the bench's VB_EF reference (gobi_sink_1) | largest VCE | 0.8151 | 0.8151 | 0.7719 | 0.7719 | 0.7719 |
+|  | smallest VCE | 0.8144 | 0.8144 | 0.7714 | 0.7714 | 0.7714 |
+|  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+
+Worst of the table: largest VCE 1.2316 V (XQSA (sink of Y), tt 2.625 V; xdut.xqsa at 2.585e-10 s (plot 2, transient analysis)); smallest VCE 0.7471 V (XQA (follower, Y), ss 2.375 V; xdut.xqa at 2.631e-10 s (plot 2, transient analysis)); largest VBC +0.000 V (XQA (follower, Y), tt 2.5 V; xdut.xqa at 2.2e-10 s (plot 2, transient analysis)).
 <!-- end generated: headroom -->
 
 The sinks' largest VCE is with the output high and A at VCC, the case of design review
@@ -134,6 +196,34 @@ recomputes each rate's swing from the bench's waveforms.
 ## Library views
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
+The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.
+
+| figure | tt 2.5 V | ss 2.375 V |
+|---|---|---|
+| `cell_leakage_power` (static power from VCC, mW) | 0.6018 | 0.5700 |
+| input pin capacitance, A (fF) | 2.41 | 2.62 |
+| input pin capacitance, A_N (fF) | 2.41 | 2.62 |
+| input pin capacitance, VB (fF) | 5.07 | 5.06 |
+| input pin capacitance, VB_EF (fF) | 10.26 | 10.83 |
+| `area` (um2) | 508.03 | 508.03 |
+
+Timing at tt 2.5 V (gobi_slice_tt.lib): A to Y (A_N falling as A rises), combinational, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 1.60 / 3.88; 5.17 / 10.72 | 2.51 / 11.36; 5.63 / 22.07 | 4.01 / 31.78; 8.01 / 50.00 |
+| 15 ps | 2.08 / 3.48; 15.07 / 15.90 | 3.57 / 8.67; 15.25 / 22.41 | 6.22 / 26.81; 15.97 / 48.57 |
+| 30 ps | 2.28 / 2.99; 30.01 / 30.15 | 4.15 / 7.22; 30.11 / 31.69 | 7.77 / 21.64; 30.55 / 49.43 |
+
+Timing at ss 2.375 V (gobi_slice_ss.lib): A to Y (A_N falling as A rises), combinational, in ps: delay `cell_rise` / `cell_fall`; output transition `rise_transition` / `fall_transition` (20-80 %).
+
+| input transition | load 5 fF | load 15 fF | load 40 fF |
+|---|---|---|---|
+| 5 ps | 1.96 / 4.17; 5.36 / 11.76 | 3.01 / 11.86; 6.26 / 23.58 | 4.78 / 32.48; 9.91 / 52.66 |
+| 15 ps | 2.58 / 4.21; 15.15 / 16.34 | 4.34 / 9.61; 15.43 / 23.96 | 7.43 / 28.07; 16.99 / 51.19 |
+| 30 ps | 2.85 / 3.75; 30.04 / 30.31 | 5.08 / 8.62; 30.23 / 32.42 | 9.36 / 23.54; 30.92 / 52.18 |
+
+No clock: gobi_ckbuf_1 is combinational (Y = A, Y_N = !A): it carries the clock but has no clock pin of its own, so no clock-to-output delay, setup or hold.
 <!-- end generated: liberty -->
 
 ## Against kit cells
@@ -141,4 +231,12 @@ recomputes each rate's swing from the bench's waveforms.
 The kit cell with the same function is a buffer (Y = A).
 
 <!-- generated: kit by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell.lef, `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`, build/gds/gobi_ckbuf_1.gds; do not edit down to the end mark -->
+The kit's cells from its own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, under $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib) and LEF (sg13g2_stdcell.lef), read by `python3 -m gobi_slice.datasheet`: area (Liberty `area`, equal to the LEF SIZE), `cell_leakage_power`, and the arc's `cell_rise` / `cell_fall` at the tables' first index point. gobi_ckbuf_1: area from its GDS, delay and static power from the runs `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`.
+
+| cell | conditions | area | delay | static power |
+|---|---|---|---|---|
+| sg13g2_buf_1: buffer, the same function as Y = A | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 7.2576 um2 (1.92 x 3.78 um) | A to X: rise 49.7 ps, fall 52.7 ps, at 18.6 ps input slew and 1.0 fF | 110.317 pW (leakage) |
+| gobi_ckbuf_1 | tt 2.5 V, ss 2.375 V | 508.03 um2 (33.6 x 15.12 um) | A to Y, 50 % of swing, one slice's clock load: 4.1 .. 12.3 ps (tt), 5.0 .. 14.6 ps (ss) | 0.603 mW (tt; the largest printed), 0.574 mW (ss; the largest printed) |
+
+gobi_ckbuf_1 / sg13g2_buf_1: area 70.0 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cell's switching energy is not in this table.
 <!-- end generated: kit -->

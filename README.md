@@ -11,9 +11,11 @@ Built so far: `gobi_tail_1` (tail current source), `gobi_cs_1` (current-switch
 comparator), `gobi_sink_1` (emitter-follower sink on VB_EF), `gobi_ef_1` (differential
 emitter follower), `gobi_rlatch_1` (CML latch with load resistors) and `gobi_tislatch_1`
 (CML latch with a transimpedance-stage load), and the two latches of the slice's
-low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`. Every
-latch bench (`benches/rlatch*.sp`, `benches/tislatch*.sp`) includes one shared control
-block, `benches/latch_control.inc`, so every latch type is measured the same way.
+low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`, and the
+slice's clock buffer `gobi_ckbuf_1` (240 uA, `benches/ckbuf.sp` with two extracted
+gobi_rlatch_lp1 as its load). Every latch bench (`benches/rlatch*.sp`,
+`benches/tislatch*.sp`) includes one shared control block, `benches/latch_control.inc`,
+so every latch type is measured the same way.
 `gobi_slice.study` holds the latch study's method (the RC bound of the paper's eq. 16
 and the rectangular-pattern correlation of its Section III.C). The four latches run
 through it after extraction, at tt and ss and at four scales of their bias current
@@ -21,8 +23,9 @@ through it after extraction, at tt and ss and at four scales of their bias curre
 Its answer so far: on npn13G2 at 2.5 V the R-latch scores more than twice the TIS-latch at
 equal current and at the paper's current ratio, because a TIS-latch that keeps its HBTs
 out of saturation has little current left for its output node.
-The eight cells are placed and routed in a block (`block/`), and the six with logic
-carry timing tables in Liberty and `specify` delays in Verilog.
+The first eight cells are placed and routed in a block (`block/`; gobi_ckbuf_1 is not in
+it yet), and the seven with logic carry timing tables in Liberty and `specify` delays in
+Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 

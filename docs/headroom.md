@@ -13,8 +13,9 @@ runs) in their datasheets:
 - gobi_tislatch_1: cells/gobi_tislatch_1/datasheet.md (its tracking pair's saturation is
   the pending row `plan:headroom:tislatch_saturation`)
 - gobi_tail_1 in its own bench: cells/gobi_tail_1/datasheet.md
+- gobi_ckbuf_1, the clock buffer, with its sinks on VB_EF: cells/gobi_ckbuf_1/datasheet.md
 
-The clock buffer and bias cells are not drawn, and have no rows yet.
+The bias cells are not drawn, and have no rows yet.
 
 ## Supply
 
@@ -259,8 +260,9 @@ is the cs run's reading, not a compliance figure.
 - **As the bench's reference (Xref).** Diode-connected: VCE = VBE (the tables above).
 - **In its own bench (tail.sp).** Its largest VCE is read at the top of the bench's VOUT
   sweep (0.3 to 1.6 V), which is not a VCE that the cell meets in gobi_cs_1; the figures
-  are in cells/gobi_tail_1/datasheet.md. No row bounds the tail bench's VCE. A sink
-  variant for the EF and clock buffer (review R2) has its own rows (gobi_sink_1).
+  are in cells/gobi_tail_1/datasheet.md. No row bounds the tail bench's VCE. The EF's
+  sink variant (review R2) has its own rows (gobi_sink_1), and the clock buffer's sinks
+  are drawn inside gobi_ckbuf_1 with a narrower rppd.
 
 ## Why the cascode keeps the off side near 1 V at any tap (design review R1)
 
@@ -316,4 +318,4 @@ with the cascode taken away on paper; no cell without the cascode was run.
   and VBC figures are between terminal nets; the internal substrate node (`.s1`) is read
   only to show the bad DC state.
 - gobi_tail_1's VCE below 0.5 V is not characterised (see "The tail's compliance").
-- The cells not drawn yet (clock buffer, tap, bias, ends, slices) have no rows.
+- The cells not drawn yet (tap, bias, ends, slices) have no rows.

@@ -14,7 +14,7 @@ OPENROAD  ?= openroad
 BLOCK_V   ?= block/gobi_block.v
 BLOCK_OUT ?= build/block
 BLOCK_CELLS := gobi_tail_1 gobi_cs_1 gobi_sink_1 gobi_ef_1 gobi_rlatch_1 gobi_tislatch_1 \
-               gobi_rlatch_lp1 gobi_tislatch_lp1
+               gobi_rlatch_lp1 gobi_tislatch_lp1 gobi_ckbuf_1
 BLOCK_TECH_LEF = $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 BLOCK_LEF := $(BLOCK_CELLS:%=build/lef/%.lef)
 BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)

@@ -30,7 +30,7 @@ set_thread_count 2
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef build/site/gobi_slice_site.lef
 foreach cell {gobi_tail_1 gobi_cs_1 gobi_sink_1 gobi_ef_1 gobi_rlatch_1 gobi_tislatch_1
-    gobi_rlatch_lp1 gobi_tislatch_lp1} {
+    gobi_rlatch_lp1 gobi_tislatch_lp1 gobi_ckbuf_1} {
   read_lef build/lef/$cell.lef
 }
 read_verilog $netlist

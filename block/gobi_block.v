@@ -7,7 +7,8 @@
 // the tap net TAPi), the comparator gobi_cs_1 on the follower's outputs, and one latch
 // of each kind on the comparator's outputs, both clocked from CK / CK_N; the latches'
 // outputs are block ports. Taps 0 and 1 take gobi_rlatch_1 and gobi_tislatch_1, tap 2
-// the low-power pair gobi_rlatch_lp1 and gobi_tislatch_lp1.
+// the low-power pair gobi_rlatch_lp1 and gobi_tislatch_lp1, whose clock comes from the
+// column's clock line (CKIN / CKIN_N) through the slice's clock buffer gobi_ckbuf_1.
 // Bias: the reference currents enter at the ports VB and VB_EF. A diode-connected
 // gobi_tail_1 (OUT and VB on VB) makes VB and a diode-connected gobi_sink_1 (OUT and
 // VB_EF on VB_EF) makes VB_EF, as the fixtures in signoff/gobi.toml do.
@@ -18,6 +19,8 @@ module gobi_block (
   input  wire TAP2,
   input  wire CK,
   input  wire CK_N,
+  input  wire CKIN,
+  input  wire CKIN_N,
   input  wire VB,
   input  wire VB_EF,
   output wire QR0,
@@ -37,7 +40,7 @@ module gobi_block (
 );
   wire Y0, Y_N0, C0, C_N0;
   wire Y1, Y_N1, C1, C_N1;
-  wire Y2, Y_N2, C2, C_N2;
+  wire Y2, Y_N2, C2, C_N2, CK2, CK_N2;
 
   // Bias references.
   gobi_tail_1 xref (.OUT(VB), .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
@@ -68,8 +71,10 @@ module gobi_block (
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
   gobi_cs_1 xcs2 (.OUT(C2), .OUT_N(C_N2), .IN(Y2), .IN_N(Y_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_rlatch_lp1 xr2 (.Q(QR2), .Q_N(QR_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
+  gobi_ckbuf_1 xck2 (.Y(CK2), .Y_N(CK_N2), .A(CKIN), .A_N(CKIN_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_tislatch_lp1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
+  gobi_rlatch_lp1 xr2 (.Q(QR2), .Q_N(QR_N2), .D(C2), .D_N(C_N2), .CK(CK2), .CK_N(CK_N2),
+    .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
+  gobi_tislatch_lp1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK2), .CK_N(CK_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
 endmodule

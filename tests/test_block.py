@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 TWO = CASES / "two_cells.lef"
 CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1", "gobi_rlatch_1",
-         "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1"]
+         "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1", "gobi_ckbuf_1"]
 CELL_LEFS = [ROOT / "cells" / c / f"{c}.lef" for c in CELLS]
 
 
@@ -45,8 +45,12 @@ def test_block_netlist_passes_and_uses_every_row_cell():
     ref = {i.name: i for i in mod.instances}
     assert ref["xref"].pins["OUT"] == "VB" and ref["xref"].pins["VB"] == "VB"
     assert ref["xrefef"].pins["OUT"] == "VB_EF" and ref["xrefef"].pins["VB_EF"] == "VB_EF"
-    assert sorted(load["CK"]) == sorted(f"x{k}{t}.CK" for k in "rt" for t in "012")
-    assert len(load["VCC"]) == 14 and len(load["VEE"]) == 14
+    # taps 0 and 1 on CK; tap 2's latches on the clock buffer's outputs, which CKIN drives
+    assert sorted(load["CK"]) == sorted(f"x{k}{t}.CK" for k in "rt" for t in "01")
+    assert sorted(load["CK2"]) == ["xck2.Y", "xr2.CK", "xt2.CK"]
+    assert sorted(load["CK_N2"]) == ["xck2.Y_N", "xr2.CK_N", "xt2.CK_N"]
+    assert sorted(load["CKIN"]) == ["xck2.A"]
+    assert len(load["VCC"]) == 15 and len(load["VEE"]) == 15
 
 
 def test_block_spice_form():
@@ -57,7 +61,7 @@ def test_block_spice_form():
     assert lines[2].split()[:2] == [".subckt", "gobi_block"]
     assert lines[2].split()[2:] == [p for p, _ in mod.ports]
     xs = [l.split() for l in lines if l.startswith("x")]
-    assert len(xs) == 14
+    assert len(xs) == 15
     # nets in each cell's schematic order (cells/gobi_tail_1/gobi_tail_1.spice: OUT VB VB_EF VCC VEE)
     assert ["xref", "VB", "VB", "VB_EF", "VCC", "VEE", "gobi_tail_1"] in xs
     assert ["xr0", "QR0", "QR_N0", "C0", "C_N0", "CK", "CK_N", "VB", "VB_EF", "VCC", "VEE",
@@ -275,7 +279,7 @@ def test_block_figures_against_a_hand_sum():
                 sizes[lef.stem] = float(w) * float(h)
     mod = block.read_verilog(ROOT / "block" / "gobi_block.v")
     hand = sum(sizes[i.cell] for i in mod.instances)
-    assert int(v["instances"]) == len(mod.instances) == 14
+    assert int(v["instances"]) == len(mod.instances) == 15
     assert float(v["cell_area_um2"]) == pytest.approx(hand, abs=0.05)
     w, _, h = v["die_um"].split()
     assert float(v["die_area_um2"]) == pytest.approx(float(w) * float(h), abs=0.05)

@@ -6,7 +6,7 @@ routed result is clean in the kit's DRC and LVS.
 
 ## The netlist
 
-`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 14 cells).
+`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 15 cells).
 For each of three taps i = 0..2:
 
 - `xef<i>`, a `gobi_ef_1` input emitter follower: A on the signal input `IN`, A_N on the
@@ -16,6 +16,9 @@ For each of three taps i = 0..2:
   clocked from the block ports `CK` / `CK_N`; their Q / Q_N are the block ports
   `QR<i>`, `QR_N<i>`, `QT<i>`, `QT_N<i>`. Taps 0 and 1 take `gobi_rlatch_1` and
   `gobi_tislatch_1`, tap 2 the low-power pair `gobi_rlatch_lp1` and `gobi_tislatch_lp1`.
+- in tap 2 only, `xck2`, the slice's clock buffer `gobi_ckbuf_1`: A / A_N on the block
+  ports `CKIN` / `CKIN_N` (the column's clock line), Y / Y_N on tap 2's latch clocks
+  (nets `CK2` / `CK_N2`) in place of `CK` / `CK_N`.
 
 Bias: the reference currents enter at the ports `VB` and `VB_EF`. A diode-connected
 `gobi_tail_1` (`xref`, OUT and VB on VB) makes VB and a diode-connected `gobi_sink_1`
@@ -109,12 +112,12 @@ gave byte-equal DEF files (2026-12-22, 22:50 and 22:58 UTC), so the figures repe
 | die area | 24076.8 um2 | `die_area_um2` |
 | rows (six, of SITE gobi_slice) | 20901.9 um2 | `row_area_um2` |
 | rows less the strap columns | 18898.8 um2 | `placeable_area_um2` |
-| cells placed | 14 | `instances` |
-| their area | 13027.4 um2 | `cell_area_um2` |
-| utilisation of the rows | 62.3 % | `utilisation_rows_pct` |
-| utilisation of the rows less the strap columns | 68.9 % | `utilisation_placeable_pct` |
-| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 30 | `routed_nets` |
-| wirelength (`report_wire_length -detailed_route`, summed) | 2904.5 um | `wirelength_um` |
+| cells placed | 15 | `instances` |
+| their area | 13535.4 um2 | `cell_area_um2` |
+| utilisation of the rows | 64.8 % | `utilisation_rows_pct` |
+| utilisation of the rows less the strap columns | 71.6 % | `utilisation_placeable_pct` |
+| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 34 | `routed_nets` |
+| wirelength (`report_wire_length -detailed_route`, summed) | 3056.5 um | `wirelength_um` |
 | DRT violations | 0 | `drt_violations` |
 <!-- end generated: figures -->
 

@@ -23,9 +23,8 @@ through it after extraction, at tt and ss and at four scales of their bias curre
 Its answer so far: on npn13G2 at 2.5 V the R-latch scores more than twice the TIS-latch at
 equal current and at the paper's current ratio, because a TIS-latch that keeps its HBTs
 out of saturation has little current left for its output node.
-The first eight cells are placed and routed in a block (`block/`; gobi_ckbuf_1 is not in
-it yet), and the seven with logic carry timing tables in Liberty and `specify` delays in
-Verilog.
+The nine cells are placed and routed in a block (`block/`), and the seven with logic
+carry timing tables in Liberty and `specify` delays in Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 

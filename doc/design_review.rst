@@ -42,8 +42,9 @@ covers yet says "none yet" and names its row in signoff/pending.
        ``ef_vce`` and its 1.4 V stretch.
      - Met for the EF at tt and ss, under the 1.4 V stretch too (``signoff run
        signoff/gobi.toml``). The figures are in the generated tables of
-       cells/gobi_ef_1/datasheet.md. gobi_ckbuf_1 is not built (pending
-       ``plan:cell:gobi_ckbuf_1``).
+       cells/gobi_ef_1/datasheet.md. gobi_ckbuf_1's sinks (I RE 0.60 V at tt, 0.66 V at
+       ss) keep VCE at 1.23 V (tt) and 1.21 V (ss) at 2.625 V on bench ``ckbuf``, under
+       the stretch too (its datasheet).
    * - R3
      - A mirrored copy of one end cell lays its VEE edge on the VCC rail at one end
        of the 15-slice column and keeps the input EF on branch P at both ends.
@@ -180,9 +181,14 @@ covers yet says "none yet" and names its row in signoff/pending.
      - One clock EF per slice at about 240 uA, with the clock swing cut to 150 mV
        single-ended (20 fF by 150 mV in 25 ps at 120 uA per sink). The budget is
        1.08 mA a slice and 49.7 mW a column, with no margin.
-     - none yet. Bench ``ckbuf`` with one slice's clock load and ``column_run`` will
-       cover it.
-     - gobi_ckbuf_1 is not built (pending ``plan:cell:gobi_ckbuf_1``).
+     - Bench ``ckbuf`` on the extracted gobi_ckbuf_1 with one slice's clock load (two
+       extracted gobi_rlatch_lp1 and 8 fF of wiring a side, an estimate). Bench
+       ``column_run`` is not built.
+     - gobi_ckbuf_1 draws 241 uA and meets every ckbuf row at tt and ss, with a 200 mV
+       swing, the worst delay 14.59 ps at ss against 15 ps and fmax 10 GHz at ss
+       (``signoff sim signoff/gobi.toml ckbuf``, its datasheet). The margins and the
+       latches' clock levels at its output are pending (``plan:ckbuf:margins``,
+       ``plan:ckbuf:latch_clock_levels``).
    * - R14
      - At 160 uA a comparator with 168 mV swing has a time constant of about 26 ps
        and misses a 25 ps row at ss, and no offset row bound it.
@@ -298,10 +304,9 @@ covers yet says "none yet" and names its row in signoff/pending.
        gobi_ef_1's sinks are gobi_sink_1 on VB_EF (0.58 V emitter drop at tt).
      - tests/test_review_cases.py for the failing case. Bench ``ef`` keeps the sinks'
        VCE under the 1.4 V stretch at 2.625 V (design review R2).
-     - Held. Met for gobi_ef_1 (the figures are in the generated tables of
-       cells/gobi_ef_1/datasheet.md). The clock buffer's sinks and gobi_bias's second
-       output are not built, and the rule is in their pending row
-       (``plan:case1:sink_bias``).
+     - Held. Met for gobi_ef_1 and gobi_ckbuf_1, whose sinks are on VB_EF (the
+       generated tables of their datasheets). gobi_bias's second output is not built,
+       and the rule is in its pending row (``plan:case1:sink_bias``).
    * - Case 2
      - The column bench forces the taps it should measure.
      - not graded

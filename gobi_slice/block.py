@@ -346,7 +346,8 @@ def compare(mod, def_path):
 PAGE_FIGURES = [
     ("die", "die_um", "{} um"),
     ("die area", "die_area_um2", "{} um2"),
-    ("rows (six, of SITE gobi_slice)", "row_area_um2", "{} um2"),
+    ("rows of SITE gobi_slice", "rows", "{}"),
+    ("area of the rows", "row_area_um2", "{} um2"),
     ("rows less the strap columns", "placeable_area_um2", "{} um2"),
     ("cells placed", "instances", "{}"),
     ("their area", "cell_area_um2", "{} um2"),

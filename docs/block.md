@@ -6,7 +6,7 @@ routed result is clean in the kit's DRC and LVS.
 
 ## The netlist
 
-`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 14 cells).
+`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 17 cells).
 For each of three taps i = 0..2:
 
 - `xef<i>`, a `gobi_ef_1` input emitter follower: A on the signal input `IN`, A_N on the
@@ -16,6 +16,12 @@ For each of three taps i = 0..2:
   clocked from the block ports `CK` / `CK_N`; their Q / Q_N are the block ports
   `QR<i>`, `QR_N<i>`, `QT<i>`, `QT_N<i>`. Taps 0 and 1 take `gobi_rlatch_1` and
   `gobi_tislatch_1`, tap 2 the low-power pair `gobi_rlatch_lp1` and `gobi_tislatch_lp1`.
+- in tap 2 only, `xmr2` and `xmt2`, the master-slave flip-flops `gobi_msr_1` and
+  `gobi_mstis_1`, on the comparator's outputs, with Q / Q_N on the block ports `QMR2`,
+  `QMR_N2`, `QMT2`, `QMT_N2`;
+- in tap 2 only, `xck2`, the slice's clock buffer `gobi_ckbuf_1`: A / A_N on the block
+  ports `CKIN` / `CKIN_N` (the column's clock line), Y / Y_N on the clocks of tap 2's
+  latches and flip-flops (nets `CK2` / `CK_N2`) in place of `CK` / `CK_N`.
 
 Bias: the reference currents enter at the ports `VB` and `VB_EF`. A diode-connected
 `gobi_tail_1` (`xref`, OUT and VB on VB) makes VB and a diode-connected `gobi_sink_1`
@@ -56,7 +62,7 @@ kit's `sg13g2.lyp`).
 
 ### Floorplan
 
-- **Rows.** Six rows of SITE `gobi_slice` (15.12 um), 480 sites (230.4 um) long,
+- **Rows.** Eight rows of SITE `gobi_slice` (15.12 um), 480 sites (230.4 um) long,
   alternately R0 and MX, so that neighbouring rows share a VCC or a VEE rail. The core
   starts 4.8 um in from each die edge. `initialize_floorplan` puts a core's lower edge
   on a multiple of the site height (it moved 4.8 um to 15.12 um), so the flow makes the
@@ -68,7 +74,7 @@ kit's `sg13g2.lyp`).
   (placement blockages); the straps run there.
 - **Bias references.** `xref` and `xrefef` stand fixed at the left strap column's side,
   in rows 0 and 1. Global placement (`-density 0.85`) and detailed placement place the
-  other twelve; `check_placement` finds no violation.
+  other fifteen; `check_placement` finds no violation.
 
 ### VCC and VEE
 
@@ -105,28 +111,29 @@ gave byte-equal DEF files (2026-12-22, 22:50 and 22:58 UTC), so the figures repe
 <!-- generated: figures by `python3 -m gobi_slice.block page` from `make block` (build/block/figures.txt, written by block/flow.tcl); do not edit down to the end mark -->
 | figure | value | name in figures.txt |
 |---|---|---|
-| die | 240.00 x 100.32 um | `die_um` |
-| die area | 24076.8 um2 | `die_area_um2` |
-| rows (six, of SITE gobi_slice) | 20901.9 um2 | `row_area_um2` |
-| rows less the strap columns | 18898.8 um2 | `placeable_area_um2` |
-| cells placed | 14 | `instances` |
-| their area | 13027.4 um2 | `cell_area_um2` |
-| utilisation of the rows | 62.3 % | `utilisation_rows_pct` |
-| utilisation of the rows less the strap columns | 68.9 % | `utilisation_placeable_pct` |
-| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 30 | `routed_nets` |
-| wirelength (`report_wire_length -detailed_route`, summed) | 2904.5 um | `wirelength_um` |
+| die | 240.00 x 130.56 um | `die_um` |
+| die area | 31334.4 um2 | `die_area_um2` |
+| rows of SITE gobi_slice | 8 | `rows` |
+| area of the rows | 27869.2 um2 | `row_area_um2` |
+| rows less the strap columns | 25198.4 um2 | `placeable_area_um2` |
+| cells placed | 17 | `instances` |
+| their area | 17614.2 um2 | `cell_area_um2` |
+| utilisation of the rows | 63.2 % | `utilisation_rows_pct` |
+| utilisation of the rows less the strap columns | 69.9 % | `utilisation_placeable_pct` |
+| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 38 | `routed_nets` |
+| wirelength (`report_wire_length -detailed_route`, summed) | 3888.1 um | `wirelength_um` |
 | DRT violations | 0 | `drt_violations` |
 <!-- end generated: figures -->
 
-Per layer, the router's own sum in `build/block/flow.log` (2,719 um) splits as Metal2
-707 um, Metal3 1,331 um and Metal4 680 um, with 129 vias (the run of `make` on
-2026-12-23 with tap 2's latches the low-power pair; not in the generated table). The
-flow's wall time is not a figure that repeats, so it is not in the table: that run took
-84 s on 8 cores shared with other jobs, the flow running 2 threads. Every CI run prints
+Per layer, the router's own sum in `build/block/flow.log` (3,883 um) splits as Metal2
+1,145 um, Metal3 1,687 um and Metal4 1,050 um, with 167 vias (the run of `make` on
+2026-12-23 with the flip-flops and the clock buffer in tap 2; not in the generated
+table). The flow's wall time is not a figure that repeats, so it is not in the table:
+that run took 102 s on 8 cores shared with other jobs, the flow running 2 threads. Every CI run prints
 the flow's time (`block: the flow took N s`), and docs/ci-budget.md tables it.
 
 The picture, `docs/gobi_block.png`, is `make block-png` after that run: the strap columns
-at the left and right, rows 0 (bottom) to 5.
+at the left and right, rows 0 (bottom) to 7.
 
 ![gobi_block, routed](gobi_block.png)
 

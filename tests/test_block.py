@@ -63,7 +63,7 @@ def test_block_spice_form():
     assert lines[2].split()[:2] == [".subckt", "gobi_block"]
     assert lines[2].split()[2:] == [p for p, _ in mod.ports]
     xs = [l.split() for l in lines if l.startswith("x")]
-    assert len(xs) == 15
+    assert len(xs) == 17
     # nets in each cell's schematic order (cells/gobi_tail_1/gobi_tail_1.spice: OUT VB VB_EF VCC VEE)
     assert ["xref", "VB", "VB", "VB_EF", "VCC", "VEE", "gobi_tail_1"] in xs
     assert ["xr0", "QR0", "QR_N0", "C0", "C_N0", "CK", "CK_N", "VB", "VB_EF", "VCC", "VEE",
@@ -73,7 +73,7 @@ def test_block_spice_form():
 
 # The two bad inputs of the block that stop `make block` before OpenROAD.
 def test_block_with_a_cell_with_no_lef():
-    with pytest.raises(GobiError, match=r"block_no_lef.v:61: instance xt2: cell gobi_msr_1 "
+    with pytest.raises(GobiError, match=r"block_no_lef.v:61: instance xt2: cell gobi_nolef_1 "
                                         r"\(ports Q, Q_N, D, D_N, CK, CK_N, VB, VB_EF, VCC, VEE\) "
                                         r"has no LEF"):
         check("block_no_lef.v", CELL_LEFS)
@@ -99,7 +99,7 @@ def test_wire_on_one_pin_is_open():
 
 
 def test_cell_with_no_lef_names_instance_cell_and_ports():
-    with pytest.raises(GobiError, match=r"no_lef.v:11: instance u2: cell gobi_msr_1 \(ports A, "
+    with pytest.raises(GobiError, match=r"no_lef.v:11: instance u2: cell gobi_nolef_1 \(ports A, "
                                         r"A_N, Y, VCC, VEE\) has no LEF"):
         check("no_lef.v")
 

@@ -1,4 +1,4 @@
-// block/gobi_block.v with xt2 made a gobi_msr_1, a cell with no LEF (tests/test_block.py).
+// block/gobi_block.v with xt2 made a gobi_nolef_1, a cell with no LEF (tests/test_block.py).
 module gobi_block (
   input  wire IN,
   input  wire TAP0,
@@ -58,6 +58,6 @@ module gobi_block (
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
   gobi_rlatch_1 xr2 (.Q(QR2), .Q_N(QR_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_msr_1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
+  gobi_nolef_1 xt2 (.Q(QT2), .Q_N(QT_N2), .D(C2), .D_N(C_N2), .CK(CK), .CK_N(CK_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
 endmodule

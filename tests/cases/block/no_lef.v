@@ -1,4 +1,4 @@
-// Names cell gobi_msr_1, which has no LEF (tests/test_block.py).
+// Names cell gobi_nolef_1, which has no LEF (tests/test_block.py).
 module tiny_no_lef (
   input  wire IN,
   input  wire IN_N,
@@ -8,6 +8,6 @@ module tiny_no_lef (
 );
   wire n1;  /* on two pins */
   buf_a u1 (.A(IN), .Y(n1), .VCC(VCC), .VEE(VEE));
-  gobi_msr_1 u2 (.A(n1), .A_N(IN_N), .Y(OUT),
+  gobi_nolef_1 u2 (.A(n1), .A_N(IN_N), .Y(OUT),
     .VCC(VCC), .VEE(VEE));
 endmodule

@@ -1,4 +1,4 @@
-// Names cell gobi_nolef_1, which has no LEF (tests/test_block.py).
+// Names cell gobi_nolef_1, a made-up cell with no LEF (tests/test_block.py).
 module tiny_no_lef (
   input  wire IN,
   input  wire IN_N,

@@ -43,7 +43,7 @@ The bench is benches/mstis.sp on the shared latch control block,
 benches/latch_control.inc, with `flipflop` set. The load, the two passes and the
 measures are the latch benches' own. Pass 1 drives D at the comparator's levels and pass 2
 at the levels the cell held in pass 1, so both ends of the data-level range are run
-(second review, case 4). For a flip-flop the block moves the PRBS4 data and the sample
+(design review table, case 4). For a flip-flop the block moves the PRBS4 data and the sample
 points of the rate search by half a period, so that the master sees the data as a latch
 bench's latch does, and it gives the hold test one more rising edge (at 1 ns, with D
 high) so that the cell holds a 1 before the first measured edge. `clk_q_ps` runs from

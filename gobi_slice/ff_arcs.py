@@ -219,13 +219,7 @@ def main(argv=None):
     except GobiError as e:
         print(f"ff_arcs: ERROR {e}", file=sys.stderr)
         return 1
-    for cell, r in res.items():
-        print(f"{cell} {a.corner}: {r['runs']} ngspice runs, {r['cpu_s']:.2f} s CPU")
-        for e in r["entries"]:
-            for k, v in e["tables"].items():
-                flat = [x for row in v for x in (row if isinstance(row, list) else [row])]
-                print(f"  {e['pin']:4s} <- {e['related_pin']:3s} {e['timing_type']:14s} "
-                      f"{k:16s} " + " ".join(f"{x * 1e12:7.2f}" for x in flat) + " ps")
+    la.print_tables(res, a.corner)
     return 0
 
 

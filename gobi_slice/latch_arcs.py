@@ -805,6 +805,17 @@ def characterise_latches(corner, cells=None, root=".", char_dir=None, jobs=None,
     return out
 
 
+def print_tables(res, corner):
+    """Each cell's run count and CPU time, then its tables, one line a table, in ps."""
+    for cell, r in res.items():
+        print(f"{cell} {corner}: {r['runs']} ngspice runs, {r['cpu_s']:.2f} s CPU")
+        for e in r["entries"]:
+            for k, v in e["tables"].items():
+                flat = [x for row in v for x in (row if isinstance(row, list) else [row])]
+                print(f"  {e['pin']:4s} <- {e['related_pin']:3s} {e['timing_type']:14s} "
+                      f"{k:16s} " + " ".join(f"{x * 1e12:7.2f}" for x in flat) + " ps")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
     ap.add_argument("corner")
@@ -820,13 +831,7 @@ def main(argv=None):
     except GobiError as e:
         print(f"latch_arcs: ERROR {e}", file=sys.stderr)
         return 1
-    for cell, r in res.items():
-        print(f"{cell} {a.corner}: {r['runs']} ngspice runs, {r['cpu_s']:.2f} s CPU")
-        for e in r["entries"]:
-            for k, v in e["tables"].items():
-                flat = [x for row in v for x in (row if isinstance(row, list) else [row])]
-                print(f"  {e['pin']:4s} <- {e['related_pin']:3s} {e['timing_type']:14s} "
-                      f"{k:16s} " + " ".join(f"{x * 1e12:7.2f}" for x in flat) + " ps")
+    print_tables(res, a.corner)
     return 0
 
 

@@ -200,6 +200,19 @@ BENCH_FIGURES = {
     "cs_offset": (
         Figure("offset_mv", "input offset, one per mismatch sample", "mV", 3),
     ),
+    "cs_lp": (
+        Figure("tail_ua", "VEE pin current, tail and bleeds, tap 1 / tap 15", "uA", 2),
+        Figure("tail_err_pct", "its error against the stated 200 uA", "%", 3),
+        Figure("vhi", "OUT high / OUT low / OUT_N high / OUT_N low, tap 1; then tap 15", "V", 4),
+        Figure("swing_mv", "single-ended swing, OUT / OUT_N, tap 1; then tap 15", "mV", 2, 2),
+        Figure("out_high_drop_mv", "high level below VCC, OUT / OUT_N, tap 1; then tap 15", "mV", 2, 2),
+        Figure("delay_ps", "delay into one lp latch, 50 % of swing: OUT rise, OUT_N fall, OUT "
+               "fall, OUT_N rise, tap 1; then tap 15", "ps", 2, 4),
+        Figure("vce_max_v", "largest VCE of any HBT of the cell (post script)", "V", 4),
+    ),
+    "cs_lp_offset": (
+        Figure("offset_mv", "input offset, one per mismatch sample", "mV", 3),
+    ),
     "ef": (
         Figure("tail_ua", "VEE pin current of gobi_ef_1 (both sinks), narrow / wide input set", "uA", 2),
         Figure("tail_err_pct", "its error against the stated 2 x 220 uA", "%", 3),
@@ -322,6 +335,26 @@ SHEETS = {
                            Group("cascode XCA (OUT_N)", ("xdut.xca",)),
                            Group("cascode XCB (OUT)", ("xdut.xcb",)),
                            Group("tail XT1", ("xdut.xt1_xq1",)))),
+        )),
+    "gobi_cs_lp1": Sheet(
+        cell="gobi_cs_lp1", liberty=True, benches=("cs_lp",), figures={}, power="vee",
+        offset="cs_lp_offset",
+        delay=("cs_lp", "delay_ps", "IN to OUT, 50 % of swing, one lp latch as load"),
+        kit=(KitRef("sg13g2_buf_1", "X", "A", "buffer, the same function as OUT = IN"),),
+        timing=TimingRef("IN", "OUT", "combinational", "IN to OUT (IN_N falling as IN rises)",
+                         no_clock="gobi_cs_lp1 is combinational (OUT = IN, OUT_N = !IN): it "
+                                  "has no clock pin, so no clock-to-output delay, setup, hold "
+                                  "or clock rate; the comparison is clocked by the latch it feeds"),
+        headroom=(
+            HeadroomTable("cs_lp", "Bench cs_lp (both taps: transients and DC sweeps)",
+                          (("xdut", "gobi_cs_lp1"),),
+                          (Group("input pair, IN side (x5 .. x8)",
+                                 ("xdut.x5", "xdut.x6", "xdut.x7", "xdut.x8")),
+                           Group("input pair, IN_N side (x9 .. x12)",
+                                 ("xdut.x9", "xdut.x10", "xdut.x11", "xdut.x12")),
+                           Group("cascode XCA (OUT_N)", ("xdut.xca",)),
+                           Group("cascode XCB (OUT)", ("xdut.xcb",)),
+                           Group("tail XQT", ("xdut.xqt",)))),
         )),
     "gobi_sink_1": Sheet(
         cell="gobi_sink_1", benches=("ef",), power="none",
@@ -1007,7 +1040,7 @@ def _measured(sheet, bench, runs_by_corner, specs, verdicts, where) -> str:
         spec_text = "; ".join(_limit_text(s) for n in group for s in rows.get(n, ())) or "none"
         name = " ".join(f"`{n}`" for n in group)
         lines.append(f"| {f.label} ({f.unit}) | {name} | " + " | ".join(texts) + f" | {spec_text} |")
-    if sheet.power == "vee" and bench in ("cs", "ef", "ckbuf"):
+    if sheet.power == "vee" and bench in ("cs", "cs_lp", "ef", "ckbuf"):
         texts = []
         for c in cols:
             ua = c.values("tail_ua")

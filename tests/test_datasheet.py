@@ -485,6 +485,7 @@ def test_every_row_of_a_shown_bench_has_its_figure_in_the_table(config):
 def test_each_page_has_the_marks_of_its_tables():
     expect = {"gobi_tail_1": ["measured", "headroom"],
               "gobi_cs_1": ["measured", "offset", "headroom", "liberty", "kit"],
+              "gobi_cs_lp1": ["measured", "offset", "headroom", "liberty", "kit"],
               "gobi_sink_1": ["measured", "headroom", "levels"],
               "gobi_ef_1": ["measured", "edges", "levels", "headroom", "liberty", "kit"],
               "gobi_ckbuf_1": ["measured", "levels", "headroom", "liberty", "kit"],
@@ -641,3 +642,12 @@ def test_timing_rows_refused(tmp_path, config, edit, words):
     bad = text.replace(edit[0], edit[1], 1)
     with pytest.raises(ds.DatasheetError, match=re.escape(words)):
         ds._liberty_table("hand_rlatch", lib_dir(tmp_path, bad, bad), corners, "w", LATCH_REF)
+
+
+def test_cs_lp_shows_the_cs_figures_at_its_own_stated_current():
+    assert [f.name for f in ds.BENCH_FIGURES["cs_lp"]] == [f.name for f in ds.BENCH_FIGURES["cs"]]
+    deck = (REPO / "benches" / "cs_lp.sp").read_text()
+    assert re.findall(r"abs\(tail_ua - (\d+)\)/(\d+)\*100", deck) == [("200", "200")] * 2
+    label = {f.name: f.label for f in ds.BENCH_FIGURES["cs_lp"]}["tail_err_pct"]
+    assert label == "its error against the stated 200 uA"
+    assert ds.SHEETS["gobi_cs_lp1"].offset == "cs_lp_offset"

@@ -14,12 +14,12 @@ TAIL_NAMES = ("XQT", "XRE")       # drawn by gobi_tail_1's draw()
 WIDTH = 92.64                     # 193 sites
 
 # The 4 um XRE puts its upper contact at y 6.63 .. 6.93, so the emitter's Via1 sits
-# above it (V1.c1 end enclosure keeps every Via1 off an rppd contact).
+# above it (V1.c1, SG13G2 Layout Rules, Via1: no Via1 lands on an rppd contact).
 TAIL_VIA = (7.3, 7.5)
 
 # The bends widen each bleed to 2.94 um. XCA and everything right of it sit 0.96 um
-# further right than in gobi_cs_1, so XBX's pSD keeps pSD.b (0.31) from XCA's, and XRB
-# keeps gobi_cs_1's 0.62 um from XBY.
+# further right than in gobi_cs_1, so XBX's pSD keeps pSD.b (0.31 um, SG13G2 Layout
+# Rules, pSD) from XCA's, and XRB keeps gobi_cs_1's 0.62 um from XBY.
 RA_X, BX_X, XCA_X = 10.54, 13.1, 19.68
 BY_DX, BLEED_Y = 4.2, 5.0
 RB_X = 90.8

@@ -7,7 +7,7 @@ VCC-referred outputs, and the lp latches see the data levels of their own benche
   for the offset row (design review R6).
 - **Cascodes.** One npn13G2 on each side with its base on VCC (design review R1).
 - **Bleeds.** An rhigh with three bends from each cascode emitter to VEE, about 20 uA each.
-- **Loads.** rppd w 1 um, l 3.8 um to VCC, about 1.1 kOhm.
+- **Loads.** rppd w 1 um, l 3.8 um to VCC, about 1.0 kOhm.
 - **Tail.** XQT + XRE (npn13G2 and rppd w 1 um, l 4 um) on VB, about 160 uA, drawn in the
   cell as gobi_rlatch_lp1's tail is, because gobi_tail_1's 250 uA alone would exceed the budget.
 
@@ -79,6 +79,11 @@ Area: the bounding box of build/gds/gobi_cs_lp1.gds (klayout.db; `python3 -m gob
 The static power is vdd times the VEE pin current, since the bench has no source on the
 cell's VCC pin. That current also carries the base current of the input pair and of XQT,
 which comes from the ladder and from VB.
+
+Hand figures at tt: each load is 3.8 squares of rppd at 260 Ohm/sq (the kit's typical
+sheet), about 1.0 kOhm. Each bleed is about 74 kOhm (as gobi_rlatch_lp1's) from a cascode
+emitter near VCC - VBE, 1.65 V, so about 22 uA. The tail then carries 204 - 44 = 160 uA,
+and the swing is 160 uA x 1.0 kOhm = 160 mV against the 163.6 mV in the table.
 
 ## Offset
 

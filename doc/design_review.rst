@@ -196,9 +196,9 @@ covers yet says "none yet" and names its row in signoff/pending.
      - No ``cs_lp`` or ``ef_lp`` rows were added with the latches. Their rows (delay,
        offset over 30 samples, VCE, current) were locked at the next review, with the
        currents raised to about 200 uA (R18, R19).
-     - none yet. Benches ``cs_lp``, ``cs_lp_offset`` and ``ef_lp`` will cover it.
-     - gobi_cs_lp1 and gobi_ef_lp1 are not built (pending ``plan:cell:gobi_cs_lp1``,
-       ``plan:cell:gobi_ef_lp1`` and their ``cs_lp_*`` and ``ef_lp_*`` rows).
+     - Benches ``cs_lp`` and ``cs_lp_offset`` (R18). Bench ``ef_lp`` is not built.
+     - gobi_cs_lp1 meets its rows (R18). gobi_ef_lp1 is not built (pending
+       ``plan:cell:gobi_ef_lp1`` and its ``ef_lp_*`` rows).
    * - R15
      - gobi_rlatch_1 crosses Q - Q_N = 0 at 21.6 ps at ss, but each output reaches
        50 % of its own swing at 24.4 to 25.3 ps because the tracking level exceeds the
@@ -250,9 +250,12 @@ covers yet says "none yet" and names its row in signoff/pending.
        the schematic at ss and about 37 ps drawn, against the 30 ps row.
      - serious
      - ``cs_lp_current`` <= 210 uA (about 200 uA), the delay row kept.
-     - none yet. Bench ``cs_lp`` will cover it.
-     - gobi_cs_lp1 is not built (pending ``plan:cell:gobi_cs_lp1`` and its
-       ``cs_lp_*`` rows).
+     - Benches ``cs_lp`` and ``cs_lp_offset`` on the extracted gobi_cs_lp1, with an
+       extracted gobi_rlatch_lp1 as load. Rows ``cs_lp_*``.
+     - Met at tt and ss: 204 uA (tt), delay 23.7 ps (tt) and 29.3 ps (ss) against
+       30 ps, offset 5.4 mV at 3 sigma (tt), swing 164 mV (``signoff sim
+       signoff/gobi.toml cs_lp`` and ``cs_lp_offset``, its datasheet). The delay at
+       ss has 0.7 ps to spare.
    * - R19
      - gobi_ef_lp1 with two sinks of 80 uA falls in 23 ps for a 170 mV input and
        33 ps for 250 mV on the schematic at ss (25 to 36 ps drawn), against 25 ps into

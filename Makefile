@@ -10,7 +10,8 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CELLS   := gobi_tail_1 gobi_cs_1 gobi_sink_1 gobi_ef_1 gobi_rlatch_1 gobi_tislatch_1 \
-           gobi_rlatch_lp1 gobi_tislatch_lp1 gobi_msr_1 gobi_mstis_1 gobi_ckbuf_1
+           gobi_rlatch_lp1 gobi_tislatch_lp1 gobi_msr_1 gobi_mstis_1 gobi_ckbuf_1 \
+           gobi_ef_lp1
 CORNERS := tt ss
 BUILD   := $(PYTHON) -m gobi_slice.build
 

@@ -12,7 +12,7 @@
 # GDS, deck and configuration give the same figures. A run folder is made again from
 # scratch when its deck, a GDS, the configuration or the bench's post script changes.
 
-DS_BENCHES := tail cs cs_offset ef rlatch tislatch rlatch_lp tislatch_lp msr mstis ckbuf
+DS_BENCHES := tail cs cs_offset ef rlatch tislatch rlatch_lp tislatch_lp msr mstis ckbuf ef_lp
 DS_SIMS    := $(foreach b,$(DS_BENCHES),$(foreach c,$(CORNERS),build/sim/$(b).$(c)/.done))
 DATASHEETS := $(CELLS:%=build/datasheets/%/datasheet.md)
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

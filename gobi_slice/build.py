@@ -21,7 +21,7 @@ from gobi_slice.schematic import load_cell, check_kit
 KIT = "ihp-sg13g2"
 CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1", "gobi_rlatch_1",
          "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1", "gobi_msr_1", "gobi_mstis_1",
-         "gobi_ckbuf_1"]
+         "gobi_ckbuf_1", "gobi_ef_lp1"]
 
 
 def recipe(name, root="."):

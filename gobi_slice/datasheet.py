@@ -210,6 +210,16 @@ BENCH_FIGURES = {
         Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, narrow; then wide", "ps", 2, 4),
         Figure("vce_max_v", "largest VCE of any HBT of gobi_ef_1 (post script)", "V", 4),
     ),
+    "ef_lp": (
+        Figure("tail_ua", "VEE pin current of gobi_ef_lp1 (both sinks), narrow / wide input set", "uA", 2),
+        Figure("tail_err_pct", "its error against the stated 206 uA", "%", 3),
+        Figure("vhi", "Y high / Y low / Y_N high / Y_N low, narrow; then wide", "V", 4),
+        Figure("swing_mv", "single-ended swing, Y / Y_N, narrow; then wide", "mV", 2, 2),
+        Figure("y_high_drop_mv", "Y high level below VCC, narrow / wide", "mV", 1),
+        Figure("y_low_drop_mv", "Y low level below VCC, narrow / wide", "mV", 1),
+        Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, narrow; then wide", "ps", 2, 4),
+        Figure("vce_max_v", "largest VCE of any HBT of gobi_ef_lp1 (post script)", "V", 4),
+    ),
     "ckbuf": (
         Figure("tail_ua", "VEE pin current of gobi_ckbuf_1 (both sinks)", "uA", 2),
         Figure("tail_err_pct", "its error against the stated 2 x 120 uA", "%", 3),
@@ -386,6 +396,29 @@ SHEETS = {
         ),
         levels=(
             LevelTable("ckbuf", "A low, A_N high",
+                       (("a", "A"), ("an", "A_N"), ("y", "Y"), ("yn", "Y_N"),
+                        ("vbef", "VB_EF"), ("xdut.ea", "XQSA emitter, I RE"),
+                        ("xdut.eb", "XQSB emitter, I RE"))),
+        )),
+    "gobi_ef_lp1": Sheet(
+        cell="gobi_ef_lp1", liberty=True, benches=("ef_lp",), figures={}, power="vee",
+        delay=("ef_lp", "delay_ps", "A to Y, 50 % of swing"),
+        kit=(KitRef("sg13g2_buf_1", "X", "A", "buffer, the same function as Y = A"),),
+        timing=TimingRef("A", "Y", "combinational", "A to Y (A_N falling as A rises)",
+                         no_clock="gobi_ef_lp1 is combinational (Y = A, Y_N = !A): it has no "
+                                  "clock pin, so no clock-to-output delay, setup, hold or "
+                                  "clock rate"),
+        headroom=(
+            HeadroomTable("ef_lp", "Bench ef_lp, both input sets",
+                          (("xdut", "gobi_ef_lp1"), ("xrefef", "gobi_sink_1")),
+                          (Group("XQA (follower, Y)", ("xdut.xqa",)),
+                           Group("XQB (follower, Y_N)", ("xdut.xqb",)),
+                           Group("XQSA (sink of Y)", ("xdut.xqsa",)),
+                           Group("XQSB (sink of Y_N)", ("xdut.xqsb",)),
+                           Group("the bench's VB_EF reference (gobi_sink_1)", ("xrefef.xq1",)))),
+        ),
+        levels=(
+            LevelTable("ef_lp", "narrow input set / wide input set",
                        (("a", "A"), ("an", "A_N"), ("y", "Y"), ("yn", "Y_N"),
                         ("vbef", "VB_EF"), ("xdut.ea", "XQSA emitter, I RE"),
                         ("xdut.eb", "XQSB emitter, I RE"))),
@@ -1007,7 +1040,7 @@ def _measured(sheet, bench, runs_by_corner, specs, verdicts, where) -> str:
         spec_text = "; ".join(_limit_text(s) for n in group for s in rows.get(n, ())) or "none"
         name = " ".join(f"`{n}`" for n in group)
         lines.append(f"| {f.label} ({f.unit}) | {name} | " + " | ".join(texts) + f" | {spec_text} |")
-    if sheet.power == "vee" and bench in ("cs", "ef", "ckbuf"):
+    if sheet.power == "vee" and bench in ("cs", "ef", "ef_lp", "ckbuf"):
         texts = []
         for c in cols:
             ua = c.values("tail_ua")

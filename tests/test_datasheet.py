@@ -488,6 +488,7 @@ def test_each_page_has_the_marks_of_its_tables():
               "gobi_sink_1": ["measured", "headroom", "levels"],
               "gobi_ef_1": ["measured", "edges", "levels", "headroom", "liberty", "kit"],
               "gobi_ckbuf_1": ["measured", "levels", "headroom", "liberty", "kit"],
+              "gobi_ef_lp1": ["measured", "levels", "headroom", "liberty", "kit"],
               "gobi_rlatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
               "gobi_tislatch_1": ["measured", "search", "headroom", "levels", "liberty", "kit"],
               "gobi_rlatch_lp1": ["measured", "search", "headroom", "levels", "liberty", "kit"],

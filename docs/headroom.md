@@ -14,6 +14,7 @@ runs) in their datasheets:
   the pending row `plan:headroom:tislatch_saturation`)
 - gobi_tail_1 in its own bench: cells/gobi_tail_1/datasheet.md
 - gobi_ckbuf_1, the clock buffer, with its sinks on VB_EF: cells/gobi_ckbuf_1/datasheet.md
+- gobi_ef_lp1, the slice's output EF, with its sinks on VB_EF: cells/gobi_ef_lp1/datasheet.md
 
 The bias cells are not drawn, and have no rows yet.
 

@@ -13,10 +13,11 @@ emitter follower), `gobi_rlatch_1` (CML latch with load resistors) and `gobi_tis
 (CML latch with a transimpedance-stage load), and the two latches of the slice's
 low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`, the
 master-slave flip-flops built from them, `gobi_msr_1` and `gobi_mstis_1` (two lp latches
-side by side, the master on the crossed clock), and the slice's clock buffer
+side by side, the master on the crossed clock), the slice's clock buffer
 `gobi_ckbuf_1` (240 uA, `benches/ckbuf.sp` with two extracted gobi_rlatch_lp1 as its
-load). Every latch bench (`benches/rlatch*.sp`, `benches/tislatch*.sp`) and both
-flip-flop benches (`benches/msr.sp`, `benches/mstis.sp`) include one shared control
+load), and the slice's output emitter follower `gobi_ef_lp1` (two sinks of about 103 uA,
+`benches/ef_lp.sp`; not in the block yet). Every latch bench (`benches/rlatch*.sp`,
+`benches/tislatch*.sp`) and both flip-flop benches (`benches/msr.sp`, `benches/mstis.sp`) include one shared control
 block, `benches/latch_control.inc`, so every latch type is measured the same way.
 `gobi_slice.study` holds the latch study's method (the RC bound of the paper's eq. 16
 and the rectangular-pattern correlation of its Section III.C). The four latches run
@@ -25,8 +26,8 @@ through it after extraction, at tt and ss and at four scales of their bias curre
 Its answer so far: on npn13G2 at 2.5 V the R-latch scores more than twice the TIS-latch at
 equal current and at the paper's current ratio, because a TIS-latch that keeps its HBTs
 out of saturation has little current left for its output node.
-The cells are placed and routed in a block (`block/`), and the nine with logic carry
-timing tables in Liberty and `specify` delays in Verilog.
+Every cell but gobi_ef_lp1 is placed and routed in a block (`block/`), and the ten with
+logic carry timing tables in Liberty and `specify` delays in Verilog.
 Every other cell of the plan, and every figure not met yet, is a row of
 `signoff/pending`.
 

@@ -17,8 +17,9 @@ side by side, the master on the crossed clock), the slice's clock buffer
 `gobi_ckbuf_1` (240 uA, `benches/ckbuf.sp` with two extracted gobi_rlatch_lp1 as its
 load), and the slice's output emitter follower `gobi_ef_lp1` (two sinks of about 103 uA,
 `benches/ef_lp.sp`; not in the block yet). Every latch bench (`benches/rlatch*.sp`,
-`benches/tislatch*.sp`) and both flip-flop benches (`benches/msr.sp`, `benches/mstis.sp`) include one shared control
-block, `benches/latch_control.inc`, so every latch type is measured the same way.
+`benches/tislatch*.sp`) and both flip-flop benches (`benches/msr.sp`, `benches/mstis.sp`)
+include one shared control block, `benches/latch_control.inc`, so every latch type is
+measured the same way.
 `gobi_slice.study` holds the latch study's method (the RC bound of the paper's eq. 16
 and the rectangular-pattern correlation of its Section III.C). The four latches run
 through it after extraction, at tt and ss and at four scales of their bias current

@@ -17,13 +17,13 @@ module gobi_ckbuf_1 (
   // one table entry, in the Liberty's time unit (1ps, the `timescale). Delays (RISE, FALL) are
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF.
   specify
-    // A -> Y, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1452)
+    // A -> Y, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1453)
     (A => Y) = (3.5711, 8.6704);
-    // A_N -> Y, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1477)
+    // A_N -> Y, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1478)
     (A_N => Y) = (3.5711, 8.6704);
-    // A -> Y_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1508)
+    // A -> Y_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1509)
     (A => Y_N) = (3.5563, 8.6018);
-    // A_N -> Y_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1533)
+    // A_N -> Y_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1534)
     (A_N => Y_N) = (3.5563, 8.6018);
   endspecify
 endmodule

@@ -17,13 +17,13 @@ module gobi_cs_1 (
   // one table entry, in the Liberty's time unit (1ps, the `timescale). Delays (RISE, FALL) are
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF.
   specify
-    // IN -> OUT, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 106)
+    // IN -> OUT, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 107)
     (IN => OUT) = (16.9351, 16.7032);
-    // IN_N -> OUT, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 131)
+    // IN_N -> OUT, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 132)
     (IN_N => OUT) = (16.9351, 16.7032);
-    // IN -> OUT_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 162)
+    // IN -> OUT_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 163)
     (IN => OUT_N) = (17.1021, 16.9179);
-    // IN_N -> OUT_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 187)
+    // IN_N -> OUT_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 188)
     (IN_N => OUT_N) = (17.1021, 16.9179);
   endspecify
 endmodule

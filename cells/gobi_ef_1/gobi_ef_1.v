@@ -17,13 +17,13 @@ module gobi_ef_1 (
   // one table entry, in the Liberty's time unit (1ps, the `timescale). Delays (RISE, FALL) are
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF.
   specify
-    // A -> Y, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 282)
+    // A -> Y, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 283)
     (A => Y) = (2.6684, 4.1418);
-    // A_N -> Y, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 307)
+    // A_N -> Y, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 308)
     (A_N => Y) = (2.6684, 4.1418);
-    // A -> Y_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 338)
+    // A -> Y_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 339)
     (A => Y_N) = (2.6564, 4.1084);
-    // A_N -> Y_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 363)
+    // A_N -> Y_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 364)
     (A_N => Y_N) = (2.6564, 4.1084);
   endspecify
 endmodule

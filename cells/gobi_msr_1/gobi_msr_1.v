@@ -26,13 +26,13 @@ module gobi_msr_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1180)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1181)
     (posedge CK => (Q : D)) = (24.763, 23.2063);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1211)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1212)
     (posedge CK => (Q_N : D)) = (24.8682, 22.685);
-    // D against CK: setup_rising rise_constraint at index_1[1] = 15 ps (line 1243); hold_rising rise_constraint at index_1[1] = 15 ps (line 1255)
+    // D against CK: setup_rising rise_constraint at index_1[1] = 15 ps (line 1244); hold_rising rise_constraint at index_1[1] = 15 ps (line 1256)
     $setuphold(posedge CK, posedge D, 14.5, -12.5);
-    // D against CK: setup_rising fall_constraint at index_1[1] = 15 ps (line 1243); hold_rising fall_constraint at index_1[1] = 15 ps (line 1255)
+    // D against CK: setup_rising fall_constraint at index_1[1] = 15 ps (line 1244); hold_rising fall_constraint at index_1[1] = 15 ps (line 1256)
     $setuphold(posedge CK, negedge D, 16.5, -14.5);
   endspecify
 endmodule

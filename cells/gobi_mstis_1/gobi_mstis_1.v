@@ -26,13 +26,13 @@ module gobi_mstis_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1318)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1319)
     (posedge CK => (Q : D)) = (62.0494, 63.6615);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1349)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1350)
     (posedge CK => (Q_N : D)) = (61.5727, 63.4961);
-    // D against CK: setup_rising rise_constraint at index_1[1] = 15 ps (line 1381); hold_rising rise_constraint at index_1[1] = 15 ps (line 1393)
+    // D against CK: setup_rising rise_constraint at index_1[1] = 15 ps (line 1382); hold_rising rise_constraint at index_1[1] = 15 ps (line 1394)
     $setuphold(posedge CK, posedge D, 8, -6);
-    // D against CK: setup_rising fall_constraint at index_1[1] = 15 ps (line 1381); hold_rising fall_constraint at index_1[1] = 15 ps (line 1393)
+    // D against CK: setup_rising fall_constraint at index_1[1] = 15 ps (line 1382); hold_rising fall_constraint at index_1[1] = 15 ps (line 1394)
     $setuphold(posedge CK, negedge D, 7.5, -5.5);
   endspecify
 endmodule

@@ -26,17 +26,17 @@ module gobi_rlatch_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 432)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 433)
     (D => Q) = (20.8667, 20.0469);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 457)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 458)
     (posedge CK => (Q : D)) = (22.718, 22.859);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 488)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 489)
     (D => Q_N) = (20.4834, 20.0283);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 513)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 514)
     (posedge CK => (Q_N : D)) = (22.6696, 22.3327);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 544); hold_falling rise_constraint at index_1[1] = 15 ps (line 556)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 545); hold_falling rise_constraint at index_1[1] = 15 ps (line 557)
     $setuphold(negedge CK, posedge D, 10, 0);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 544); hold_falling fall_constraint at index_1[1] = 15 ps (line 556)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 545); hold_falling fall_constraint at index_1[1] = 15 ps (line 557)
     $setuphold(negedge CK, negedge D, 9.5, 0);
   endspecify
 endmodule

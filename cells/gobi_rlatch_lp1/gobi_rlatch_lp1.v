@@ -26,17 +26,17 @@ module gobi_rlatch_lp1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 806)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 807)
     (D => Q) = (21.3978, 19.0037);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 831)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 832)
     (posedge CK => (Q : D)) = (23.5479, 23.528);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 862)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 863)
     (D => Q_N) = (21.1179, 19.3321);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 887)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 888)
     (posedge CK => (Q_N : D)) = (23.5044, 23.4281);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 918); hold_falling rise_constraint at index_1[1] = 15 ps (line 930)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 919); hold_falling rise_constraint at index_1[1] = 15 ps (line 931)
     $setuphold(negedge CK, posedge D, 9.5, 1);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 918); hold_falling fall_constraint at index_1[1] = 15 ps (line 930)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 919); hold_falling fall_constraint at index_1[1] = 15 ps (line 931)
     $setuphold(negedge CK, negedge D, 9.5, 1);
   endspecify
 endmodule

@@ -26,17 +26,17 @@ module gobi_tislatch_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 619)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 620)
     (D => Q) = (12.2979, 12.5457);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 644)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 645)
     (posedge CK => (Q : D)) = (15.5463, 16.8081);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 675)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 676)
     (D => Q_N) = (12.0235, 12.8765);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 700)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 701)
     (posedge CK => (Q_N : D)) = (15.6545, 16.6839);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 731); hold_falling rise_constraint at index_1[1] = 15 ps (line 743)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 732); hold_falling rise_constraint at index_1[1] = 15 ps (line 744)
     $setuphold(negedge CK, posedge D, -2.5, 6.5);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 731); hold_falling fall_constraint at index_1[1] = 15 ps (line 743)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 732); hold_falling fall_constraint at index_1[1] = 15 ps (line 744)
     $setuphold(negedge CK, negedge D, -2.5, 6.5);
   endspecify
 endmodule

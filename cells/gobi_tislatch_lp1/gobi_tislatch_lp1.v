@@ -26,17 +26,17 @@ module gobi_tislatch_lp1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF;
   // setup and hold are rise_constraint (data rising) or fall_constraint (data falling) at clock transition 15 ps.
   specify
-    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 993)
+    // D -> Q, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 994)
     (D => Q) = (46.7204, 47.3631);
-    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1018)
+    // CK -> Q, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1019)
     (posedge CK => (Q : D)) = (56.2097, 57.4722);
-    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1049)
+    // D -> Q_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1050)
     (D => Q_N) = (46.1496, 47.9801);
-    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1074)
+    // CK -> Q_N, rising_edge, non_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1075)
     (posedge CK => (Q_N : D)) = (56.3914, 57.2685);
-    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1105); hold_falling rise_constraint at index_1[1] = 15 ps (line 1117)
+    // D against CK: setup_falling rise_constraint at index_1[1] = 15 ps (line 1106); hold_falling rise_constraint at index_1[1] = 15 ps (line 1118)
     $setuphold(negedge CK, posedge D, 23, 3.5);
-    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1105); hold_falling fall_constraint at index_1[1] = 15 ps (line 1117)
+    // D against CK: setup_falling fall_constraint at index_1[1] = 15 ps (line 1106); hold_falling fall_constraint at index_1[1] = 15 ps (line 1118)
     $setuphold(negedge CK, negedge D, 23, 3.5);
   endspecify
 endmodule

@@ -95,6 +95,13 @@ signoff's verdict on each row (spec/table.md of each run folder): worst value, w
 Area: the bounding box of build/gds/gobi_ef_lp1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_ef_lp1`), 33.6 x 15.12 um = 508.03 um2, 70 sites of 0.48 um.
 <!-- end generated: measured -->
 
+The falling edges are the slow ones, and they grow with the input swing. With bench ef's
+wide set (low vdd - 0.25, a 250 mV swing) the worst fall at ss was 26.4 ps (Y fall), past
+the 25 ps row. That was a scratch run (`signoff sim` at ss on a copy of the ef_lp deck
+with `alterparam lo = 0.25`), which is not kept in the repository. No lp latch gives more
+than 186 mV, so the bench keeps the 210 mV wide set, but a slave latch with a larger
+swing would need larger sinks than the 210 uA row allows.
+
 ## Levels
 
 Operating points of the bench (narrow set, then wide set; A low and A_N high in both):
@@ -181,8 +188,6 @@ from the bench's waveforms.
 - The lp latches' own output edges were not used to drive the bench (20 ps ramps, as in
   bench ef).
 - The 2.625 V points come from the rows' `at`. No separate `--at` run was made.
-- Bench ef's wide set (250 mV) was not run on this cell, because no lp latch gives more
-  than 186 mV.
 
 ## Library views
 

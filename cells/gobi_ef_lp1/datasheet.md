@@ -16,15 +16,16 @@ The falling edge is the slow one. Once the follower cuts off, the sink alone dis
 the output line, so we gave the sinks as much of the 210 uA row as fits. gobi_sink_1
 cannot be used here because on the shared VB_EF it carries 220 uA a side. The sinks are
 drawn inside the cell, as gobi_ckbuf_1's are, with the rppd half as wide as gobi_sink_1's
-and 12 % longer. Its length was chosen by short schematic runs at ss (`signoff sim
-signoff/gobi.toml ef_lp --schematic --corner ss`): l = 11.2 um gives 207.4 uA and a worst
-delay of 20.4 ps. A shorter rppd would cross 210 uA.
+and 12 % longer. We scaled its length from gobi_ckbuf_1's (9.5 um, 120.7 uA a sink) and
+checked it with one short schematic run at ss (`signoff sim signoff/gobi.toml ef_lp
+--schematic --corner ss`): l = 11.2 um gives 207.4 uA and a worst delay of 20.4 ps. By the
+same scaling 11.0 um would give about 211 uA, over the row, and was not run.
 
 ## Ports
 
 | port | direction | level |
 |---|---|---|
-| A, A_N | input | the slave latch's CML outputs: high vdd - 0.09 .. vdd - 0.02, low vdd - 0.26 .. vdd - 0.19 (gobi_rlatch_lp1, gobi_tislatch_lp1; bench ef_lp runs the two ends) |
+| A, A_N | input | the slave latch's CML outputs: high vdd - 0.09 .. vdd - 0.02, low vdd - 0.26 .. vdd - 0.19 (gobi_rlatch_lp1, gobi_tislatch_lp1, extracted, tt and ss; the bench's two input sets are below) |
 | Y, Y_N | output | one VBE below the input (`y_high_drop_mv`, `y_low_drop_mv` in the measured table; Levels) |
 | VB | bias | the tails' track; it passes through and is not connected to any device here |
 | VB_EF | bias input | the sinks' track: from the stated reference, 220 uA into a diode-connected gobi_sink_1 (OUT tied to VB_EF), as gobi_bias will give it |

@@ -11,7 +11,7 @@ order) are checked:
   just past the ef_lp_delay row's 25 ps reads past it;
 - swing_mv is g times the input swing (160 and 210 mV); g = 0.935 reads just under 150 mV;
 - tail_ua is isum, tail_err_pct is measured against the stated 206 uA; 10.1 % either
-  side reads so;
+  side reads so, and 210.2 uA reads past the ef_lp_current row's 210 uA;
 - an output that never crosses leaves the deck with a failed measure and an error, never
   a delay figure for that run.
 ngspice and the kit under $PDK_ROOT must be there: without them these tests fail.
@@ -103,7 +103,8 @@ def test_swing_just_under_limit(tmp_path):
     assert min(s) == pytest.approx(149.6, abs=0.2) and min(s) < 150
 
 
-@pytest.mark.parametrize("isum, err", [(206e-6, 0.0), (226.806e-6, 10.1), (185.194e-6, 10.1)])
+@pytest.mark.parametrize("isum, err", [(206e-6, 0.0), (226.806e-6, 10.1), (185.194e-6, 10.1),
+                                       (210.2e-6, 2.039)])
 def test_tail(tmp_path, isum, err):
     printed, out = run_bench(tmp_path, isum=isum)
     t = values(printed, "tail_ua")

@@ -4,12 +4,13 @@
 // gobi_slice.block. Each cell's port order is that of cells/NAME/NAME.v.
 //
 // Tap i (0..2): an input emitter follower gobi_ef_1 (A on the signal input IN, A_N on
-// the tap net TAPi), the comparator gobi_cs_1 on the follower's outputs, and one latch
+// the tap net TAPi), the comparator on the follower's outputs, and one latch
 // of each kind on the comparator's outputs, both clocked from CK / CK_N; the latches'
-// outputs are block ports. Taps 0 and 1 take gobi_rlatch_1 and gobi_tislatch_1, tap 2
-// the low-power pair gobi_rlatch_lp1 and gobi_tislatch_lp1 and the master-slave pair of
-// each kind (gobi_msr_1, gobi_mstis_1), whose clock comes from the column's clock line
-// (CKIN / CKIN_N) through the slice's clock buffer gobi_ckbuf_1.
+// outputs are block ports. Taps 0 and 1 take gobi_cs_1, gobi_rlatch_1 and
+// gobi_tislatch_1. Tap 2 is the low-power slice: gobi_cs_lp1, the pair gobi_rlatch_lp1
+// and gobi_tislatch_lp1, the master-slave pair of each kind (gobi_msr_1, gobi_mstis_1)
+// and the output follower gobi_ef_lp1 on gobi_msr_1's outputs; its clock comes from the
+// column's clock line (CKIN / CKIN_N) through the slice's clock buffer gobi_ckbuf_1.
 // Bias: the reference currents enter at the ports VB and VB_EF. A diode-connected
 // gobi_tail_1 (OUT and VB on VB) makes VB and a diode-connected gobi_sink_1 (OUT and
 // VB_EF on VB_EF) makes VB_EF, as the fixtures in signoff/gobi.toml do.
@@ -40,6 +41,8 @@ module gobi_block (
   output wire QMR_N2,
   output wire QMT2,
   output wire QMT_N2,
+  output wire YO2,
+  output wire YO_N2,
   inout  wire VCC,
   inout  wire VEE
 );
@@ -74,7 +77,7 @@ module gobi_block (
   // Tap 2.
   gobi_ef_1 xef2 (.Y(Y2), .Y_N(Y_N2), .A(IN), .A_N(TAP2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
-  gobi_cs_1 xcs2 (.OUT(C2), .OUT_N(C_N2), .IN(Y2), .IN_N(Y_N2),
+  gobi_cs_lp1 xcs2 (.OUT(C2), .OUT_N(C_N2), .IN(Y2), .IN_N(Y_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
   gobi_ckbuf_1 xck2 (.Y(CK2), .Y_N(CK_N2), .A(CKIN), .A_N(CKIN_N),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
@@ -85,5 +88,7 @@ module gobi_block (
   gobi_msr_1 xmr2 (.Q(QMR2), .Q_N(QMR_N2), .D(C2), .D_N(C_N2), .CK(CK2), .CK_N(CK_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
   gobi_mstis_1 xmt2 (.Q(QMT2), .Q_N(QMT_N2), .D(C2), .D_N(C_N2), .CK(CK2), .CK_N(CK_N2),
+    .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
+  gobi_ef_lp1 xeo2 (.Y(YO2), .Y_N(YO_N2), .A(QMR2), .A_N(QMR_N2),
     .VB(VB), .VB_EF(VB_EF), .VCC(VCC), .VEE(VEE));
 endmodule

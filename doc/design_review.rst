@@ -196,9 +196,8 @@ covers yet says "none yet" and names its row in signoff/pending.
      - No ``cs_lp`` or ``ef_lp`` rows were added with the latches. Their rows (delay,
        offset over 30 samples, VCE, current) were locked at the next review, with the
        currents raised to about 200 uA (R18, R19).
-     - Benches ``cs_lp`` and ``cs_lp_offset`` (R18). Bench ``ef_lp`` is not built.
-     - gobi_cs_lp1 meets its rows (R18). gobi_ef_lp1 is not built (pending
-       ``plan:cell:gobi_ef_lp1`` and its ``ef_lp_*`` rows).
+     - Benches ``cs_lp``, ``cs_lp_offset`` (R18) and ``ef_lp`` (R19).
+     - gobi_cs_lp1 and gobi_ef_lp1 meet their rows (R18, R19).
    * - R15
      - gobi_rlatch_1 crosses Q - Q_N = 0 at 21.6 ps at ss, but each output reaches
        50 % of its own swing at 24.4 to 25.3 ps because the tracking level exceeds the
@@ -264,9 +263,13 @@ covers yet says "none yet" and names its row in signoff/pending.
      - ``ef_lp_current`` <= 210 uA (two sinks of about 100 uA), the delay row kept.
        The latches come down to about 220 uA each, or the column power row stays a
        listed miss with its figures.
-     - none yet. Benches ``ef_lp`` and ``column_run`` will cover it.
-     - gobi_ef_lp1 is not built (pending ``plan:cell:gobi_ef_lp1``, its ``ef_lp_*``
-       rows and ``plan:budget:column_power``).
+     - Bench ``ef_lp`` on the extracted gobi_ef_lp1 into 20 fF and an npn13G2 pair for
+       the encoder input. Bench ``column_run`` is not built.
+     - gobi_ef_lp1 (two sinks, 207 uA) meets its rows at tt and ss, the worst delay
+       22.1 ps at ss with inputs of up to 210 mV (``signoff sim signoff/gobi.toml
+       ef_lp``, its datasheet). A wider input is slower (pending
+       ``plan:ef_lp:input_swing``), and the slice comes to about 1.15 mA (pending
+       ``plan:budget:column_power``).
    * - R20
      - A resistor reference from VCC (VB 0.982 V at tt, 0.955 V at ss, rppd 1.108 times
        higher at ss) gives I_ss / I_tt = 0.844, outside ``bias_tail``'s 10 %.

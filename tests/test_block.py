@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 TWO = CASES / "two_cells.lef"
 CELLS = ["gobi_tail_1", "gobi_cs_1", "gobi_sink_1", "gobi_ef_1", "gobi_rlatch_1",
          "gobi_tislatch_1", "gobi_rlatch_lp1", "gobi_tislatch_lp1", "gobi_msr_1", "gobi_mstis_1",
-         "gobi_ckbuf_1"]
+         "gobi_ckbuf_1", "gobi_cs_lp1", "gobi_ef_lp1"]
 CELL_LEFS = [ROOT / "cells" / c / f"{c}.lef" for c in CELLS]
 
 
@@ -34,15 +34,15 @@ def test_block_netlist_passes_and_uses_every_row_cell():
     load = block.check(mod, CELL_LEFS)
     assert mod.name == "gobi_block"
     assert {i.cell for i in mod.instances} == set(CELLS)
-    # three taps: an EF, a comparator and one latch of each kind each; tap 2's latches
-    # are the low-power pair
-    for cell in ("gobi_ef_1", "gobi_cs_1"):
-        assert sum(i.cell == cell for i in mod.instances) == 3
-    for cell in ("gobi_rlatch_1", "gobi_tislatch_1"):
+    # three taps of an input EF; taps 0 and 1 with gobi_cs_1 and the _1 latches, tap 2 the
+    # low-power slice
+    assert sum(i.cell == "gobi_ef_1" for i in mod.instances) == 3
+    for cell in ("gobi_cs_1", "gobi_rlatch_1", "gobi_tislatch_1"):
         assert sum(i.cell == cell for i in mod.instances) == 2
     kinds = {i.name: i.cell for i in mod.instances}
     assert kinds["xr2"] == "gobi_rlatch_lp1" and kinds["xt2"] == "gobi_tislatch_lp1"
     assert kinds["xmr2"] == "gobi_msr_1" and kinds["xmt2"] == "gobi_mstis_1"
+    assert kinds["xcs2"] == "gobi_cs_lp1" and kinds["xeo2"] == "gobi_ef_lp1"
     # the diode-connected references make VB and VB_EF
     ref = {i.name: i for i in mod.instances}
     assert ref["xref"].pins["OUT"] == "VB" and ref["xref"].pins["VB"] == "VB"
@@ -52,7 +52,7 @@ def test_block_netlist_passes_and_uses_every_row_cell():
     assert sorted(load["CK2"]) == ["xck2.Y", "xmr2.CK", "xmt2.CK", "xr2.CK", "xt2.CK"]
     assert sorted(load["CK_N2"]) == ["xck2.Y_N", "xmr2.CK_N", "xmt2.CK_N", "xr2.CK_N", "xt2.CK_N"]
     assert sorted(load["CKIN"]) == ["xck2.A"]
-    assert len(load["VCC"]) == 17 and len(load["VEE"]) == 17
+    assert len(load["VCC"]) == 18 and len(load["VEE"]) == 18
 
 
 def test_block_spice_form():
@@ -63,7 +63,7 @@ def test_block_spice_form():
     assert lines[2].split()[:2] == [".subckt", "gobi_block"]
     assert lines[2].split()[2:] == [p for p, _ in mod.ports]
     xs = [l.split() for l in lines if l.startswith("x")]
-    assert len(xs) == 17
+    assert len(xs) == 18
     # nets in each cell's schematic order (cells/gobi_tail_1/gobi_tail_1.spice: OUT VB VB_EF VCC VEE)
     assert ["xref", "VB", "VB", "VB_EF", "VCC", "VEE", "gobi_tail_1"] in xs
     assert ["xr0", "QR0", "QR_N0", "C0", "C_N0", "CK", "CK_N", "VB", "VB_EF", "VCC", "VEE",
@@ -282,7 +282,7 @@ def test_block_figures_against_a_hand_sum():
                 sizes[lef.stem] = float(w) * float(h)
     mod = block.read_verilog(ROOT / "block" / "gobi_block.v")
     hand = sum(sizes[i.cell] for i in mod.instances)
-    assert int(v["instances"]) == len(mod.instances) == 17
+    assert int(v["instances"]) == len(mod.instances) == 18
     assert float(v["cell_area_um2"]) == pytest.approx(hand, abs=0.05)
     w, _, h = v["die_um"].split()
     assert float(v["die_area_um2"]) == pytest.approx(float(w) * float(h), abs=0.05)

@@ -17,13 +17,13 @@ module gobi_cs_lp1 (
   // one table entry, in the Liberty's time unit (1ps, the `timescale). Delays (RISE, FALL) are
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF.
   specify
-    // IN -> OUT, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1599)
+    // IN -> OUT, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1600)
     (IN => OUT) = (27.397, 26.6915);
-    // IN_N -> OUT, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1624)
+    // IN_N -> OUT, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1625)
     (IN_N => OUT) = (27.397, 26.6915);
-    // IN -> OUT_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1655)
+    // IN -> OUT_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1656)
     (IN => OUT_N) = (27.6958, 27.0621);
-    // IN_N -> OUT_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1680)
+    // IN_N -> OUT_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1681)
     (IN_N => OUT_N) = (27.6958, 27.0621);
   endspecify
 endmodule

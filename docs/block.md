@@ -6,19 +6,21 @@ routed result is clean in the kit's DRC and LVS.
 
 ## The netlist
 
-`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 17 cells).
+`block/gobi_block.v` is hand-written structural Verilog (module `gobi_block`, 18 cells).
 For each of three taps i = 0..2:
 
 - `xef<i>`, a `gobi_ef_1` input emitter follower: A on the signal input `IN`, A_N on the
   tap net `TAP<i>`;
-- `xcs<i>`, a `gobi_cs_1` comparator on the follower's outputs Y / Y_N;
+- `xcs<i>`, a comparator on the follower's outputs Y / Y_N, `gobi_cs_1` in taps 0 and 1
+  and the low-power `gobi_cs_lp1` in tap 2;
 - `xr<i>`, an R-latch, and `xt<i>`, a TIS-latch, both on the comparator's outputs,
   clocked from the block ports `CK` / `CK_N`; their Q / Q_N are the block ports
   `QR<i>`, `QR_N<i>`, `QT<i>`, `QT_N<i>`. Taps 0 and 1 take `gobi_rlatch_1` and
   `gobi_tislatch_1`, tap 2 the low-power pair `gobi_rlatch_lp1` and `gobi_tislatch_lp1`.
 - in tap 2 only, `xmr2` and `xmt2`, the master-slave flip-flops `gobi_msr_1` and
   `gobi_mstis_1`, on the comparator's outputs, with Q / Q_N on the block ports `QMR2`,
-  `QMR_N2`, `QMT2`, `QMT_N2`;
+  `QMR_N2`, `QMT2`, `QMT_N2`, and `xeo2`, the output follower `gobi_ef_lp1` on
+  `gobi_msr_1`'s outputs (block ports `YO2`, `YO_N2`);
 - in tap 2 only, `xck2`, the slice's clock buffer `gobi_ckbuf_1`: A / A_N on the block
   ports `CKIN` / `CKIN_N` (the column's clock line), Y / Y_N on the clocks of tap 2's
   latches and flip-flops (nets `CK2` / `CK_N2`) in place of `CK` / `CK_N`.
@@ -74,7 +76,7 @@ kit's `sg13g2.lyp`).
   (placement blockages); the straps run there.
 - **Bias references.** `xref` and `xrefef` stand fixed at the left strap column's side,
   in rows 0 and 1. Global placement (`-density 0.85`) and detailed placement place the
-  other fifteen; `check_placement` finds no violation.
+  other sixteen; `check_placement` finds no violation.
 
 ### VCC and VEE
 
@@ -116,20 +118,20 @@ gave byte-equal DEF files (2026-12-22, 22:50 and 22:58 UTC), so the figures repe
 | rows of SITE gobi_slice | 8 | `rows` |
 | area of the rows | 27869.2 um2 | `row_area_um2` |
 | rows less the strap columns | 25198.4 um2 | `placeable_area_um2` |
-| cells placed | 17 | `instances` |
-| their area | 17614.2 um2 | `cell_area_um2` |
-| utilisation of the rows | 63.2 % | `utilisation_rows_pct` |
-| utilisation of the rows less the strap columns | 69.9 % | `utilisation_placeable_pct` |
-| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 38 | `routed_nets` |
-| wirelength (`report_wire_length -detailed_route`, summed) | 3888.1 um | `wirelength_um` |
+| cells placed | 18 | `instances` |
+| their area | 18158.5 um2 | `cell_area_um2` |
+| utilisation of the rows | 65.2 % | `utilisation_rows_pct` |
+| utilisation of the rows less the strap columns | 72.1 % | `utilisation_placeable_pct` |
+| routed nets (all but the special nets VCC, VEE, VB, VB_EF) | 40 | `routed_nets` |
+| wirelength (`report_wire_length -detailed_route`, summed) | 4575.5 um | `wirelength_um` |
 | DRT violations | 0 | `drt_violations` |
 <!-- end generated: figures -->
 
-Per layer, the router's own sum in `build/block/flow.log` (3,883 um) splits as Metal2
-1,145 um, Metal3 1,687 um and Metal4 1,050 um, with 167 vias (the run of `make` on
-2026-12-23 with the flip-flops and the clock buffer in tap 2; not in the generated
-table). The flow's wall time is not a figure that repeats, so it is not in the table:
-that run took 102 s on 8 cores shared with other jobs, the flow running 2 threads. Every CI run prints
+Per layer, the router's own sum in `build/block/flow.log` (4,573 um) splits as Metal2
+1,364 um, Metal3 2,034 um and Metal4 1,173 um, with 172 vias (the run of `make` on
+2026-12-23 with tap 2 the low-power slice; not in the generated table). The flow's wall
+time is not a figure that repeats, so it is not in the table: that run took 100 s on 8
+cores shared with other jobs, the flow running 2 threads. Every CI run prints
 the flow's time (`block: the flow took N s`), and docs/ci-budget.md tables it.
 
 The picture, `docs/gobi_block.png`, is `make block-png` after that run: the strap columns

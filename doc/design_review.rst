@@ -295,9 +295,10 @@ covers yet says "none yet" and names its row in signoff/pending.
      - medium
      - ``tap_rc`` stays a listed stretch miss with its figures. The ENOB cost is
        restated at the measured C, and the ENOB model (a later release) carries it.
-     - The comparator's input capacitance in the generated Liberty table of
-       cells/gobi_cs_1/datasheet.md (35.06 fF at tt, 38.36 fF at ss). Bench ``tap``
-       is not built.
+     - The comparators' input capacitance in the generated Liberty tables of
+       cells/gobi_cs_1/datasheet.md (35.06 fF at tt, 38.36 fF at ss) and
+       cells/gobi_cs_lp1/datasheet.md (34.99 fF, 38.26 fF). Bench ``tap`` is not
+       built.
      - Pending as ``plan:stretch:tap_rc`` with the hand figures, and
        ``plan:release:enob_model``.
    * - Case 1

@@ -25,7 +25,7 @@ LIBERTY  := $(CORNERS:%=build/lib/gobi_slice_%.lib)
 # and pages' generators are named by their own rules.
 SRC      := $(addprefix gobi_slice/,__init__.py build.py draw.py devices.py floorplan.py schematic.py pins.py util.py)
 
-.PHONY: all views pages install check test gallery signoff clean
+.PHONY: all views pages install check test gallery signoff abutment-groups clean
 # Keep the stamps and views that pattern rules chain through.
 .SECONDARY:
 all: install block
@@ -83,7 +83,7 @@ install: views pages
 	# the device gallery's page exists once `make check` (or `make gallery`) has run
 	if [ -f build/docs/devices.md ]; then cmp -s build/docs/devices.md docs/devices.md || cp -p build/docs/devices.md docs/devices.md; fi
 
-check: test gallery signoff
+check: test gallery signoff abutment-groups
 
 # test_datasheet reads the tail bench's runs that `make datasheets` makes, test_block the block
 test: views build/sim/tail.tt/.done build/sim/tail.ss/.done build/block/gobi_block.gds
@@ -97,6 +97,17 @@ gallery:
 signoff: views pages gallery block
 	$(SIGNOFF) run signoff/gobi.toml 2>&1 | tee build/signoff.out; \
 	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# The abutment check of the whole library lays more npn13G2 emitters than the kit's
+# per-chip count (signoff/pending, gobi:abutment:rows_15.12um/npn13G2.bR), so the same
+# check also runs on three groups of the cells that hold every pair between them.
+ABUT_GROUPS := a b c
+abutment-groups: views
+	for g in $(ABUT_GROUPS); do \
+	  $(SIGNOFF) run signoff/abutment_$$g.toml --only abutment > build/abutment_$$g.out 2>&1; \
+	  grep -q '^PASS  abutment' build/abutment_$$g.out || { cat build/abutment_$$g.out; exit 1; }; \
+	  grep '^PASS  abutment' build/abutment_$$g.out | sed "s/^/abutment group $$g: /"; \
+	done
 
 clean:
 	rm -rf build

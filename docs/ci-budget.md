@@ -41,36 +41,44 @@ The characteriser's ngspice runs and their CPU time, as `make` printed them:
 | all | 1058 runs, 595.8 s CPU (both corners) | |
 <!-- end generated: cores_8 -->
 
-Both tables are the runs' own output of `gobi_slice.cibudget`. An earlier version of it
+Both tables are the runs' own output of `gobi_slice.cibudget`. The 8-core table is older
+than the 2-core one and holds eight cells. The same commit as the 2-core table (9d2ad4e,
+thirteen cells) also ran on 6 cores (`taskset -c 0-5`) beside it: 1077 s in all, of which
+pytest took 580 s (that run's own printout; the page has no 6-core region). An earlier version of it
 read signoff's check lines from the log, where make's parallel jobs can put pytest's
 progress dots in front of some of them, and left those checks out; it now reads them from
 build/signoff.out (tests/test_cibudget.py has the case).
 
 ## 2 cores
 
-<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit ab7e398; do not edit down to the end mark -->
+<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit 9d2ad4e; do not edit down to the end mark -->
 | what | wall |
 |---|---|
-| `bash .ci/run` (venv, pip install, `make check`) | 1362 s |
-| of which `make check` | 1335 s |
-| of which the block's flow (`make block`, cells built) | 93 s |
-| pytest's summary | 561 passed, 1 xfailed in 314.14s (0:05:14) |
-| signoff's checks as it printed them (they overlap) | spec 439 s (OPEN), arcs 344 s (PASS), logic 201 s (PASS), abutment 177 s (PASS), drc 160 s (PASS), lvs 160 s (PASS), pex 160 s (PASS), routed 160 s (PASS), faults 91 s (OPEN), liberty 3 s (PASS), lef 2 s (PASS), original 2 s (PASS), rebuilt 2 s (PASS), goals (N/A), lock (N/A) |
+| `bash .ci/run` (venv, pip install, `make check`) | 2459 s |
+| of which `make check` | 2438 s |
+| of which the block's flow (`make block`, cells built) | 88 s |
+| pytest's summary | 773 passed, 1 xfailed in 944.10s (0:15:44) |
+| signoff's checks as it printed them (they overlap) | spec 593 s (OPEN), arcs 320 s (PASS), logic 149 s (PASS), faults 98 s (OPEN), routed 96 s (PASS), abutment 92 s (OPEN), lvs 84 s (PASS), pex 84 s (PASS), drc 82 s (PASS), liberty 3 s (PASS), lef 2 s (PASS), rebuilt 2 s (PASS), original 1 s (PASS), goals (N/A), lock (N/A) |
 | signoff's last line | SIGNOFF OPEN |
 
 The characteriser's ngspice runs and their CPU time, as `make` printed them:
 
 | cell | tt | ss |
 |---|---|---|
-| gobi_tail_1 | 4 runs, 0.7 s CPU | 4 runs, 0.7 s CPU |
-| gobi_cs_1 | 14 runs, 12.4 s CPU | 14 runs, 20.9 s CPU |
-| gobi_sink_1 | 4 runs, 0.6 s CPU | 4 runs, 0.8 s CPU |
-| gobi_ef_1 | 15 runs, 6.3 s CPU | 15 runs, 9.2 s CPU |
-| gobi_rlatch_1 | 122 runs, 55.4 s CPU | 122 runs, 52.7 s CPU |
-| gobi_tislatch_1 | 122 runs, 57.9 s CPU | 122 runs, 93.1 s CPU |
-| gobi_rlatch_lp1 | 122 runs, 59.7 s CPU | 122 runs, 54.1 s CPU |
-| gobi_tislatch_lp1 | 126 runs, 80.6 s CPU | 126 runs, 94.5 s CPU |
-| all | 1058 runs, 599.8 s CPU (both corners) | |
+| gobi_tail_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
+| gobi_cs_1 | 14 runs, 11.9 s CPU | 14 runs, 17.4 s CPU |
+| gobi_sink_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
+| gobi_ef_1 | 15 runs, 6.0 s CPU | 15 runs, 7.3 s CPU |
+| gobi_rlatch_1 | 122 runs, 47.1 s CPU | 122 runs, 39.5 s CPU |
+| gobi_tislatch_1 | 122 runs, 46.1 s CPU | 122 runs, 76.0 s CPU |
+| gobi_rlatch_lp1 | 122 runs, 46.2 s CPU | 122 runs, 46.4 s CPU |
+| gobi_tislatch_lp1 | 146 runs, 103.0 s CPU | 146 runs, 100.8 s CPU |
+| gobi_msr_1 | 113 runs, 113.3 s CPU | 113 runs, 118.9 s CPU |
+| gobi_mstis_1 | 137 runs, 244.0 s CPU | 137 runs, 247.6 s CPU |
+| gobi_ckbuf_1 | 15 runs, 5.7 s CPU | 15 runs, 6.9 s CPU |
+| gobi_cs_lp1 | 14 runs, 11.4 s CPU | 14 runs, 16.4 s CPU |
+| gobi_ef_lp1 | 15 runs, 5.7 s CPU | 15 runs, 6.9 s CPU |
+| all | 1686 runs, 1326.7 s CPU (both corners) | |
 <!-- end generated: cores_2 -->
 
 ## Where the time goes
@@ -82,7 +90,10 @@ KLayout deck; the abutment check lays every pair and flip of the row cells in on
 and runs the deck once, design review R10) and `faults` (each planted fault rebuilt and
 judged). `make check` also runs the device gallery (22 runs of the kit's DRC deck), the
 generated pages' simulations (`make datasheets`: every bench once more through `signoff
-sim`) and the routed block (`make block`).
+sim`), the latch study's runs (`make study-runs`, `make study-rc`), the routed block
+(`make block`) and the abutment check on three groups of the cells (`make
+abutment-groups`, signoff/pending says why). On 2 cores pytest is the longest single part
+(944 s in the table's run): its latch, flip-flop and study tests run ngspice.
 
 Earlier runs, before the block and the generated pages (not kept; their logs were not
 committed): 11 to 15 minutes on 2 cores at the commits that added the latches and the EF.

@@ -96,12 +96,11 @@ signoff's verdict on each row (spec/table.md of each run folder): worst value, w
 Area: the bounding box of build/gds/gobi_ef_lp1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_ef_lp1`), 33.6 x 15.12 um = 508.03 um2, 70 sites of 0.48 um.
 <!-- end generated: measured -->
 
-The falling edges are the slow ones, and they grow with the input swing. With bench ef's
-wide set (low vdd - 0.25, a 250 mV swing) the worst fall at ss was 26.4 ps (Y fall), past
-the 25 ps row. That was a scratch run (`signoff sim` at ss on a copy of the ef_lp deck
-with `alterparam lo = 0.25`), which is not kept in the repository. No lp latch gives more
-than 186 mV, so the bench keeps the 210 mV wide set, but a slave latch with a larger
-swing would need larger sinks than the 210 uA row allows.
+The falling edges are the slow ones, and they grow with the input swing: from the
+narrow to the wide set (160 to 210 mV) the worst fall at ss goes from 17.4 to 22.1 ps.
+No lp latch gives more than 186 mV, so the bench's wide set stops at 210 mV. A slave
+latch with a larger swing, such as bench ef's 250 mV set, would need larger sinks than
+the 210 uA row allows (signoff/pending, plan:ef_lp:input_swing).
 
 ## Levels
 

@@ -14,7 +14,6 @@ R = 260 x 11.2 / 0.512 x 0.99684 + 140 = 5809.5 Ohm.
 """
 
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -22,13 +21,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gobi_slice.datasheet import read_printed
 from gobi_slice.raw import read_raw
 
 REPO = Path(__file__).resolve().parent.parent
 WORK = REPO / "build" / "ef_lp_figures" / "pytest"
 R_SINK = 260 * 11.2 / 0.512 * (1 - 1e-4 * math.sqrt(1000)) + 2 * 70
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUM})\s*$", re.M)
 SWINGS = (0.16, 0.21)
 
 
@@ -45,8 +43,8 @@ def run():
                        timeout=1800)
     assert p.returncode == 0, p.stdout + p.stderr
     folder = WORK / "spec" / "ef_lp" / "tt"
-    text = (folder / "run.log").read_text() + (folder / "post.log").read_text()
-    printed = [(m.group(1), float(m.group(2))) for m in _PRINTED.finditer(text)]
+    printed = [(n, v) for log in ("run.log", "post.log")
+               for n, v, _ in read_printed(folder / log)]
     plots = read_raw(folder / "ef_lp.raw")
     ops = [p for p in plots if not p.name.lower().startswith("trans")]
     trans = [p for p in plots if p.name.lower().startswith("trans")]

@@ -234,18 +234,20 @@ BENCH_FIGURES = {
         Figure("vce_max_v", "largest VCE of any HBT of gobi_ef_lp1 (post script)", "V", 4),
     ),
     "ckbuf": (
-        Figure("tail_ua", "VEE pin current of gobi_ckbuf_1 (both sinks)", "uA", 2),
+        Figure("tail_ua", "VEE pin current of gobi_ckbuf_1 (both sinks), TIS slice / R slice", "uA", 2),
         Figure("tail_err_pct", "its error against the stated 2 x 120 uA", "%", 3),
-        Figure("vhi", "Y high / Y low / Y_N high / Y_N low", "V", 4),
-        Figure("swing_mv", "single-ended swing, Y / Y_N", "mV", 2, 2),
-        Figure("y_high_drop_mv", "Y high level below VCC", "mV", 1),
-        Figure("y_low_drop_mv", "Y low level below VCC", "mV", 1),
-        Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise", "ps", 2, 4),
+        Figure("vhi", "Y high / Y low / Y_N high / Y_N low, TIS slice; then R slice", "V", 4),
+        Figure("swing_mv", "single-ended swing, Y / Y_N, TIS slice; then R slice", "mV", 2, 2),
+        Figure("y_high_drop_mv", "Y high level below VCC, TIS slice / R slice", "mV", 1),
+        Figure("y_low_drop_mv", "Y low level below VCC, TIS slice / R slice", "mV", 1),
+        Figure("delay_ps", "delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, TIS slice; "
+               "then R slice", "ps", 2, 4),
         Figure("rate_swing_mv", "least single-ended swing of Y and Y_N over cycles 2 to 9, "
-               "per rate from 5 GHz in 2.5 GHz steps up to the first miss", "mV", 1),
+               "TIS slice / R slice, per rate from 5 GHz in 2.5 GHz steps up to the first "
+               "rate that both miss", "mV", 1, 2),
         Figure("fmax_ghz", "highest rate of the list up to which the swing stays at 150 mV "
-               "or more", "GHz", 1),
-        Figure("vce_max_v", "largest VCE of any HBT of gobi_ckbuf_1 (post script)", "V", 4),
+               "or more, TIS slice / R slice", "GHz", 1),
+        Figure("vce_max_v", "largest VCE of any HBT of either gobi_ckbuf_1 (post script)", "V", 4),
     ),
     "rlatch": _latch_figures(335),
     "tislatch": _latch_figures(975),
@@ -419,19 +421,21 @@ SHEETS = {
                                   "carries the clock but has no clock pin of its own, so no "
                                   "clock-to-output delay, setup or hold"),
         headroom=(
-            HeadroomTable("ckbuf", "Bench ckbuf, operating point and the delay transient",
-                          (("xdut", "gobi_ckbuf_1"), ("xrefef", "gobi_sink_1")),
-                          (Group("XQA (follower, Y)", ("xdut.xqa",)),
-                           Group("XQB (follower, Y_N)", ("xdut.xqb",)),
-                           Group("XQSA (sink of Y)", ("xdut.xqsa",)),
-                           Group("XQSB (sink of Y_N)", ("xdut.xqsb",)),
+            HeadroomTable("ckbuf", "Bench ckbuf, operating point and the delay transient, "
+                          "both copies of the buffer",
+                          (("xdutt", "gobi_ckbuf_1"), ("xdutr", "gobi_ckbuf_1"),
+                           ("xrefef", "gobi_sink_1")),
+                          (Group("XQA (follower, Y)", ("xdutt.xqa", "xdutr.xqa")),
+                           Group("XQB (follower, Y_N)", ("xdutt.xqb", "xdutr.xqb")),
+                           Group("XQSA (sink of Y)", ("xdutt.xqsa", "xdutr.xqsa")),
+                           Group("XQSB (sink of Y_N)", ("xdutt.xqsb", "xdutr.xqsb")),
                            Group("the bench's VB_EF reference (gobi_sink_1)", ("xrefef.xq1",)))),
         ),
         levels=(
-            LevelTable("ckbuf", "A low, A_N high",
-                       (("a", "A"), ("an", "A_N"), ("y", "Y"), ("yn", "Y_N"),
-                        ("vbef", "VB_EF"), ("xdut.ea", "XQSA emitter, I RE"),
-                        ("xdut.eb", "XQSB emitter, I RE"))),
+            LevelTable("ckbuf", "A low, A_N high; the copy into the TIS slice",
+                       (("a", "A"), ("an", "A_N"), ("yt", "Y"), ("ynt", "Y_N"),
+                        ("vbef", "VB_EF"), ("xdutt.ea", "XQSA emitter, I RE"),
+                        ("xdutt.eb", "XQSB emitter, I RE"))),
         )),
     "gobi_ef_lp1": Sheet(
         cell="gobi_ef_lp1", liberty=True, benches=("ef_lp",), figures={}, power="vee",

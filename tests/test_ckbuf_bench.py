@@ -1,16 +1,21 @@
-"""The measures of benches/ckbuf.sp, on a stand-in gobi_ckbuf_1 of ideal parts whose figures are known.
+"""The measures of benches/ckbuf.sp, on stand-ins of gobi_ckbuf_1 of ideal parts whose figures are known.
 
 tests/cases/ckbuf/fake_ckbuf.spice gives Y = vdd - 0.8 + g (A - vdd) after a delay td_y and
 one pole tau (Y_N from A_N, by td_yn), and an ideal isum into its VEE pin. The deck is
 benches/ckbuf.sp as it stands, run by ngspice (one thread) with the kit's typical models,
-`.param vdd = 2.5`, and the schematics of gobi_tail_1, gobi_sink_1 and gobi_rlatch_lp1
-(references and load). Checked:
+`.param vdd = 2.5`, the schematics of gobi_tail_1 and gobi_sink_1 (references) and the
+flip-flops as plain clock-pin capacitors (tests/cases/ckbuf/fake_loads.spice). The copy into the R slice, xdutr, is the same stand-in under
+another name with parameters of its own (suffix _r), so the two slices can differ.
+Checked:
 - delay_ps is td for each output in the deck's order (Y rise, Y_N fall, Y fall, Y_N rise),
-  unequal delays in both orders, and a delay just past the 15 ps row reads past it;
+  TIS slice then R slice, unequal delays in both orders, and a delay just past the 15 ps
+  row in either slice reads past it;
 - swing_mv is g times the 200 mV input; tail_err_pct against 240 uA, just past 10 %;
-- fmax_ghz against each rate's swing computed here for a single pole, a gain just under
-  and just over the 150 mV line, and the highest rate of the list;
-- an output that never crosses ends the run with an error, never a delay figure.
+- fmax_ghz of each slice against each rate's swing computed here for a single pole, with
+  the slower slice either one, a gain just under and just over the 150 mV line, and the
+  highest rate of the list;
+- an output of either slice that never crosses gives ngspice errors (signoff voids such a
+  run) and never the full set of delay figures.
 ngspice and the kit under $PDK_ROOT must be there: without them these tests fail.
 """
 
@@ -40,17 +45,37 @@ def kit():
     return k
 
 
-def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=240e-6, hold=0):
+PARAMS = ("td_y", "td_yn", "g", "tau", "isum", "hold")
+
+
+def stand_in_r():
+    """The stand-in as gobi_ckbuf_1_r, its parameters suffixed _r."""
+    text = (CASES / "fake_ckbuf.spice").read_text()
+    text = text.replace(".subckt gobi_ckbuf_1 ", ".subckt gobi_ckbuf_1_r ")
+    for name in PARAMS:
+        text = re.sub(rf"\b{name}\b", f"{name}_r", text)
+    return text
+
+
+def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=240e-6, hold=0, **r):
     k = kit()
     shutil.copy(k / ".spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / "fake_r.spice").write_text(stand_in_r())
+    mine = dict(td_y=td_y, td_yn=td_yn, g=g, tau=tau, isum=isum, hold=hold)
+    other = {n: r.get(n + "_r", mine[n]) for n in PARAMS}
     body = DECK.read_text().splitlines()
-    lines = ["* ckbuf bench on a stand-in gobi_ckbuf_1",
+    dut_r = [n for n, line in enumerate(body) if line.lower().startswith("xdutr ")]
+    assert len(dut_r) == 1
+    body[dut_r[0]] = body[dut_r[0]].rsplit(None, 1)[0] + " gobi_ckbuf_1_r"
+    lines = ["* ckbuf bench on stand-ins of gobi_ckbuf_1",
              ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".temp 27",
              ".param vdd = 2.5",
-             f".param td_y = {td_y} td_yn = {td_yn} g = {g} tau = {tau} isum = {isum} hold = {hold}"]
+             ".param " + " ".join(f"{n} = {v}" for n, v in mine.items()),
+             ".param " + " ".join(f"{n}_r = {v}" for n, v in other.items())]
     lines += [f".include {ROOT / 'cells' / c / (c + '.spice')}"
-              for c in ("gobi_tail_1", "gobi_sink_1", "gobi_rlatch_lp1")]
-    lines += [f".include {CASES / 'fake_ckbuf.spice'}"] + body[1:]
+              for c in ("gobi_tail_1", "gobi_sink_1")]
+    lines += [f".include {CASES / f}" for f in ("fake_ckbuf.spice", "fake_loads.spice")]
+    lines += [".include fake_r.spice"] + body[1:]
     (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
@@ -95,39 +120,54 @@ def expected_fmax(tau, g=1.0):
     return best
 
 
+def per_rate(printed):
+    """(rate, TIS swing, R swing) of each rate the deck ran."""
+    rates = values(printed, "rate_ghz")
+    s = values(printed, "rate_swing_mv")
+    assert len(s) == 2 * len(rates)
+    return [(f, s[2 * k], s[2 * k + 1]) for k, f in enumerate(rates)]
+
+
 def test_delay_equal(tmp_path):
     printed, out = run_bench(tmp_path)
     d = values(printed, "delay_ps")
-    assert d == pytest.approx([5.0] * 4, abs=0.1), out
+    assert d == pytest.approx([5.0] * 8, abs=0.1), out
 
 
 @pytest.mark.parametrize("ty, tyn", [(4e-12, 9e-12), (9e-12, 4e-12)])
 def test_delay_unequal_both_orders(tmp_path, ty, tyn):
-    printed, out = run_bench(tmp_path, ty, tyn)
+    # the R slice gets the other pair, so each slice's order shows too
+    printed, out = run_bench(tmp_path, td_y=ty, td_yn=tyn, td_y_r=tyn, td_yn_r=ty)
     d = values(printed, "delay_ps")
     a, b = ty * 1e12, tyn * 1e12
-    assert d == pytest.approx([a, b, a, b], abs=0.1), out
+    assert d == pytest.approx([a, b, a, b, b, a, b, a], abs=0.1), out
 
 
-def test_delay_just_past_limit(tmp_path):
-    printed, out = run_bench(tmp_path, 15.2e-12, 15.2e-12)
+@pytest.mark.parametrize("slow", ["t", "r"])
+def test_delay_just_past_limit(tmp_path, slow):
+    late = dict(td_y=15.2e-12, td_yn=15.2e-12, td_y_r=5e-12, td_yn_r=5e-12) if slow == "t" else \
+        dict(td_y=5e-12, td_yn=5e-12, td_y_r=15.2e-12, td_yn_r=15.2e-12)
+    printed, out = run_bench(tmp_path, **late)
     d = values(printed, "delay_ps")
-    assert len(d) == 4, out
-    assert min(d) > 15.0 and max(d) == pytest.approx(15.2, abs=0.1)
+    assert len(d) == 8, out
+    past = d[:4] if slow == "t" else d[4:]
+    rest = d[4:] if slow == "t" else d[:4]
+    assert min(past) > 15.0 and max(d) == pytest.approx(15.2, abs=0.1)
+    assert max(rest) < 15.0
 
 
 def test_swing_and_levels(tmp_path):
-    printed, out = run_bench(tmp_path)
-    assert values(printed, "swing_mv") == pytest.approx([200, 200], abs=0.2), out
-    assert values(printed, "y_high_drop_mv") == pytest.approx([800], abs=0.2)
-    assert values(printed, "y_low_drop_mv") == pytest.approx([1000], abs=0.2)
+    printed, out = run_bench(tmp_path, g_r=0.9)
+    assert values(printed, "swing_mv") == pytest.approx([200, 200, 180, 180], abs=0.2), out
+    assert values(printed, "y_high_drop_mv") == pytest.approx([800, 800], abs=0.2)
+    assert values(printed, "y_low_drop_mv") == pytest.approx([1000, 980], abs=0.2)
 
 
 @pytest.mark.parametrize("isum, err", [(240e-6, 0.0), (264.3e-6, 10.125), (215.7e-6, 10.125)])
 def test_tail(tmp_path, isum, err):
-    printed, out = run_bench(tmp_path, isum=isum)
-    assert values(printed, "tail_ua") == pytest.approx([isum * 1e6], rel=1e-4), out
-    assert values(printed, "tail_err_pct") == pytest.approx([err], abs=0.01)
+    printed, out = run_bench(tmp_path, isum=isum, isum_r=240e-6)
+    assert values(printed, "tail_ua") == pytest.approx([isum * 1e6, 240], rel=1e-4), out
+    assert values(printed, "tail_err_pct") == pytest.approx([err, 0.0], abs=0.01)
 
 
 @pytest.mark.parametrize("g, fmax", [(0.745, 0), (0.755, 25)])
@@ -136,32 +176,32 @@ def test_fmax_gain_either_side_of_150_mv(tmp_path, g, fmax):
     # the input is a triangle, and the stand-in's delay line undershoots its corners by
     # about 20 mV (ngspice's lossless line), so that rate is held to 150 mV only.
     printed, out = run_bench(tmp_path, g=g)
-    assert values(printed, "fmax_ghz") == [fmax], out
-    s = values(printed, "rate_swing_mv")
-    rates = values(printed, "rate_ghz")
-    assert s and len(s) == len(rates)
-    exact = [v for f, v in zip(rates, s) if f < 25]
-    assert exact == pytest.approx([200 * g] * len(exact), abs=0.3)
-    if rates[-1] == 25:
-        assert s[-1] >= 150
+    assert values(printed, "fmax_ghz") == [fmax, fmax], out
+    rows = per_rate(printed)
+    exact = [v for f, t, r in rows if f < 25 for v in (t, r)]
+    assert exact and exact == pytest.approx([200 * g] * len(exact), abs=0.3)
+    if rows[-1][0] == 25:
+        assert min(rows[-1][1:]) >= 150
 
 
-@pytest.mark.parametrize("tau", [9e-12, 14e-12])
-def test_fmax_single_pole(tmp_path, tau):
-    # Each rate's least swing against the same waveform computed here; the first rate
-    # under 150 mV ends the list.
-    printed, out = run_bench(tmp_path, tau=tau)
-    fmax = expected_fmax(tau)
-    assert 5 < fmax < 25
-    assert values(printed, "fmax_ghz") == [fmax], out
-    rates = values(printed, "rate_ghz")
-    swings = values(printed, "rate_swing_mv")
-    assert rates == RATES[:len(rates)] and rates[-1] == min(fmax + 2.5, 25)
-    for f, s in zip(rates, swings):
-        assert s == pytest.approx(pole_swing(f, tau) * 1e3, abs=1.0), (f, s)
+@pytest.mark.parametrize("tau, tau_r", [(9e-12, 14e-12), (14e-12, 9e-12)])
+def test_fmax_single_pole(tmp_path, tau, tau_r):
+    # Each rate's least swing against the same waveform computed here; each slice keeps
+    # its own fmax, and the list runs on until the faster slice misses too.
+    printed, out = run_bench(tmp_path, tau=tau, tau_r=tau_r)
+    want = [expected_fmax(tau), expected_fmax(tau_r)]
+    assert 5 < min(want) < max(want) < 25
+    assert values(printed, "fmax_ghz") == want, out
+    rows = per_rate(printed)
+    rates = [f for f, _, _ in rows]
+    assert rates == RATES[:len(rates)] and rates[-1] == min(max(want) + 2.5, 25)
+    for f, t, r in rows:
+        assert t == pytest.approx(pole_swing(f, tau) * 1e3, abs=1.0), (f, t)
+        assert r == pytest.approx(pole_swing(f, tau_r) * 1e3, abs=1.0), (f, r)
 
 
-def test_output_that_never_crosses_fails(tmp_path):
-    printed, out = run_bench(tmp_path, hold=1)
-    assert values(printed, "delay_ps") == [], out
+@pytest.mark.parametrize("held", [dict(hold=1), dict(hold_r=1)])
+def test_output_that_never_crosses_fails(tmp_path, held):
+    printed, out = run_bench(tmp_path, **held)
     assert re.search(r"error", out, re.I), out
+    assert len(values(printed, "delay_ps")) < 8, out

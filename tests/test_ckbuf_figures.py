@@ -41,7 +41,15 @@ def run():
     p = subprocess.run(["signoff", "sim", "signoff/gobi.toml", "ckbuf", "--corner", "tt",
                         "--out", str(WORK)], cwd=REPO, capture_output=True, text=True,
                        timeout=1800)
-    assert p.returncode == 0, p.stdout + p.stderr
+    # exit 1 on a missed row is kept, as make keeps it, when the log is whole (simlog)
+    if p.returncode == 1:
+        log = WORK.parent / "pytest.log"
+        log.write_text(p.stdout)
+        q = subprocess.run(["python3", "-m", "gobi_slice.simlog", str(log)], cwd=REPO,
+                           capture_output=True, text=True)
+        assert q.returncode == 0, p.stdout + p.stderr + q.stdout + q.stderr
+    else:
+        assert p.returncode == 0, p.stdout + p.stderr
     folder = WORK / "spec" / "ckbuf" / "tt"
     printed = [(n, v) for log in ("run.log", "post.log")
                for n, v, _ in read_printed(folder / log)]
@@ -71,11 +79,12 @@ def test_tail_current_by_hand(run):
     # the operating point; at tt about 0.599 V / 4949 Ohm = 121 uA each.
     folder, printed = run
     op = plots(folder, "ckbuf.raw")[0]
-    hand = (op.node("xdut.ea")[0] + op.node("xdut.eb")[0]) / R_SINK * 1e6
     tail = values(printed, "tail_ua")
-    assert len(tail) == 1
-    assert tail[0] == pytest.approx(hand, rel=0.01), (tail, hand)
-    assert values(printed, "tail_err_pct")[0] == pytest.approx(abs(tail[0] - 240) / 240 * 100, abs=0.05)
+    assert len(tail) == 2
+    for dut, ua, err in zip(("xdutt", "xdutr"), tail, values(printed, "tail_err_pct")):
+        hand = (op.node(f"{dut}.ea")[0] + op.node(f"{dut}.eb")[0]) / R_SINK * 1e6
+        assert ua == pytest.approx(hand, rel=0.01), (dut, ua, hand)
+        assert err == pytest.approx(abs(ua - 240) / 240 * 100, abs=0.05)
 
 
 def test_swing_and_sink_vce_by_hand(run):
@@ -86,8 +95,8 @@ def test_swing_and_sink_vce_by_hand(run):
     folder, printed = run
     op = plots(folder, "ckbuf.raw")[0]
     swing = values(printed, "swing_mv")
-    assert swing == pytest.approx([200, 200], rel=0.01)
-    vce_sink = op.node("yn")[0] - op.node("xdut.eb")[0]
+    assert swing == pytest.approx([200] * 4, rel=0.01)
+    vce_sink = max(op.node(f"yn{s}")[0] - op.node(f"xdut{s}.eb")[0] for s in "tr")
     vce = values(printed, "vce_max_v")
     assert len(vce) == 1
     assert vce_sink <= vce[0] + 1e-4 and vce[0] - vce_sink < 0.02, (vce, vce_sink)
@@ -107,36 +116,49 @@ def test_delays_from_raw(run):
     edges = [crossing(t, a, mid, t0, t0 + 40e-12) for t0 in (190e-12, 590e-12)]
     assert [s for _, s in edges] == ["rise", "fall"]
     mine = []
-    for (edge, _), t0 in zip(edges, (200e-12, 600e-12)):
-        for node in ("y", "yn"):
-            v = tran[0].node(node)
-            level = (np.interp(590e-12, t, v) + np.interp(990e-12, t, v)) / 2
-            tc, sense = crossing(t, v, level, t0, t0 + 300e-12)
-            mine.append((node, sense, (tc - edge) * 1e12))
-    assert [(n, s) for n, s, _ in mine] == [("y", "rise"), ("yn", "fall"), ("y", "fall"), ("yn", "rise")]
+    for slice_ in "tr":
+        for (edge, _), t0 in zip(edges, (200e-12, 600e-12)):
+            for node in (f"y{slice_}", f"yn{slice_}"):
+                v = tran[0].node(node)
+                level = (np.interp(590e-12, t, v) + np.interp(990e-12, t, v)) / 2
+                tc, sense = crossing(t, v, level, t0, t0 + 300e-12)
+                mine.append((node, sense, (tc - edge) * 1e12))
+    assert [(n, s) for n, s, _ in mine] == [
+        (f"{n}{k}", s) for k in "tr"
+        for n, s in (("y", "rise"), ("yn", "fall"), ("y", "fall"), ("yn", "rise"))]
     printed_ps = values(printed, "delay_ps")
-    assert len(printed_ps) == 4
+    assert len(printed_ps) == 8
     for (node, sense, d), p in zip(mine, printed_ps):
         assert abs(p - d) < 0.2, (node, sense, p, d)
-    assert min(printed_ps[1], printed_ps[2]) > max(printed_ps[0], printed_ps[3])
+    for k in (0, 4):
+        each = printed_ps[k:k + 4]
+        assert min(each[1], each[2]) > max(each[0], each[3])
 
 
 def test_fmax_from_raw(run):
-    # Each rate's least peak-to-peak over cycles 2 to 9, both outputs, from its own
-    # transient in ckbuf_fmax.raw; fmax is the last rate before the first under 150 mV.
+    # Each rate's least peak-to-peak over cycles 2 to 9, both outputs of each slice, from
+    # its own transient in ckbuf_fmax.raw; a slice's fmax is the last rate before its
+    # first under 150 mV, and the list stops once both have missed.
     folder, printed = run
     rates = values(printed, "rate_ghz")
     swings = values(printed, "rate_swing_mv")
     tran = plots(folder, "ckbuf_fmax.raw")
-    assert len(tran) == len(rates) == len(swings) and rates == RATES[:len(rates)]
-    best = 0
-    for f, s, p in zip(rates, swings, tran):
+    assert len(tran) == len(rates) and 2 * len(rates) == len(swings)
+    assert rates == RATES[:len(rates)]
+    best = {"t": 0, "r": 0}
+    going = {"t": True, "r": True}
+    for j, (f, p) in enumerate(zip(rates, tran)):
+        assert any(going.values()), f"rate {f} GHz ran after both slices missed"
         per = 1e-9 / f
         t = p.scale
-        least = min(np.ptp(p.node(n)[(t >= 200e-12 + k * per) & (t <= 200e-12 + (k + 1) * per)])
-                    for n in ("y", "yn") for k in range(2, 10))
-        assert s == pytest.approx(least * 1e3, abs=0.5), (f, s, least)
-        if least < 0.15:
-            break
-        best = f
-    assert values(printed, "fmax_ghz") == [best]
+        for k, slice_ in enumerate("tr"):
+            least = min(np.ptp(p.node(n)[(t >= 200e-12 + c * per) & (t <= 200e-12 + (c + 1) * per)])
+                        for n in (f"y{slice_}", f"yn{slice_}") for c in range(2, 10))
+            s = swings[2 * j + k]
+            assert s == pytest.approx(least * 1e3, abs=0.5), (f, slice_, s, least)
+            if going[slice_]:
+                if least < 0.15:
+                    going[slice_] = False
+                else:
+                    best[slice_] = f
+    assert values(printed, "fmax_ghz") == [best["t"], best["r"]]

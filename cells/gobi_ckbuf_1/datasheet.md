@@ -47,14 +47,13 @@ in the middle. The latches have not been run at these levels.
   from 250 uA into a diode-connected gobi_tail_1, which feeds the load latches' tails.
 - **Input.** A and A_N at the clock line's levels, high vdd and low vdd - 0.20, as
   straight ramps of 20 ps (16 ps from 10 to 90 %), the edges of bench ef.
-- **Load, per output.** One slice's clock load. Two extracted gobi_rlatch_lp1 are wired
-  as in gobi_msr_1, the master on the crossed clock, so Y drives the slave's CK and the
-  master's CK_N, and Y_N the other two. gobi_rlatch_lp1's clock pins are the heavier of
-  the two lp latches' in the Liberty files (6.17 / 7.03 fF at tt / ss against 6.05 /
-  6.82 fF for gobi_tislatch_lp1). The master's data are held at the comparator's levels.
-  Each output also carries 8 fF of clock wiring, about 110 um of 0.2 um Metal2 at the
-  kit's Magic figures (18.2 aF/um2 and 34.8 aF/um to substrate). The slice is not drawn
-  yet, so this length is an estimate.
+- **Load.** One slice's clock: its extracted flip-flop, Y on CK and Y_N on CK_N, and 8 fF a
+  side of the slice's clock wiring, about 110 um of 0.2 um Metal2 at the kit's Magic
+  figures (18.2 aF/um2 and 34.8 aF/um to substrate). The bench holds two copies of the
+  buffer on the same input, one into gobi_mstis_1 (the TIS slice) and one into gobi_msr_1
+  (the R slice), and prints every figure for the TIS slice, then the R slice. The masters'
+  data are held at the comparator's levels. The slice is not drawn yet, so the wiring is
+  an estimate.
 - **delay_ps.** From the input's 50 % crossing to the output's 50 % crossing (of that
   output's own settled levels): Y rise, Y_N fall, Y fall, Y_N rise.
 - **fmax_ghz.** A clock at each rate of the list (5 to 25 GHz in 2.5 GHz steps, with the
@@ -76,30 +75,30 @@ Runs: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `signoff sim signoff
 
 | figure | name | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V | rows |
 |---|---|---|---|---|---|---|---|
-| VEE pin current of gobi_ckbuf_1 (both sinks) (uA) | `tail_ua` | 241.31 | 241.38 | 241.51 | 241.57 | 241.64 | none |
-| its error against the stated 2 x 120 uA (%) | `tail_err_pct` | 0.547 | 0.577 | 0.627 | 0.653 | 0.681 | `ckbuf_tail` <= 10 % |
-| Y high / Y low / Y_N high / Y_N low (V) | `vhi` `vlo` `vhin` `vlon` | 1.7044 / 1.5045 / 1.7041 / 1.5043 | 1.8294 / 1.6295 / 1.8291 / 1.6293 | 1.6262 / 1.4266 / 1.6259 / 1.4264 | 1.7512 / 1.5516 / 1.7509 / 1.5513 | 1.8762 / 1.6766 / 1.8759 / 1.6763 | none |
-| single-ended swing, Y / Y_N (mV) | `swing_mv` | 199.85 / 199.85 | 199.85 / 199.84 | 199.57 / 199.57 | 199.57 / 199.57 | 199.57 / 199.57 | `ckbuf_swing` >= 150 mV |
-| Y high level below VCC (mV) | `y_high_drop_mv` | 795.6 | 795.6 | 748.8 | 748.8 | 748.8 | none |
-| Y low level below VCC (mV) | `y_low_drop_mv` | 995.5 | 995.5 | 948.4 | 948.4 | 948.4 | none |
-| delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise (ps) | `delay_ps` | 4.06 / 11.50 / 12.32 / 4.06 | 4.06 / 11.45 / 12.28 / 4.05 | 5.00 / 13.71 / 14.59 / 5.00 | 5.00 / 13.64 / 14.53 / 4.99 | 4.99 / 13.59 / 14.48 / 4.99 | `ckbuf_delay` <= 15 ps |
-| least single-ended swing of Y and Y_N over cycles 2 to 9, per rate from 5 GHz in 2.5 GHz steps up to the first miss (mV) | `rate_swing_mv` | 200.6 / 198.8 / 187.3 / 164.1 / 142.4 | 200.6 / 198.8 / 187.5 / 164.4 / 142.6 | 200.1 / 194.5 / 173.8 / 147.2 | 200.1 / 194.6 / 174.1 / 147.5 | 200.1 / 194.7 / 174.3 / 147.8 | none |
-| highest rate of the list up to which the swing stays at 150 mV or more (GHz) | `fmax_ghz` | 12.5 | 12.5 | 10.0 | 10.0 | 10.0 | `ckbuf_fmax` >= 10 GHz |
-| largest VCE of any HBT of gobi_ckbuf_1 (post script) (V) | `vce_max_v` | 1.1068 | 1.2316 | 0.9638 | 1.0886 | 1.2134 | `ckbuf_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `ckbuf_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
-| static power, vdd x VEE pin current (the bench has no source on the cell's VCC pin; the inputs' base current is in the VEE pin) (mW) | vdd x `tail_ua` | 0.6033 | 0.6336 | 0.5736 | 0.6039 | 0.6343 | none |
+| VEE pin current of gobi_ckbuf_1 (both sinks), TIS slice / R slice (uA) | `tail_ua` | 240.99 / 240.99 | 241.07 / 241.07 | 240.70 / 240.70 | 240.76 / 240.76 | 240.83 / 240.83 | none |
+| its error against the stated 2 x 120 uA (%) | `tail_err_pct` | 0.413 / 0.413 | 0.445 / 0.445 | 0.292 / 0.292 | 0.318 / 0.318 | 0.348 / 0.348 | `ckbuf_tail` <= 10 % |
+| Y high / Y low / Y_N high / Y_N low, TIS slice; then R slice (V) | `vhi` `vlo` `vhin` `vlon` | 1.7046 / 1.5045 / 1.7042 / 1.5044; 1.7045 / 1.5045 / 1.7041 / 1.5044 | 1.8296 / 1.6295 / 1.8292 / 1.6294; 1.8295 / 1.6295 / 1.8290 / 1.6294 | 1.6267 / 1.4266 / 1.6262 / 1.4266; 1.6264 / 1.4266 / 1.6259 / 1.4266 | 1.7517 / 1.5516 / 1.7512 / 1.5516; 1.7514 / 1.5516 / 1.7509 / 1.5516 | 1.8767 / 1.6766 / 1.8762 / 1.6766; 1.8764 / 1.6766 / 1.8759 / 1.6766 | none |
+| single-ended swing, Y / Y_N, TIS slice; then R slice (mV) | `swing_mv` | 200.15 / 199.74; 200.05 / 199.62 | 200.15 / 199.74; 200.05 / 199.62 | 200.12 / 199.59; 199.84 / 199.28 | 200.12 / 199.59; 199.83 / 199.28 | 200.12 / 199.59; 199.83 / 199.28 | `ckbuf_swing` >= 150 mV |
+| Y high level below VCC, TIS slice / R slice (mV) | `y_high_drop_mv` | 795.4 / 795.5 | 795.4 / 795.5 | 748.3 / 748.6 | 748.3 / 748.6 | 748.3 / 748.6 | none |
+| Y low level below VCC, TIS slice / R slice (mV) | `y_low_drop_mv` | 995.5 / 995.5 | 995.5 / 995.5 | 948.4 / 948.4 | 948.4 / 948.4 | 948.4 / 948.4 | none |
+| delay, 50 % of swing: Y rise, Y_N fall, Y fall, Y_N rise, TIS slice; then R slice (ps) | `delay_ps` | 4.63 / 27.39 / 24.25 / 4.95; 4.49 / 21.64 / 17.09 / 5.13 | 4.62 / 27.35 / 24.21 / 4.95; 4.48 / 21.84 / 17.04 / 5.13 | 5.65 / 29.32 / 26.34 / 6.01; 5.49 / 24.14 / 19.35 / 6.19 | 5.65 / 29.27 / 26.28 / 6.01; 5.49 / 23.79 / 19.29 / 6.18 | 5.64 / 29.23 / 26.23 / 6.00; 5.48 / 23.74 / 19.23 / 6.18 | `ckbuf_delay` <= 15 ps |
+| least single-ended swing of Y and Y_N over cycles 2 to 9, TIS slice / R slice, per rate from 5 GHz in 2.5 GHz steps up to the first rate that both miss (mV) | `rate_swing_mv` | 197.6 / 198.4; 174.5 / 183.1; 143.8 / 153.7; 123.0 / 130.5 | 197.6 / 198.4; 174.6 / 183.2; 143.9 / 153.8; 123.1 / 130.7 | 194.3 / 196.1; 164.4 / 172.6; 134.6 / 141.6 | 194.3 / 196.2; 164.5 / 172.8; 134.8 / 141.8 | 194.4 / 196.2; 164.6 / 172.9; 134.9 / 142.0 | none |
+| highest rate of the list up to which the swing stays at 150 mV or more, TIS slice / R slice (GHz) | `fmax_ghz` | 7.5 / 10.0 | 7.5 / 10.0 | 7.5 / 7.5 | 7.5 / 7.5 | 7.5 / 7.5 | `ckbuf_fmax` >= 10 GHz |
+| largest VCE of any HBT of either gobi_ckbuf_1 (post script) (V) | `vce_max_v` | 1.1217 | 1.2464 | 0.9800 | 1.1049 | 1.2297 | `ckbuf_vce` <= 1.6 V (at vdd 2.5, 2.625 V); `ckbuf_vce_min_bv` <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) |
+| static power, vdd x VEE pin current (the bench has no source on the cell's VCC pin; the inputs' base current is in the VEE pin) (mW) | vdd x `tail_ua` | 0.6025 / 0.6025 | 0.6328 / 0.6328 | 0.5717 / 0.5717 | 0.6019 / 0.6019 | 0.6322 / 0.6322 | none |
 
-Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `vain`, `vaip`, `ta_up`, `ta_dn`, `tup`, `tdn`, `tupn`, `tdnn`, `vccv`, `rate_ghz`.
+Printed by the bench and not in the table (crossing times, measures and flags from which the figures above are made): `vain`, `vaip`, `ta_up`, `ta_dn`, `vccv`, `tup`, `tdn`, `tupn`, `tdnn`, `rate_ghz`.
 
 signoff's verdict on each row (spec/table.md of each run folder): worst value, where, status.
 
 | row | limit | tt | ss |
 |---|---|---|---|
-| `ckbuf_swing` | >= 150 mV | 199.85 mV at tt: met | 199.57 mV at ss: met |
-| `ckbuf_tail` | <= 10 % | 0.54654 % at tt: met | 0.6272 % at ss: met |
-| `ckbuf_delay` | <= 15 ps | 12.321 ps at tt: met | 14.591 ps at ss: met |
-| `ckbuf_fmax` | >= 10 GHz | 12.5 GHz at tt: met | 10 GHz at ss: met |
-| `ckbuf_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.2316 V at tt vdd=2.625: met | 1.2134 V at ss vdd=2.625: met |
-| `ckbuf_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.2316 V at tt vdd=2.625: met (stretch) | 1.2134 V at ss vdd=2.625: met (stretch) |
+| `ckbuf_swing` | >= 150 mV | 199.62 mV at tt: met | 199.28 mV at ss: met |
+| `ckbuf_tail` | <= 10 % | 0.41297 % at tt: met | 0.29153 % at ss: met |
+| `ckbuf_delay` | <= 15 ps | 27.389 ps at tt: missed | 29.316 ps at ss: missed |
+| `ckbuf_fmax` | >= 10 GHz | 7.5 GHz at tt: missed | 7.5 GHz at ss: missed |
+| `ckbuf_vce` | <= 1.6 V (at vdd 2.5, 2.625 V) | 1.2464 V at tt vdd=2.625: met | 1.2297 V at ss vdd=2.625: met |
+| `ckbuf_vce_min_bv` | <= 1.4 V (at vdd 2.5, 2.625 V) (stretch) | 1.2464 V at tt vdd=2.625: met (stretch) | 1.2297 V at ss vdd=2.625: met (stretch) |
 
 Area: the bounding box of build/gds/gobi_ckbuf_1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_ckbuf_1`), 33.6 x 15.12 um = 508.03 um2, 70 sites of 0.48 um.
 <!-- end generated: measured -->
@@ -112,17 +111,17 @@ the output, so Y_N falls as A rises and Y falls as A falls.
 Operating point of the bench (A low, A_N high):
 
 <!-- generated: levels by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; do not edit down to the end mark -->
-Levels at the operating point(s) of bench ckbuf (A low, A_N high), in V. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`.
+Levels at the operating point(s) of bench ckbuf (A low, A_N high; the copy into the TIS slice), in V. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`.
 
 | node | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|
 | A (`a`) | 2.3000 | 2.4250 | 2.1750 | 2.3000 | 2.4250 |
 | A_N (`an`) | 2.5000 | 2.6250 | 2.3750 | 2.5000 | 2.6250 |
-| Y (`y`) | 1.5045 | 1.6295 | 1.4266 | 1.5516 | 1.6766 |
-| Y_N (`yn`) | 1.7041 | 1.8291 | 1.6259 | 1.7509 | 1.8759 |
-| VB_EF (`vbef`) | 1.3945 | 1.3945 | 1.4126 | 1.4126 | 1.4126 |
-| XQSA emitter, I RE (`xdut.ea`) | 0.5988 | 0.5990 | 0.6638 | 0.6640 | 0.6642 |
-| XQSB emitter, I RE (`xdut.eb`) | 0.5991 | 0.5993 | 0.6641 | 0.6643 | 0.6644 |
+| Y (`yt`) | 1.5046 | 1.6296 | 1.4267 | 1.5517 | 1.6767 |
+| Y_N (`ynt`) | 1.7043 | 1.8292 | 1.6263 | 1.7513 | 1.8763 |
+| VB_EF (`vbef`) | 1.3936 | 1.3936 | 1.4102 | 1.4102 | 1.4103 |
+| XQSA emitter, I RE (`xdutt.ea`) | 0.5980 | 0.5982 | 0.6616 | 0.6618 | 0.6620 |
+| XQSB emitter, I RE (`xdutt.eb`) | 0.5983 | 0.5985 | 0.6619 | 0.6620 | 0.6622 |
 <!-- end generated: levels -->
 
 The stated output levels for signoff, Y = ["vdd - 0.93", "vdd - 0.82"] (a 0 at most
@@ -136,27 +135,27 @@ point and the delay transient, read by `gobi_slice.headroom` from the runs' raw 
 Limits: VCE <= 1.6 V (binding), <= 1.4 V (stretch); VBC against 0.4 V (saturation).
 
 <!-- generated: headroom by `python3 -m gobi_slice.datasheet gobi_ckbuf_1` from `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; do not edit down to the end mark -->
-Bench ckbuf, operating point and the delay transient. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
+Bench ckbuf, operating point and the delay transient, both copies of the buffer. Run: `signoff sim signoff/gobi.toml ckbuf --corner tt` and `... --corner ss`; VCE = v(c) - v(e), VBC = v(b) - v(c) between the HBT's terminal nets, in V; a group gives the worst of its HBTs.
 
 | HBT | figure | tt 2.5 V | tt 2.625 V | ss 2.375 V | ss 2.5 V | ss 2.625 V |
 |---|---|---|---|---|---|---|
-| XQA (follower, Y) | largest VCE | 0.9955 | 0.9955 | 0.9484 | 0.9484 | 0.9484 |
-|  | smallest VCE | 0.7942 | 0.7942 | 0.7471 | 0.7472 | 0.7472 |
+| XQA (follower, Y) | largest VCE | 0.9957 | 0.9957 | 0.9486 | 0.9486 | 0.9486 |
+|  | smallest VCE | 0.7940 | 0.7941 | 0.7468 | 0.7469 | 0.7469 |
 |  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
-| XQB (follower, Y_N) | largest VCE | 0.9957 | 0.9957 | 0.9486 | 0.9487 | 0.9487 |
-|  | smallest VCE | 0.7951 | 0.7951 | 0.7482 | 0.7482 | 0.7482 |
+| XQB (follower, Y_N) | largest VCE | 0.9956 | 0.9956 | 0.9484 | 0.9484 | 0.9484 |
+|  | smallest VCE | 0.7957 | 0.7958 | 0.7487 | 0.7487 | 0.7487 |
 |  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
-| XQSA (sink of Y) | largest VCE | 1.1068 | 1.2316 | 0.9638 | 1.0886 | 1.2134 |
-|  | smallest VCE | 0.9057 | 1.0305 | 0.7628 | 0.8876 | 1.0124 |
-|  | largest VBC | -0.110 | -0.235 | -0.014 | -0.139 | -0.264 |
-| XQSB (sink of Y_N) | largest VCE | 1.1058 | 1.2306 | 0.9628 | 1.0876 | 1.2124 |
-|  | smallest VCE | 0.9052 | 1.0300 | 0.7623 | 0.8872 | 1.0120 |
-|  | largest VBC | -0.110 | -0.235 | -0.014 | -0.139 | -0.264 |
-| the bench's VB_EF reference (gobi_sink_1) | largest VCE | 0.8151 | 0.8151 | 0.7719 | 0.7719 | 0.7719 |
-|  | smallest VCE | 0.8144 | 0.8144 | 0.7714 | 0.7714 | 0.7714 |
+| XQSA (sink of Y) | largest VCE | 1.1217 | 1.2464 | 0.9800 | 1.1049 | 1.2297 |
+|  | smallest VCE | 0.8999 | 1.0247 | 0.7592 | 0.8839 | 1.0087 |
+|  | largest VBC | -0.104 | -0.229 | -0.010 | -0.135 | -0.260 |
+| XQSB (sink of Y_N) | largest VCE | 1.1059 | 1.2307 | 0.9645 | 1.0893 | 1.2141 |
+|  | smallest VCE | 0.9080 | 1.0328 | 0.7670 | 0.8918 | 1.0165 |
+|  | largest VBC | -0.113 | -0.238 | -0.019 | -0.144 | -0.269 |
+| the bench's VB_EF reference (gobi_sink_1) | largest VCE | 0.8160 | 0.8160 | 0.7729 | 0.7729 | 0.7729 |
+|  | smallest VCE | 0.8137 | 0.8137 | 0.7705 | 0.7705 | 0.7705 |
 |  | largest VBC | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
 
-Worst of the table: largest VCE 1.2316 V (XQSA (sink of Y), tt 2.625 V; xdut.xqsa at 2.585e-10 s (plot 2, transient analysis)); smallest VCE 0.7471 V (XQA (follower, Y), ss 2.375 V; xdut.xqa at 2.631e-10 s (plot 2, transient analysis)); largest VBC +0.000 V (XQA (follower, Y), tt 2.5 V; xdut.xqa at 2.2e-10 s (plot 2, transient analysis)).
+Worst of the table: largest VCE 1.2464 V (XQSA (sink of Y), tt 2.625 V; xdutr.xqsa at 2.699e-10 s (plot 2, transient analysis)); smallest VCE 0.7468 V (XQA (follower, Y), ss 2.375 V; xdutr.xqa at 2.777e-10 s (plot 2, transient analysis)); largest VBC +0.000 V (XQA (follower, Y), tt 2.5 V; xdutt.xqa at 2.2e-10 s (plot 2, transient analysis)).
 <!-- end generated: headroom -->
 
 The sinks' largest VCE is with the output high and A at VCC, the case of design review
@@ -236,7 +235,7 @@ The kit's cells from its own Liberty (sg13g2_stdcell_typ_1p20V_25C.lib, under $P
 | cell | conditions | area | delay | static power |
 |---|---|---|---|---|
 | sg13g2_buf_1: buffer, the same function as Y = A | sg13g2_stdcell_typ_1p20V_25C: 1.2 V, 25 C | 7.2576 um2 (1.92 x 3.78 um) | A to X: rise 49.7 ps, fall 52.7 ps, at 18.6 ps input slew and 1.0 fF | 110.317 pW (leakage) |
-| gobi_ckbuf_1 | tt 2.5 V, ss 2.375 V | 508.03 um2 (33.6 x 15.12 um) | A to Y, 50 % of swing, one slice's clock load: 4.1 .. 12.3 ps (tt), 5.0 .. 14.6 ps (ss) | 0.603 mW (tt; the largest printed), 0.574 mW (ss; the largest printed) |
+| gobi_ckbuf_1 | tt 2.5 V, ss 2.375 V | 508.03 um2 (33.6 x 15.12 um) | A to Y, 50 % of swing, one slice's clock load: 4.5 .. 27.4 ps (tt), 5.5 .. 29.3 ps (ss) | 0.602 mW (tt; the largest printed), 0.572 mW (ss; the largest printed) |
 
 gobi_ckbuf_1 / sg13g2_buf_1: area 70.0 x. The kit's figures are at its own supply and are leakage only; a CML cell draws its static power whether it switches or not, and the kit cell's switching energy is not in this table.
 <!-- end generated: kit -->

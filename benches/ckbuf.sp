@@ -2,7 +2,7 @@
 *
 * Bias: VB from 250 uA into a diode-connected gobi_tail_1 (the flip-flops' tails). VB_EF
 * from an ideal {isink} into a diode-connected gobi_sink_1, as gobi_bias will give it.
-* Stated current of gobi_ckbuf_1 (stated_ua below): 240 uA from VEE, two sinks of 120 uA.
+* Stated current of gobi_ckbuf_1 (stated_ua below): 460 uA from VEE, two sinks of 230 uA.
 *
 * Input: A and A_N at the column's clock line levels, high vdd, low vdd - 0.20. The
 * high level puts the high output at VCC - VBE, the sinks' largest VCE.
@@ -46,7 +46,7 @@ Cwr2 ynr 0 8f
 set num_threads=1
 set appendwrite
 * the fmax loop's state, made before the first analysis so that it outlives each plot
-let stated_ua = 240
+let stated_ua = 460
 let fmax_t = 0
 let fmax_r = 0
 let going_t = 1

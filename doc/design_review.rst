@@ -6,7 +6,7 @@ R16) and the cases of the second review (1 to 5), each with its fix and the test
 that covers it now. R12 to R16 come from the review of the low-power (``lp``) latches and
 the shared latch bench, and R17 to R22 from the review of the change after them (the
 measured ``lp`` latches, the locked rows of gobi_cs_lp1, gobi_ef_lp1, the ladder and
-gobi_column_r). The second review graded no severities. A row that nothing
+gobi_column_r). R23 is a fault of the clock buffer's bench. The second review graded no severities. A row that nothing
 covers yet says "none yet" and names its row in signoff/pending.
 
 .. list-table::
@@ -42,8 +42,8 @@ covers yet says "none yet" and names its row in signoff/pending.
        ``ef_vce`` and its 1.4 V stretch.
      - Met for the EF at tt and ss, under the 1.4 V stretch too (``signoff run
        signoff/gobi.toml``). The figures are in the generated tables of
-       cells/gobi_ef_1/datasheet.md. gobi_ckbuf_1's sinks (I RE 0.60 V at tt, 0.66 V at
-       ss) keep VCE at 1.23 V (tt) and 1.21 V (ss) at 2.625 V on bench ``ckbuf``, under
+       cells/gobi_ef_1/datasheet.md. gobi_ckbuf_1's sinks (I RE 0.58 V at tt, 0.63 V at
+       ss) keep VCE at 1.25 V (tt) and 1.24 V (ss) at 2.625 V on bench ``ckbuf``, under
        the stretch too (its datasheet).
    * - R3
      - A mirrored copy of one end cell lays its VEE edge on the VCC rail at one end
@@ -178,17 +178,18 @@ covers yet says "none yet" and names its row in signoff/pending.
      - A clock EF shared by two slices sinks 100 uA into 40 fF and falls 2.5 mV/ps,
        125 mV in a 50 ps half period, while the ckbuf rows load one slice only.
      - serious
-     - One clock EF per slice at about 240 uA, with the clock swing cut to 150 mV
-       single-ended (20 fF by 150 mV in 25 ps at 120 uA per sink). The budget is
-       1.08 mA a slice and 49.7 mW a column, with no margin.
-     - Bench ``ckbuf`` on the extracted gobi_ckbuf_1 with one slice's clock load (two
-       extracted gobi_rlatch_lp1 and 8 fF of wiring a side, an estimate). Bench
-       ``column_run`` is not built.
-     - gobi_ckbuf_1 draws 241 uA and meets every ckbuf row at tt and ss, with a 200 mV
-       swing, the worst delay 14.59 ps at ss against 15 ps and fmax 10 GHz at ss
-       (``signoff sim signoff/gobi.toml ckbuf``, its datasheet). The margins and the
-       latches' clock levels at its output are pending (``plan:ckbuf:margins``,
-       ``plan:ckbuf:latch_clock_levels``).
+     - One clock EF per slice, with the clock swing cut to 150 mV single-ended. Its
+       sinks carry about 230 uA each for the slice's flip-flop clock pins and 8 fF of
+       wiring a side (R23). The slice then draws about 1.37 mA, over its 1.08 mA share.
+     - Bench ``ckbuf`` on the extracted gobi_ckbuf_1 into one slice's clock load: the
+       extracted gobi_mstis_1 and gobi_msr_1, each with 8 fF of wiring a side (an
+       estimate). Bench ``column_run`` is not built.
+     - gobi_ckbuf_1 draws 459 uA and meets every ckbuf row at tt and ss, with a 200 mV
+       swing, the worst delay 13.42 ps at ss against 15 ps and fmax 12.5 GHz at ss, both
+       into gobi_mstis_1 (``signoff sim signoff/gobi.toml ckbuf``, its datasheet). The
+       wiring estimate, the latches' clock levels at its output and the column budget are
+       pending (``plan:ckbuf:margins``, ``plan:ckbuf:latch_clock_levels``,
+       ``plan:budget:column_power``).
    * - R14
      - At 160 uA a comparator with 168 mV swing has a time constant of about 26 ps
        and misses a 25 ps row at ss, and no offset row bound it.
@@ -301,6 +302,13 @@ covers yet says "none yet" and names its row in signoff/pending.
        built.
      - Pending as ``plan:stretch:tap_rc`` with the hand figures, and
        ``plan:release:enob_model``.
+   * - R23
+     - Bench ``ckbuf`` loaded two bare latches (12 to 14 fF a clock pin); the
+       flip-flops carry 18 to 29 fF, and 120 uA sinks missed both rows.
+     - serious
+     - 230 uA sinks; flip-flop loads.
+     - ``ckbuf_delay``, ``ckbuf_fmax``.
+     - Met (its datasheet).
    * - Case 1
      - One VB line cannot give the EF sinks a larger emitter drop. An npn13G2
        follower with its base at VCC, sunk by gobi_tail_1 on the tails' own VB at

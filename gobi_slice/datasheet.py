@@ -235,7 +235,7 @@ BENCH_FIGURES = {
     ),
     "ckbuf": (
         Figure("tail_ua", "VEE pin current of gobi_ckbuf_1 (both sinks), TIS slice / R slice", "uA", 2),
-        Figure("tail_err_pct", "its error against the stated 2 x 120 uA", "%", 3),
+        Figure("tail_err_pct", "its error against the stated 2 x 230 uA", "%", 3),
         Figure("vhi", "Y high / Y low / Y_N high / Y_N low, TIS slice; then R slice", "V", 4),
         Figure("swing_mv", "single-ended swing, Y / Y_N, TIS slice; then R slice", "mV", 2, 2),
         Figure("y_high_drop_mv", "Y high level below VCC, TIS slice / R slice", "mV", 1),

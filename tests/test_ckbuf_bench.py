@@ -10,7 +10,7 @@ Checked:
 - delay_ps is td for each output in the deck's order (Y rise, Y_N fall, Y fall, Y_N rise),
   TIS slice then R slice, unequal delays in both orders, and a delay just past the 15 ps
   row in either slice reads past it;
-- swing_mv is g times the 200 mV input; tail_err_pct against 240 uA, just past 10 %;
+- swing_mv is g times the 200 mV input; tail_err_pct against 460 uA, just past 10 %;
 - fmax_ghz of each slice against each rate's swing computed here for a single pole, with
   the slower slice either one, a gain just under and just over the 150 mV line, and the
   highest rate of the list;
@@ -57,7 +57,7 @@ def stand_in_r():
     return text
 
 
-def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=240e-6, hold=0, **r):
+def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=460e-6, hold=0, **r):
     k = kit()
     shutil.copy(k / ".spiceinit", tmp_path / ".spiceinit")
     (tmp_path / "fake_r.spice").write_text(stand_in_r())
@@ -163,10 +163,10 @@ def test_swing_and_levels(tmp_path):
     assert values(printed, "y_low_drop_mv") == pytest.approx([1000, 980], abs=0.2)
 
 
-@pytest.mark.parametrize("isum, err", [(240e-6, 0.0), (264.3e-6, 10.125), (215.7e-6, 10.125)])
+@pytest.mark.parametrize("isum, err", [(460e-6, 0.0), (506.575e-6, 10.125), (413.425e-6, 10.125)])
 def test_tail(tmp_path, isum, err):
-    printed, out = run_bench(tmp_path, isum=isum, isum_r=240e-6)
-    assert values(printed, "tail_ua") == pytest.approx([isum * 1e6, 240], rel=1e-4), out
+    printed, out = run_bench(tmp_path, isum=isum, isum_r=460e-6)
+    assert values(printed, "tail_ua") == pytest.approx([isum * 1e6, 460], rel=1e-4), out
     assert values(printed, "tail_err_pct") == pytest.approx([err, 0.0], abs=0.01)
 
 

@@ -7,10 +7,10 @@ its waveforms from ckbuf.raw (operating point, delay transient) and ckbuf_fmax.r
 transient a rate). signoff, ngspice and the kit must be there: without them these tests
 fail, they do not skip.
 
-Hand figure of the sinks' rppd (w = 0.5 um, l = 9.5 um, b = 0), from resistors_mod.lib
-(res_typ: rsh_rppd 260 Ohm/sq) and r3_cmc: W = 0.5 + 0.006 + 0.006 = 0.512 um,
-(1 - df sqrt(dp)) = 0.99684, rc = 35e-6 / 0.5e-6 = 70 Ohm a side;
-R = 260 x 9.5 / 0.512 x 0.99684 + 140 = 4949.0 Ohm.
+Hand figure of the sinks' rppd (w = 1 um, l = 9.5 um, b = 0), from resistors_mod.lib
+(res_typ: rsh_rppd 260 Ohm/sq) and r3_cmc: W = 1 + 0.006 + 0.006 = 1.012 um,
+(1 - df sqrt(dp)) = 0.99684, rc = 35e-6 / 1e-6 = 35 Ohm a side;
+R = 260 x 9.5 / 1.012 x 0.99684 + 70 = 2503.0 Ohm.
 """
 
 import math
@@ -26,7 +26,7 @@ from gobi_slice.raw import read_raw
 
 REPO = Path(__file__).resolve().parent.parent
 WORK = REPO / "build" / "ckbuf_figures" / "pytest"
-R_SINK = 260 * 9.5 / 0.512 * (1 - 1e-4 * math.sqrt(1000)) + 2 * 70
+R_SINK = 260 * 9.5 / 1.012 * (1 - 1e-4 * math.sqrt(1000)) + 2 * 35
 RATES = [5 + 2.5 * k for k in range(9)]
 
 
@@ -76,7 +76,7 @@ def crossing(t, v, level, t0, t1):
 
 def test_tail_current_by_hand(run):
     # VEE of the cell carries the two sinks' emitter currents, v(ea) / R + v(eb) / R at
-    # the operating point; at tt about 0.599 V / 4949 Ohm = 121 uA each.
+    # the operating point; at tt about 0.59 V / 2503 Ohm = 236 uA each.
     folder, printed = run
     op = plots(folder, "ckbuf.raw")[0]
     tail = values(printed, "tail_ua")
@@ -84,7 +84,7 @@ def test_tail_current_by_hand(run):
     for dut, ua, err in zip(("xdutt", "xdutr"), tail, values(printed, "tail_err_pct")):
         hand = (op.node(f"{dut}.ea")[0] + op.node(f"{dut}.eb")[0]) / R_SINK * 1e6
         assert ua == pytest.approx(hand, rel=0.01), (dut, ua, hand)
-        assert err == pytest.approx(abs(ua - 240) / 240 * 100, abs=0.05)
+        assert err == pytest.approx(abs(ua - 460) / 460 * 100, abs=0.05)
 
 
 def test_swing_and_sink_vce_by_hand(run):

@@ -18,12 +18,12 @@ module gobi_ckbuf_1 (
   // cell_rise and cell_fall at input transition 15 ps and output load 15 fF.
   specify
     // A -> Y, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1454)
-    (A => Y) = (3.5711, 8.6704);
+    (A => Y) = (2.5398, 4.1883);
     // A_N -> Y, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1479)
-    (A_N => Y) = (3.5711, 8.6704);
+    (A_N => Y) = (2.5398, 4.1883);
     // A -> Y_N, combinational, negative_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1510)
-    (A => Y_N) = (3.5563, 8.6018);
+    (A => Y_N) = (2.5282, 4.1518);
     // A_N -> Y_N, combinational, positive_unate: cell_rise, cell_fall at index_1[1] = 15 ps, index_2[1] = 15 fF (timing group of line 1535)
-    (A_N => Y_N) = (3.5563, 8.6018);
+    (A_N => Y_N) = (2.5282, 4.1518);
   endspecify
 endmodule

@@ -2,7 +2,7 @@
 
 Row (x, um): sink A | XQA | XQB | sink B, as gobi_ef_1; width 33.6 um (70 sites)
     sinks:      gobi_tail_1's drawing at x 0 and 24.0, base on VB_EF, each joined on
-                Metal3 at y 10.5; the 0.5 um rppd sits 0.35 um right of the tail's 1 um one
+                Metal3 at y 10.5; the 1 um rppd where the tail has its own
     followers:  XQA at 13.2, XQB at 20.24 (one npn13G2 pitch apart)
     collectors: Metal1 up to the VCC rail
     bases:      Metal1 down -> Via1 -> A / A_N pad (Metal2, y 3.5)
@@ -21,7 +21,6 @@ _TAIL = recipe("gobi_tail_1", Path(__file__).resolve().parents[2])
 _SINK = recipe("gobi_sink_1", Path(__file__).resolve().parents[2])
 WIDTH = 33.6
 SINKS = (("XQSA", "XRA", 0.0), ("XQSB", "XRB", 24.0))
-RES_X = 7.95
 QA_X, QB_X = 13.2, 13.2 + fp.NPN_PITCH
 IN_Y = 3.5
 BUS_Y = 10.5
@@ -33,7 +32,7 @@ def build(cell, out, root="."):
     cy = fp.DEVICE_Y
     taps = [_TAIL.draw(cv, cell, x0, labels=False, bias=fp.VB_EF_TRACK,
                        emitter_via=(_SINK.E_VIA_Y, _SINK.E_VIA_Y + 0.2),
-                       names=(q, r), res_x=RES_X)
+                       names=(q, r))
             for q, r, x0 in SINKS]
 
     for qn, qx, inp, outp, tap in (("XQA", QA_X, "A", "Y", taps[0]), ("XQB", QB_X, "A_N", "Y_N", taps[1])):

@@ -21,20 +21,18 @@ EMITTER_VIA = (6.4, 6.7)  # the emitter's Via1 onto the rppd's upper contact: it
 
 
 def draw(cv, cell, x0=0.0, labels=True, bias=fp.VB_TRACK, emitter_via=EMITTER_VIA,
-         names=("XQ1", "XRE"), res_x=RES_X):
+         names=("XQ1", "XRE")):
     """Draw the tail into Canvas cv at x offset x0. cell: the schematic (load_cell).
     labels=False draws it as a part of a larger cell: no port labels, and a Via1/Via2
     stack on the collector strap at TAP_Y, returned as the point to join.
     bias: the Metal3 track the base goes to; emitter_via: (y of the emitter's Via1,
     top of the Metal1 on the rppd's upper contact). gobi_sink_1 draws through this with
     the VB_EF track and its longer rppd's contact. names: the HBT and the emitter
-    resistor in `cell`, for a tail drawn inside another cell under other names.
-    res_x: the rppd body's left edge; a 0.5 um rppd sits at 7.95 um so that its
-    contact stays under the emitter's Via1 (gobi_ckbuf_1)."""
+    resistor in `cell`, for a tail drawn inside another cell under other names."""
     cy = fp.DEVICE_Y
     via_y, m1_top = emitter_via
     q = cv.place(device(cv, cell, names[0]), x0 + NPN_X, cy)
-    r = cv.place(device(cv, cell, names[1]), x0 + res_x, RES_Y)
+    r = cv.place(device(cv, cell, names[1]), x0 + RES_X, RES_Y)
     cx = x0 + NPN_X
     c, b, e = q.term("c"), q.term("b"), q.emitter_m2()
     lo, hi = r.term("1"), r.term("2")

@@ -14,9 +14,9 @@ emitter follower), `gobi_rlatch_1` (CML latch with load resistors) and `gobi_tis
 low-power family at about 250 uA each, `gobi_rlatch_lp1` and `gobi_tislatch_lp1`, the
 master-slave flip-flops built from them, `gobi_msr_1` and `gobi_mstis_1` (two lp latches
 side by side, the master on the crossed clock), the slice's clock buffer
-`gobi_ckbuf_1` (240 uA, `benches/ckbuf.sp` with two extracted gobi_rlatch_lp1 as its
-load), the slice's comparator `gobi_cs_lp1` (about 200 uA, `benches/cs_lp.sp` and
-`cs_lp_offset.sp`) and its output emitter follower `gobi_ef_lp1` (two sinks of about
+`gobi_ckbuf_1` (460 uA, `benches/ckbuf.sp` with a slice's extracted flip-flop and its
+clock wiring as the load), the slice's comparator `gobi_cs_lp1` (about 200 uA,
+`benches/cs_lp.sp` and `cs_lp_offset.sp`) and its output emitter follower `gobi_ef_lp1` (two sinks of about
 103 uA, `benches/ef_lp.sp`). Every latch bench (`benches/rlatch*.sp`,
 `benches/tislatch*.sp`) and both flip-flop benches (`benches/msr.sp`, `benches/mstis.sp`)
 include one shared control block, `benches/latch_control.inc`, so every latch type is

@@ -263,7 +263,7 @@ is the cs run's reading, not a compliance figure.
   sweep (0.3 to 1.6 V), which is not a VCE that the cell meets in gobi_cs_1; the figures
   are in cells/gobi_tail_1/datasheet.md. No row bounds the tail bench's VCE. The EF's
   sink variant (review R2) has its own rows (gobi_sink_1), and the clock buffer's sinks
-  are drawn inside gobi_ckbuf_1 with a narrower rppd.
+  are drawn inside gobi_ckbuf_1 with a 0.5 um shorter rppd.
 
 ## Why the cascode keeps the off side near 1 V at any tap (design review R1)
 

@@ -6,7 +6,8 @@ R16) and the cases of the second review (1 to 5), each with its fix and the test
 that covers it now. R12 to R16 come from the review of the low-power (``lp``) latches and
 the shared latch bench, and R17 to R22 from the review of the change after them (the
 measured ``lp`` latches, the locked rows of gobi_cs_lp1, gobi_ef_lp1, the ladder and
-gobi_column_r). R23 is a fault of the clock buffer's bench. The second review graded no severities. A row that nothing
+gobi_column_r). R23 and R24 are faults of the clock buffer's and the comparators' benches.
+The second review graded no severities. A row that nothing
 covers yet says "none yet" and names its row in signoff/pending.
 
 .. list-table::
@@ -309,6 +310,13 @@ covers yet says "none yet" and names its row in signoff/pending.
      - 230 uA sinks; flip-flop loads.
      - ``ckbuf_delay``, ``ckbuf_fmax``.
      - Met (its datasheet).
+   * - R24
+     - At tap 15 the ladder gives IN 167 Ohm and IN_N 27 Ohm; both comparators then
+       miss their delay rows at ss. Benches ``cs`` and ``cs_lp`` use ideal sources.
+     - serious
+     - none yet
+     - none yet
+     - Pending (``plan:cs:end_tap_source``).
    * - Case 1
      - One VB line cannot give the EF sinks a larger emitter drop. An npn13G2
        follower with its base at VCC, sunk by gobi_tail_1 on the tails' own VB at

@@ -42,6 +42,14 @@ from 4 LSB below the trip to 4 LSB above and back (10 ps edges), then swept over
 scale in a DC sweep after a `reset`. The load is one latch input (stand-in: two npn13G2
 and a 200 uA ideal tail). Each figure is printed once per tap.
 
+The stand-in drives IN and IN_N from ideal sources, so `cs_delay` holds with equal source
+resistance on the two inputs. At an end tap of the planned column, where each ladder
+branch is fed at one end, the two inputs see unequal resistances and the delay from the
+pins grows. At tap 15 with 167 Ohm on IN and 27 Ohm on IN_N (a 16 x 10 Ohm branch fed
+through its follower), a 4 LSB step with 10 ps edges into an extracted gobi_rlatch_lp1 or
+gobi_rlatch_1 held transparent misses the row at ss; with 97 Ohm on each input it meets
+it. No bench of the project runs these cases (signoff/pending, `plan:cs:end_tap_source`).
+
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_cs_1` from `signoff sim signoff/gobi.toml cs --corner tt` and `... --corner ss`, build/gds/gobi_cs_1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml cs --corner tt` and `signoff sim signoff/gobi.toml cs --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
 
@@ -100,6 +108,10 @@ Runs: `signoff sim signoff/gobi.toml cs_offset --corner tt` and `signoff sim sig
 | mean / sigma of the samples, from signoff's mean - 3 sigma and mean + 3 sigma (spec/values.csv) (mV) | +0.102 / 1.710 | +0.121 / 2.067 |
 | signoff's figure for `cs_offset` <= 7.75 mV (3 sigma about the mean; spec/table.md) | 5.2319 mV: met | 6.3224 mV: met |
 <!-- end generated: offset -->
+
+The 3 sigma figure shows the row met at signoff's 30 seeds, not its margin. Thirty samples
+fix sigma only to about 13 % (1 / sqrt(2 x 29)), and another set of 30 seeds puts gobi_cs_1
+over the row at ss.
 
 With no mismatch (`signoff sim signoff/gobi.toml cs_offset --corner tt --samples 0`) the
 offset is a few nV, since the drawn cell is symmetric up to its wiring (4.6 nV in a run of

@@ -46,6 +46,16 @@ placed at taps 1 and 15 and stepped from 4 LSB below the trip to 4 LSB above and
 latch, an extracted gobi_rlatch_lp1 held transparent, so the outputs drive its data pair
 with the Miller capacitance of that pair to Q and Q_N. Each figure is printed once per tap.
 
+The stand-in drives IN and IN_N from ideal sources, so `cs_lp_delay` holds with equal
+source resistance on the two inputs. In the planned column each ladder branch is fed at
+one end, so at an end tap one input sees nearly the whole branch and the other one
+segment, and the delay from the pins grows. At tap 15 (inputs about vdd - 0.87 V) with
+167 Ohm on IN and 27 Ohm on IN_N, which a 16 x 10 Ohm branch fed through its follower
+gives, a 4 LSB step with 10 ps edges into an extracted gobi_rlatch_lp1 held transparent
+misses the row at ss. It still misses with the same resistances at the bench's own
+ladder common mode (top less 8 R I), and meets it with 97 Ohm on each input. No bench of
+the project runs these cases (signoff/pending, `plan:cs:end_tap_source`).
+
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_cs_lp1` from `signoff sim signoff/gobi.toml cs_lp --corner tt` and `... --corner ss`, build/gds/gobi_cs_lp1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml cs_lp --corner tt` and `signoff sim signoff/gobi.toml cs_lp --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
 

@@ -21,7 +21,7 @@ FUNCTIONS = {Q: IQ, Q_N: IQN}, FLIPFLOP = {clocked_on CK, next_state D, state IQ
 | port | direction | level |
 |---|---|---|
 | D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20), or a latch's own outputs |
-| CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
+| CK, CK_N | input (clock) | the benches' stated clock, low vdd - 1.10 V and high vdd - 0.85 V with 10 ps edges; gobi_ckbuf_1 gives the levels and edges of its own datasheet |
 | Q, Q_N | output | CML, VCC-referred, the slave's: held high about VCC - 0.02 V, held low VCC - 0.19 V (tt) to VCC - 0.21 V (ss) |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 (the stated reference) |
 | VB_EF | bias | second bias track, reserved in every row cell, not connected here |
@@ -194,6 +194,12 @@ The Liberty's clock-to-output tables load both outputs with a capacitor (5 to 40
 time from the clock's 50 % to each output's 50 % of its settled swing, as signoff's arcs
 check does, so they are not the bench's `clk_q_ps`. Setup and hold are taken against CK
 rising by gobi_slice.ff_arcs, with the same bisection as the latches' (README).
+
+The CK -> Q, setup and hold tables drive CK_N as the complement of CK on the same ramp
+and take every time from CK's 50 %, where the pair crosses. gobi_ckbuf_1's falling output
+is its slower edge, so on that clock the CK - CK_N crossing comes after CK's 50 % at the
+capturing edge (CK rising). CK -> Q is then longer and the hold time later than the tables
+give, so the tables do not hold for that clock.
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_msr_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
 The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.

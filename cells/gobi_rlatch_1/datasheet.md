@@ -42,7 +42,7 @@ LATCH = {enable CK, data_in D, state IQ IQN}.
 | port | direction | level |
 |---|---|---|
 | D, D_N | input | both ends of the range: the comparator's outputs (high vdd - 0.03, low vdd - 0.20) and the latch's own outputs (high VCC, low the Q low level held against D, which pass 1 of the bench measures: `vlo` in the measured table) |
-| CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
+| CK, CK_N | input (clock) | the benches' stated clock, low vdd - 1.10 V and high vdd - 0.85 V with 10 ps edges; gobi_ckbuf_1 gives the levels and edges of its own datasheet |
 | Q, Q_N | output | CML, VCC-referred. High: about VCC while tracking (Levels); VCC less the td bleed's I R while holding against D (`vhi`). Low: one held swing below that while holding against D (`vlo`); the tail and the td bleed's I R below VCC while tracking (Levels) |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 (the stated reference) |
 | VB_EF | bias | second bias track, reserved in every row cell, not connected here |
@@ -64,7 +64,8 @@ compares this page with the one just built.
 
 The bench is benches/rlatch.sp on the shared latch control block,
 benches/latch_control.inc, which every latch bench includes. Its load is the next latch's
-data pair: two npn13G2 (Nx = 1) on Q / Q_N into an ideal 250 uA sink. It runs two passes.
+data pair as a bare pair: two npn13G2 (Nx = 1) on Q / Q_N into an ideal 250 uA sink, which
+loads Q less than a drawn latch's D pins. It runs two passes.
 Pass 1 drives data at the comparator's levels, pass 2 at the Q high and low levels that
 the latch held in pass 1. Every figure is printed once per pass, clock-to-Q once per
 opening edge. `clk_q_ps` is the later of Q and Q_N to reach 50 % of its own swing;
@@ -103,6 +104,11 @@ signoff's verdict on each row (spec/table.md of each run folder): worst value, w
 
 Area: the bounding box of build/gds/gobi_rlatch_1.gds (klayout.db; `python3 -m gobi_slice.build gds gobi_rlatch_1`), 62.88 x 15.12 um = 950.75 um2, 131 sites of 0.48 um.
 <!-- end generated: measured -->
+
+`rlatch_clk_q` is met at ss by under 1 ps, into the bench's bare pair and on the stated
+clock. Into the D pins of a second gobi_rlatch_1 the row is missed at ss with the same
+clock. No bench of the project clocks this latch from gobi_ckbuf_1 (signoff/pending,
+`plan:ckbuf:latch_clock_levels`).
 
 The rate search: the least signed Q - Q_N at the sample points, for each rate.
 
@@ -277,6 +283,13 @@ and times from the CK / CK_N crossing with 10 ps clock edges, while the tables l
 outputs with a capacitor (5 to 40 fF), drive a straight ramp of 5 to 30 ps (20-80 %) and
 time from the clock's 50 % to the output's 50 % of its settled swing on that edge, as
 signoff's arcs check does.
+
+The CK -> Q, setup and hold tables drive CK_N as the complement of CK on the same ramp
+and take every time from CK's 50 %, where the pair crosses. gobi_ckbuf_1's falling output
+is its slower edge, so on that clock the CK - CK_N crossing comes after CK's 50 % at the
+opening edge (CK rising) and before it at the closing edge (CK falling). CK -> Q is then
+longer than the tables give, and the latch closes earlier than its setup and hold tables
+take it to, so the tables do not hold for that clock.
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_rlatch_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
 The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.

@@ -30,7 +30,7 @@ LATCH = {enable CK, data_in D, state IQ IQN}.
 | port | direction | level |
 |---|---|---|
 | D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20), or a latch's own outputs |
-| CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
+| CK, CK_N | input (clock) | the benches' stated clock, low vdd - 1.10 V and high vdd - 0.85 V with 10 ps edges; gobi_ckbuf_1 gives the levels and edges of its own datasheet |
 | Q, Q_N | output | CML, VCC-referred: held high about VCC - 0.02 V, held low VCC - 0.19 V (tt) to VCC - 0.21 V (ss) |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 (the stated reference) |
 | VB_EF | bias | second bias track, reserved in every row cell, not connected here |
@@ -49,7 +49,8 @@ datasheets` keeps in build/sim/rlatch_lp.tt and build/sim/rlatch_lp.ss. signoff'
 
 The bench is benches/rlatch_lp.sp on the shared latch control block,
 benches/latch_control.inc, which every latch bench includes. Its load is the next latch's
-data pair: two npn13G2 (Nx = 1) on Q / Q_N into an ideal 250 uA sink. Pass 1 drives data
+data pair as a bare pair: two npn13G2 (Nx = 1) on Q / Q_N into an ideal 250 uA sink, which
+loads Q less than a drawn latch's D pins. Pass 1 drives data
 at the comparator's levels, pass 2 at the levels the latch held in pass 1. `clk_q_ps` is
 the later of Q and Q_N to reach 50 % of its own swing on the edge; `clk_q_diff_ps`, the
 crossing of Q - Q_N, is printed beside it and binds nothing (design review R15).
@@ -172,6 +173,13 @@ gobi_tail_1's `draw()` under this cell's device names.
 The Liberty's clock-to-output tables load both outputs with a capacitor (5 to 40 fF) and
 time from the clock's 50 % to each output's 50 % of its settled swing, as signoff's arcs
 check does, so they are not the bench's `clk_q_ps`.
+
+The CK -> Q, setup and hold tables drive CK_N as the complement of CK on the same ramp
+and take every time from CK's 50 %, where the pair crosses. gobi_ckbuf_1's falling output
+is its slower edge, so on that clock the CK - CK_N crossing comes after CK's 50 % at the
+opening edge (CK rising) and before it at the closing edge (CK falling). CK -> Q is then
+longer than the tables give, and the latch closes earlier than its setup and hold tables
+take it to, so the tables do not hold for that clock.
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_rlatch_lp1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
 The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.

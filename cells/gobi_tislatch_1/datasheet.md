@@ -29,7 +29,7 @@ Legal inputs: (CK ^ CK_N) & (D ^ D_N).
 |---|---|---|
 | Q, Q_N | output | VCC-referred CML: high about VCC - 0.11 V, low about VCC - 0.28 V (Levels, and the held swing in the measured table) |
 | D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20) or this latch's own (the bench's pass 2 takes the Q levels held in pass 1) |
-| CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
+| CK, CK_N | input (clock) | the benches' stated clock, low vdd - 1.10 V and high vdd - 0.85 V with 10 ps edges; gobi_ckbuf_1 gives the levels and edges of its own datasheet |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 |
 | VB_EF | bias | second bias track, reserved in every row cell; not connected to any device here |
 | VCC | supply | 2.5 V at tt, 2.375 V at ss, against VEE |
@@ -95,8 +95,8 @@ thread, so the tables are the same on every rebuild of the same GDS; signoff's `
 check compares this page with the one just built.
 
 Bench benches/tislatch.sp on the shared latch control block, benches/latch_control.inc,
-which every latch bench includes. Load: the next latch's data pair (two npn13G2, 250 uA
-ideal sink). Pass 1 drives data at the comparator's levels, pass 2 at the Q levels that
+which every latch bench includes. Load: the next latch's data pair as a bare pair (two
+npn13G2, 250 uA ideal sink), which loads Q less than a drawn latch's D pins. Pass 1 drives data at the comparator's levels, pass 2 at the Q levels that
 the latch held in pass 1. `clk_q_ps` is the later of Q and Q_N to reach 50 % of its own
 swing, once per opening edge; `clk_q_diff_ps`, the crossing of Q - Q_N, is printed beside
 it and binds nothing (design review R15). Before that bench, this cell was measured by a
@@ -245,6 +245,13 @@ and times from the CK / CK_N crossing with 10 ps clock edges, while the tables l
 outputs with a capacitor (5 to 40 fF), drive a straight ramp of 5 to 30 ps (20-80 %) and
 time from the clock's 50 % to the output's 50 % of its settled swing on that edge, as
 signoff's arcs check does.
+
+The CK -> Q, setup and hold tables drive CK_N as the complement of CK on the same ramp
+and take every time from CK's 50 %, where the pair crosses. gobi_ckbuf_1's falling output
+is its slower edge, so on that clock the CK - CK_N crossing comes after CK's 50 % at the
+opening edge (CK rising) and before it at the closing edge (CK falling). CK -> Q is then
+longer than the tables give, and the latch closes earlier than its setup and hold tables
+take it to, so the tables do not hold for that clock.
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_tislatch_1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
 The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.

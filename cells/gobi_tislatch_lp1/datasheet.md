@@ -71,7 +71,7 @@ Legal inputs: (CK ^ CK_N) & (D ^ D_N).
 |---|---|---|
 | Q, Q_N | output | VCC-referred CML: held high about VCC - 0.08 V (tt) to VCC - 0.09 V (ss), held low VCC - 0.24 V to VCC - 0.26 V |
 | D, D_N | input | the comparator's outputs (high vdd - 0.03, low vdd - 0.20), or a latch's own outputs |
-| CK, CK_N | input (clock) | from the clock EF buffer: low vdd - 1.10, high vdd - 0.85 |
+| CK, CK_N | input (clock) | the benches' stated clock, low vdd - 1.10 V and high vdd - 0.85 V with 10 ps edges; gobi_ckbuf_1 gives the levels and edges of its own datasheet |
 | VB | bias input | 250 uA into a diode-connected gobi_tail_1 |
 | VB_EF | bias | second bias track, reserved in every row cell, not connected here |
 | VCC | supply | 2.5 V at tt, 2.375 V at ss, against VEE |
@@ -87,7 +87,8 @@ gobi_tislatch_lp1` (`make datasheets`) from the runs that each table names, kept
 build/sim/tislatch_lp.tt and build/sim/tislatch_lp.ss; signoff's `rebuilt` check
 compares this page with the one just built. The bench, benches/tislatch_lp.sp, runs the
 shared latch control block (benches/latch_control.inc) with the same load and levels as
-every latch bench.
+every latch bench. The load is the next latch's data pair as a bare pair (two npn13G2 into
+an ideal 250 uA sink), which loads Q less than a drawn latch's D pins.
 
 <!-- generated: measured by `python3 -m gobi_slice.datasheet gobi_tislatch_lp1` from `signoff sim signoff/gobi.toml tislatch_lp --corner tt` and `... --corner ss`, build/gds/gobi_tislatch_lp1.gds; do not edit down to the end mark -->
 Runs: `signoff sim signoff/gobi.toml tislatch_lp --corner tt` and `signoff sim signoff/gobi.toml tislatch_lp --corner ss`, each at the corner's own supply and at the supplies of the rows' `at`. Values in the order the bench prints them.
@@ -211,6 +212,13 @@ resistor spacings come from the rules (EXTB.c, Sal.b), as the recipe states.
 The Liberty's clock-to-output tables load both outputs with a capacitor (5 to 40 fF) and
 time from the clock's 50 % to each output's 50 % of its settled swing, as signoff's arcs
 check does, so they are not the bench's `clk_q_ps`.
+
+The CK -> Q, setup and hold tables drive CK_N as the complement of CK on the same ramp
+and take every time from CK's 50 %, where the pair crosses. gobi_ckbuf_1's falling output
+is its slower edge, so on that clock the CK - CK_N crossing comes after CK's 50 % at the
+opening edge (CK rising) and before it at the closing edge (CK falling). CK -> Q is then
+longer than the tables give, and the latch closes earlier than its setup and hold tables
+take it to, so the tables do not hold for that clock.
 
 <!-- generated: liberty by `python3 -m gobi_slice.datasheet gobi_tislatch_lp1` from `python3 -m gobi_slice.characterise tt|ss` and `python3 -m gobi_slice.build liberty tt|ss` (`make`); do not edit down to the end mark -->
 The library's own Liberty files, build/lib/gobi_slice_tt.lib and gobi_slice_ss.lib (`make` writes them from the characteriser's runs on the extracted netlist; lib/ holds the committed copies, which signoff's `rebuilt` holds equal), read by `python3 -m gobi_slice.datasheet`. What they say of timing follows the table.

@@ -4,8 +4,9 @@ tests/cases/ckbuf/fake_ckbuf.spice gives Y = vdd - 0.8 + g (A - vdd) after a del
 one pole tau (Y_N from A_N, by td_yn), and an ideal isum into its VEE pin. The deck is
 benches/ckbuf.sp as it stands, run by ngspice (one thread) with the kit's typical models,
 `.param vdd = 2.5`, the schematics of gobi_tail_1 and gobi_sink_1 (references) and the
-flip-flops as plain clock-pin capacitors (tests/cases/ckbuf/fake_loads.spice). The copy into the R slice, xdutr, is the same stand-in under
-another name with parameters of its own (suffix _r), so the two slices can differ.
+flip-flops as plain clock-pin capacitors (tests/cases/ckbuf/fake_loads.spice). The copy
+into the R slice, xdutr, is the same stand-in under another name with parameters of its
+own (suffix _r), so the two slices can differ.
 Checked:
 - delay_ps is td for each output in the deck's order (Y rise, Y_N fall, Y fall, Y_N rise),
   TIS slice then R slice, unequal delays in both orders, and a delay just past the 15 ps
@@ -57,12 +58,14 @@ def stand_in_r():
     return text
 
 
-def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=460e-6, hold=0, **r):
+def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=460e-6, hold=0, **r_slice):
     k = kit()
     shutil.copy(k / ".spiceinit", tmp_path / ".spiceinit")
     (tmp_path / "fake_r.spice").write_text(stand_in_r())
-    mine = dict(td_y=td_y, td_yn=td_yn, g=g, tau=tau, isum=isum, hold=hold)
-    other = {n: r.get(n + "_r", mine[n]) for n in PARAMS}
+    tis = dict(td_y=td_y, td_yn=td_yn, g=g, tau=tau, isum=isum, hold=hold)
+    unknown = set(r_slice) - {n + "_r" for n in PARAMS}
+    assert not unknown, unknown
+    r = {n: r_slice.get(n + "_r", tis[n]) for n in PARAMS}
     body = DECK.read_text().splitlines()
     dut_r = [n for n, line in enumerate(body) if line.lower().startswith("xdutr ")]
     assert len(dut_r) == 1
@@ -70,8 +73,8 @@ def run_bench(tmp_path, td_y=5e-12, td_yn=5e-12, g=1.0, tau=1e-14, isum=460e-6, 
     lines = ["* ckbuf bench on stand-ins of gobi_ckbuf_1",
              ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".temp 27",
              ".param vdd = 2.5",
-             ".param " + " ".join(f"{n} = {v}" for n, v in mine.items()),
-             ".param " + " ".join(f"{n}_r = {v}" for n, v in other.items())]
+             ".param " + " ".join(f"{n} = {v}" for n, v in tis.items()),
+             ".param " + " ".join(f"{n}_r = {v}" for n, v in r.items())]
     lines += [f".include {ROOT / 'cells' / c / (c + '.spice')}"
               for c in ("gobi_tail_1", "gobi_sink_1")]
     lines += [f".include {CASES / f}" for f in ("fake_ckbuf.spice", "fake_loads.spice")]

@@ -42,12 +42,12 @@ ckbuf bench's `tail_err_pct` is measured against.
 **Clock levels for the latches.** The latch benches drive CK between vdd - 1.10 and
 vdd - 0.85 V (250 mV). This buffer gives about vdd - 1.02 to vdd - 0.82 V at tt and
 vdd - 0.97 to vdd - 0.77 V at ss, a 200 mV swing about 60 mV (tt) to 100 mV (ss) higher
-in the middle. The latches have not been run at these levels.
+in the middle. The latches and flip-flops have not been run at these levels.
 
 ## The bench (benches/ckbuf.sp)
 
 - **Bias.** VB_EF from an ideal 220 uA (`isink`) into a diode-connected gobi_sink_1. VB
-  from 250 uA into a diode-connected gobi_tail_1, which feeds the load latches' tails.
+  from 250 uA into a diode-connected gobi_tail_1, which feeds the flip-flops' tails.
 - **Input.** A and A_N at the clock line's levels, high vdd and low vdd - 0.20, as
   straight ramps of 20 ps (16 ps from 10 to 90 %), the edges of bench ef.
 - **Load.** One slice's clock: its extracted flip-flop, Y on CK and Y_N on CK_N, and 8 fF a
@@ -62,8 +62,9 @@ in the middle. The latches have not been run at these levels.
 - **fmax_ghz.** A clock at each rate of the list (5 to 25 GHz in 2.5 GHz steps, with the
   same 20 ps edges) for ten cycles. In each cycle after the first two, each output's
   peak-to-peak swing is taken, and a rate passes when the least of them is 150 mV or
-  more. `fmax_ghz` is the highest rate up to which every rate passes, 0 if the first
-  misses. `rate_swing_mv` gives the least swing per rate, so the step of 2.5 GHz bounds
+  more. `fmax_ghz` is, for each slice, the highest rate up to which every rate passes, 0
+  if the first misses, and the list runs on until both slices have missed.
+  `rate_swing_mv` gives each slice's least swing per rate, so the step of 2.5 GHz bounds
   the figure's error.
 
 ## Measured

@@ -16,34 +16,34 @@ names the commit that ran.
 
 ## 8 cores
 
-<!-- generated: cores_8 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 8 cores at commit 0614653; do not edit down to the end mark -->
+<!-- generated: cores_8 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 8 cores at commit fb516bb; do not edit down to the end mark -->
 | what | wall |
 |---|---|
-| `bash .ci/run` (venv, pip install, `make check`) | 892 s |
-| of which `make check` | 868 s |
-| of which the block's flow (`make block`, cells built) | 119 s |
-| pytest's summary | 773 passed, 1 xfailed in 532.10s (0:08:52) |
-| signoff's checks as it printed them (they overlap) | spec 212 s (OPEN), arcs 192 s (PASS), abutment 128 s (OPEN), logic 109 s (PASS), faults 67 s (OPEN), routed 14 s (PASS), drc 9 s (PASS), liberty 2 s (PASS), lvs 2 s (PASS), pex 2 s (PASS), rebuilt 2 s (PASS), lef 1 s (PASS), original 1 s (PASS), goals (N/A), lock (N/A) |
+| `bash .ci/run` (venv, pip install, `make check`) | 970 s |
+| of which `make check` | 945 s |
+| of which the block's flow (`make block`, cells built) | 88 s |
+| pytest's summary | 775 passed, 1 xfailed in 525.82s (0:08:45) |
+| signoff's checks as it printed them (they overlap) | spec 248 s (OPEN), arcs 196 s (PASS), abutment 138 s (OPEN), faults 88 s (OPEN), logic 58 s (PASS), routed 26 s (PASS), drc 20 s (PASS), liberty 3 s (PASS), lvs 3 s (PASS), pex 3 s (PASS), lef 2 s (PASS), rebuilt 2 s (PASS), original 1 s (PASS), goals (N/A), lock (N/A) |
 | signoff's last line | SIGNOFF OPEN |
 
 The characteriser's ngspice runs and their CPU time, as `make` printed them:
 
 | cell | tt | ss |
 |---|---|---|
-| gobi_tail_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
-| gobi_cs_1 | 14 runs, 11.6 s CPU | 14 runs, 17.4 s CPU |
-| gobi_sink_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
-| gobi_ef_1 | 15 runs, 5.8 s CPU | 15 runs, 6.9 s CPU |
-| gobi_rlatch_1 | 122 runs, 46.4 s CPU | 122 runs, 39.5 s CPU |
-| gobi_tislatch_1 | 122 runs, 44.6 s CPU | 122 runs, 73.1 s CPU |
-| gobi_rlatch_lp1 | 122 runs, 44.5 s CPU | 122 runs, 44.6 s CPU |
-| gobi_tislatch_lp1 | 146 runs, 100.2 s CPU | 146 runs, 99.8 s CPU |
-| gobi_msr_1 | 113 runs, 110.5 s CPU | 113 runs, 115.2 s CPU |
-| gobi_mstis_1 | 137 runs, 242.1 s CPU | 137 runs, 250.2 s CPU |
-| gobi_ckbuf_1 | 15 runs, 5.6 s CPU | 15 runs, 7.1 s CPU |
-| gobi_cs_lp1 | 14 runs, 11.3 s CPU | 14 runs, 16.2 s CPU |
-| gobi_ef_lp1 | 15 runs, 5.7 s CPU | 15 runs, 7.1 s CPU |
-| all | 1686 runs, 1308.0 s CPU (both corners) | |
+| gobi_tail_1 | 4 runs, 0.7 s CPU | 4 runs, 0.8 s CPU |
+| gobi_cs_1 | 14 runs, 12.3 s CPU | 14 runs, 17.7 s CPU |
+| gobi_sink_1 | 4 runs, 0.7 s CPU | 4 runs, 0.8 s CPU |
+| gobi_ef_1 | 15 runs, 6.4 s CPU | 15 runs, 7.5 s CPU |
+| gobi_rlatch_1 | 122 runs, 51.9 s CPU | 122 runs, 46.0 s CPU |
+| gobi_tislatch_1 | 122 runs, 50.1 s CPU | 122 runs, 80.7 s CPU |
+| gobi_rlatch_lp1 | 122 runs, 48.7 s CPU | 122 runs, 49.2 s CPU |
+| gobi_tislatch_lp1 | 146 runs, 108.3 s CPU | 146 runs, 110.7 s CPU |
+| gobi_msr_1 | 113 runs, 127.7 s CPU | 113 runs, 138.8 s CPU |
+| gobi_mstis_1 | 137 runs, 273.7 s CPU | 137 runs, 278.6 s CPU |
+| gobi_ckbuf_1 | 15 runs, 6.8 s CPU | 15 runs, 7.2 s CPU |
+| gobi_cs_lp1 | 14 runs, 12.7 s CPU | 14 runs, 16.8 s CPU |
+| gobi_ef_lp1 | 15 runs, 6.3 s CPU | 15 runs, 8.3 s CPU |
+| all | 1686 runs, 1469.7 s CPU (both corners) | |
 <!-- end generated: cores_8 -->
 
 Both tables are the runs' own output of `gobi_slice.cibudget`. The 8-core table is of

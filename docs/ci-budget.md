@@ -57,34 +57,34 @@ build/signoff.out (tests/test_cibudget.py has the case).
 
 ## 2 cores
 
-<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit 9d2ad4e; do not edit down to the end mark -->
+<!-- generated: cores_2 by `python3 -m gobi_slice.cibudget` from `bash .ci/run` on 2 cores at commit 771b648; do not edit down to the end mark -->
 | what | wall |
 |---|---|
-| `bash .ci/run` (venv, pip install, `make check`) | 2459 s |
-| of which `make check` | 2438 s |
+| `bash .ci/run` (venv, pip install, `make check`) | 3287 s |
+| of which `make check` | 3255 s |
 | of which the block's flow (`make block`, cells built) | 88 s |
-| pytest's summary | 773 passed, 1 xfailed in 944.10s (0:15:44) |
-| signoff's checks as it printed them (they overlap) | spec 593 s (OPEN), arcs 320 s (PASS), logic 149 s (PASS), faults 98 s (OPEN), routed 96 s (PASS), abutment 92 s (OPEN), lvs 84 s (PASS), pex 84 s (PASS), drc 82 s (PASS), liberty 3 s (PASS), lef 2 s (PASS), rebuilt 2 s (PASS), original 1 s (PASS), goals (N/A), lock (N/A) |
+| pytest's summary | 775 passed, 1 xfailed in 1049.62s (0:17:29) |
+| signoff's checks as it printed them (they overlap) | spec 798 s (OPEN), arcs 501 s (PASS), logic 235 s (PASS), abutment 147 s (OPEN), lvs 128 s (PASS), pex 128 s (PASS), faults 126 s (OPEN), drc 107 s (PASS), routed 49 s (PASS), liberty 4 s (PASS), rebuilt 4 s (PASS), lef 1 s (PASS), original 1 s (PASS), goals (N/A), lock (N/A) |
 | signoff's last line | SIGNOFF OPEN |
 
 The characteriser's ngspice runs and their CPU time, as `make` printed them:
 
 | cell | tt | ss |
 |---|---|---|
-| gobi_tail_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
-| gobi_cs_1 | 14 runs, 11.9 s CPU | 14 runs, 17.4 s CPU |
-| gobi_sink_1 | 4 runs, 0.6 s CPU | 4 runs, 0.7 s CPU |
-| gobi_ef_1 | 15 runs, 6.0 s CPU | 15 runs, 7.3 s CPU |
-| gobi_rlatch_1 | 122 runs, 47.1 s CPU | 122 runs, 39.5 s CPU |
-| gobi_tislatch_1 | 122 runs, 46.1 s CPU | 122 runs, 76.0 s CPU |
-| gobi_rlatch_lp1 | 122 runs, 46.2 s CPU | 122 runs, 46.4 s CPU |
-| gobi_tislatch_lp1 | 146 runs, 103.0 s CPU | 146 runs, 100.8 s CPU |
-| gobi_msr_1 | 113 runs, 113.3 s CPU | 113 runs, 118.9 s CPU |
-| gobi_mstis_1 | 137 runs, 244.0 s CPU | 137 runs, 247.6 s CPU |
-| gobi_ckbuf_1 | 15 runs, 5.7 s CPU | 15 runs, 6.9 s CPU |
-| gobi_cs_lp1 | 14 runs, 11.4 s CPU | 14 runs, 16.4 s CPU |
-| gobi_ef_lp1 | 15 runs, 5.7 s CPU | 15 runs, 6.9 s CPU |
-| all | 1686 runs, 1326.7 s CPU (both corners) | |
+| gobi_tail_1 | 4 runs, 1.2 s CPU | 4 runs, 1.2 s CPU |
+| gobi_cs_1 | 14 runs, 20.6 s CPU | 14 runs, 25.5 s CPU |
+| gobi_sink_1 | 4 runs, 1.2 s CPU | 4 runs, 0.9 s CPU |
+| gobi_ef_1 | 15 runs, 10.7 s CPU | 15 runs, 9.4 s CPU |
+| gobi_rlatch_1 | 122 runs, 75.5 s CPU | 122 runs, 63.9 s CPU |
+| gobi_tislatch_1 | 122 runs, 69.3 s CPU | 122 runs, 107.3 s CPU |
+| gobi_rlatch_lp1 | 122 runs, 67.0 s CPU | 122 runs, 66.3 s CPU |
+| gobi_tislatch_lp1 | 146 runs, 140.9 s CPU | 146 runs, 133.6 s CPU |
+| gobi_msr_1 | 113 runs, 142.7 s CPU | 113 runs, 149.5 s CPU |
+| gobi_mstis_1 | 137 runs, 289.1 s CPU | 137 runs, 302.9 s CPU |
+| gobi_ckbuf_1 | 15 runs, 7.7 s CPU | 15 runs, 8.4 s CPU |
+| gobi_cs_lp1 | 14 runs, 15.6 s CPU | 14 runs, 19.9 s CPU |
+| gobi_ef_lp1 | 15 runs, 8.0 s CPU | 15 runs, 10.3 s CPU |
+| all | 1686 runs, 1748.5 s CPU (both corners) | |
 <!-- end generated: cores_2 -->
 
 ## Where the time goes

@@ -146,15 +146,15 @@ def test_delay_unequal_both_orders(tmp_path, ty, tyn):
     assert d == pytest.approx([a, b, a, b, b, a, b, a], abs=0.1), out
 
 
-@pytest.mark.parametrize("slow", ["t", "r"])
-def test_delay_just_past_limit(tmp_path, slow):
-    late = dict(td_y=15.2e-12, td_yn=15.2e-12, td_y_r=5e-12, td_yn_r=5e-12) if slow == "t" else \
-        dict(td_y=5e-12, td_yn=5e-12, td_y_r=15.2e-12, td_yn_r=15.2e-12)
-    printed, out = run_bench(tmp_path, **late)
+@pytest.mark.parametrize("late, k", [("", 0), ("_r", 4)])
+def test_delay_just_past_limit(tmp_path, late, k):
+    # one slice at 15.2 ps, the other at 5 ps; k: where the late slice's four delays print
+    td = {f"td_y{s}": 5e-12 for s in ("", "_r")} | {f"td_yn{s}": 5e-12 for s in ("", "_r")}
+    td |= {f"td_y{late}": 15.2e-12, f"td_yn{late}": 15.2e-12}
+    printed, out = run_bench(tmp_path, **td)
     d = values(printed, "delay_ps")
     assert len(d) == 8, out
-    past = d[:4] if slow == "t" else d[4:]
-    rest = d[4:] if slow == "t" else d[:4]
+    past, rest = d[k:k + 4], d[4 - k:8 - k]
     assert min(past) > 15.0 and max(d) == pytest.approx(15.2, abs=0.1)
     assert max(rest) < 15.0
 
